@@ -1,0 +1,71 @@
+"""Usage: python3 -m measure {stepped,ramp,settle} [RAW] [--carrier-hz F]
+Reads $SIGNOFF_DIR/BENCH.raw unless RAW is given and prints "name = number" lines."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import MeasureError
+from . import ramp, settle, stepped
+from .rawfile import read_raw
+
+BENCHES = {"stepped": stepped.measure, "ramp": ramp.measure, "settle": settle.measure}
+
+
+class Arguments(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def parse(argv):
+    parser = Arguments(prog="python3 -m measure", add_help=False)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("raw", nargs="?")
+    parser.add_argument("--carrier-hz", type=float, default=None)
+    return parser.parse_args(argv)
+
+
+def format_value(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.4f}"
+
+
+def run(argv):
+    arguments = parse(argv)
+    if arguments.raw:
+        path = Path(arguments.raw)
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set and no raw file was given")
+        path = Path(folder) / f"{arguments.bench}.raw"
+    record = read_raw(path)
+    figures, failures = BENCHES[arguments.bench](record, {"carrier_hz": arguments.carrier_hz})
+    for name, value in figures.items():
+        print(f"{name} = {format_value(value)}")
+    return failures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    prefix = f"measure {argv[0]}" if argv else "measure"
+    try:
+        failures = run(argv)
+    except MeasureError as error:
+        print(f"{prefix}: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        # a fault in this package still gives one line and a non-zero exit
+        print(f"{prefix}: internal error: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+    if failures:
+        sys.stdout.flush()
+        print(f"{prefix}: " + "; ".join(failures), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

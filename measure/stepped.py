@@ -1,0 +1,47 @@
+"""Stepped envelope: code errors and misses on each clock."""
+
+import numpy as np
+
+from . import MeasureError
+from .function import (SETTLE_LIMIT, code_figures, comparator_counts, read_clocks,
+                       tap_and_mode_misses)
+
+STEP = 0.01  # relative change of env between sampling edges
+
+
+def first_after_step(env, env_previous):
+    larger = np.maximum(np.abs(env), np.abs(env_previous))
+    return np.abs(env - env_previous) > STEP * larger
+
+
+def settled_values(out, first):
+    """Out at the last clock of each hold, for every clock of that hold."""
+    hold = np.cumsum(first) - first[0]
+    last = np.r_[np.nonzero(np.diff(hold))[0], hold.size - 1]
+    return out[last][hold]
+
+
+def measure(record, options=None):
+    clocks = read_clocks(record)
+    figures = code_figures(clocks)
+
+    first = first_after_step(clocks.env, clocks.env_previous)
+    settled = settled_values(clocks.out, first)
+    code_miss, mode_miss, judged = tap_and_mode_misses(clocks)
+    settle_miss = np.abs(clocks.out - settled) > SETTLE_LIMIT
+
+    # the first clock after a step may still be settling
+    counted = ~first
+    if not np.any(counted):
+        raise MeasureError("every judged clock is the first after a step")
+    miss = code_miss | settle_miss | mode_miss
+    figures.update({
+        "misses": int(np.sum(miss & counted)),
+        "misses_judged": int(np.sum(counted)),
+        "misses_skipped": int(np.sum(first)),
+        "miss_code": int(np.sum(code_miss & counted)),
+        "miss_settle": int(np.sum(settle_miss & counted)),
+        "miss_mode": int(np.sum(mode_miss & counted)),
+    })
+    figures.update(comparator_counts(judged[counted]))
+    return figures, []
