@@ -1,0 +1,31 @@
+Witlev settling of 6 dB input steps
+* whole core clocked at 40 MHz; out settles after steps of -16/-10/-4 dBm and -7.5/-1.5 dBm
+
+.include circuits/witlev_core.spice
+.include benches/core_bench.inc
+
+* envelope: peak volts at a matched load, 10*env^2 mW; each step starts 1 ns after a rising clock edge
+venv env 0 pwl(
++ 0 0.05012
++ 111.1n 0.05012 111.3n 0.1
++ 211.1n 0.1 211.3n 0.19953
++ 311.1n 0.19953 311.3n 0.1
++ 411.1n 0.1 411.3n 0.05012
++ 511.1n 0.05012 511.3n 0.1
++ 611.1n 0.1 611.3n 0.13335
++ 711.1n 0.13335 711.3n 0.26607
++ 811.1n 0.26607 811.3n 0.13335
++ 911.1n 0.13335 911.3n 0.26607
++ 1011.1n 0.26607)
+bsource src 0 v = 2*v(env)*sin(2*3.141592653589793*850e6*time)
+rsource src rfin 50
+rterm rfin 0 50
+
+
+.control
+set num_threads=1
+save v(env) v(xcore.out)
+tran 20p 1011n 0 20p
+write settle.raw v(env) v(xcore.out)
+.endc
+.end

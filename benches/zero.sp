@@ -1,0 +1,26 @@
+Witlev zero-signal output error
+* whole core with the clock running and no RF; OUT is read against VREFL at the DDA's pins
+
+.include circuits/witlev_core.spice
+.include benches/core_bench.inc
+
+* RF port terminated, source idle
+rsource rfin 0 50
+rterm rfin 0 50
+
+.control
+set num_threads=1
+save v(xcore.out) v(vrefl) v(xcore.det) v(xcore.rep)
+tran 50p 600n 0 100p
+meas tran out_avg avg v(xcore.out) from=400n to=600n
+meas tran ref_avg avg v(vrefl) from=400n to=600n
+meas tran det_avg avg v(xcore.det) from=400n to=600n
+meas tran rep_avg avg v(xcore.rep) from=400n to=600n
+let error_mv = 1000*abs(out_avg - ref_avg)
+let signed_mv = 1000*(out_avg - ref_avg)
+let drop_mv = 1000*({vdd} - rep_avg)
+echo "error_mv = $&error_mv"
+echo "signed_error_mv = $&signed_mv"
+echo "rep_drop_mv = $&drop_mv"
+.endc
+.end
