@@ -16,29 +16,30 @@ set num_threads=1
 let least = 1e6
 
 * zero signal, then the power of threshold 7 (0.708 mW, 266 mV peak)
-foreach level zero code7
-  if $level eq 'zero'
-    alterparam amp = 0
+foreach amplitude 0 0.26608
+  if $amplitude = 0
+    set level = zero
   else
-    alterparam amp = 0.26608
+    set level = code7
   end
+  alterparam amp = $amplitude
   reset
   save v(xcore.out)
   foreach device xmn0 xmta xmtb xmt2
-    save @m.xcore.xdda.$device.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xdda.$device.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
   end
   foreach device xma1 xma2 xmb1 xmb2
-    save @m.xcore.xdda.$device.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xdda.$device.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   end
   foreach device xmp1 xmp2 xmp3
-    save @m.xcore.xdda.$device.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xdda.$device.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xcore.xdda.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xdda.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   end
   tran 25p 150n 0 25p
   meas tran out_level avg v(xcore.out) from=100n to=150n
   echo "out_{$level} = $&out_level"
   foreach device xmn0 xmta xmtb xmt2
-    meas tran vds avg @m.xcore.xdda.$device.msky130_fd_pr__nfet_01v8[vds] from=100n to=150n
-    meas tran vdsat avg @m.xcore.xdda.$device.msky130_fd_pr__nfet_01v8[vdsat] from=100n to=150n
+    meas tran vds avg @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8[vds] from=100n to=150n
+    meas tran vdsat avg @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8[vdsat] from=100n to=150n
     let margin = 1000*(vds - vdsat)
     echo "margin_{$device}_{$level} = $&margin"
     if margin < least
@@ -46,8 +47,8 @@ foreach level zero code7
     end
   end
   foreach device xma1 xma2 xmb1 xmb2
-    meas tran vds avg @m.xcore.xdda.$device.msky130_fd_pr__nfet_01v8_lvt[vds] from=100n to=150n
-    meas tran vdsat avg @m.xcore.xdda.$device.msky130_fd_pr__nfet_01v8_lvt[vdsat] from=100n to=150n
+    meas tran vds avg @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] from=100n to=150n
+    meas tran vdsat avg @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat] from=100n to=150n
     let margin = 1000*(vds - vdsat)
     echo "margin_{$device}_{$level} = $&margin"
     if margin < least
@@ -55,8 +56,8 @@ foreach level zero code7
     end
   end
   foreach device xmp1 xmp2 xmp3
-    meas tran vds avg @m.xcore.xdda.$device.msky130_fd_pr__pfet_01v8_lvt[vds] from=100n to=150n
-    meas tran vdsat avg @m.xcore.xdda.$device.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=100n to=150n
+    meas tran vds avg @m.xcore.xdda.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] from=100n to=150n
+    meas tran vdsat avg @m.xcore.xdda.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=100n to=150n
     let margin = 1000*(vds - vdsat)
     echo "margin_{$device}_{$level} = $&margin"
     if margin < least

@@ -1,6 +1,6 @@
 witlev bias start-up
 
-.param vdd=1.8 tramp=10n
+.param tramp=10n
 
 * Gear integration, because with the default trapezoidal rule the load
 * currents ring from one time step to the next by several percent.
@@ -12,17 +12,14 @@ rsup SUP VDD 10
 
 xbias VDD 0 IB_DET IB_DDA witlev_bias
 
-* stand-in loads, bench devices only
-* detector gate-bias copy
-vdet IB_DET LDET 0
-XLDET LDET LDET 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* amplifier reference
-vdda IB_DDA LDDA 0
-XLDDA LDDA LDDA 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the detector and the difference amplifier load the two outputs
+rterm rfin 0 50
+vrefl_src vrefl 0 0.90
+xdet VDD 0 rfin IB_DET det rep witlev_det
+xdda VDD 0 rep det vrefl out IB_DDA witlev_dda
 
 .control
 set num_threads=1
-save vdet#branch vdda#branch
 let failed = 0
 let starts = vector(3) - 1
 let index = 0
@@ -31,6 +28,7 @@ let index = 0
 foreach ramp 10e-9 1e-6 100e-6
   alterparam tramp = $ramp
   reset
+  save @m.xdet.xmb.msky130_fd_pr__nfet_01v8[id] @m.xdda.xmn0.msky130_fd_pr__nfet_01v8[id]
   let tend = $ramp + 3e-6
   tran 1n $&tend 0 5n
 
@@ -39,18 +37,18 @@ foreach ramp 10e-9 1e-6 100e-6
   let from_check = tend - 1e-6
   let det_final = -1
   let dda_final = -1
-  meas tran det_final avg i(vdet) from=$&from_final to=$&tend
-  meas tran dda_final avg i(vdda) from=$&from_final to=$&tend
+  meas tran det_final avg @m.xdet.xmb.msky130_fd_pr__nfet_01v8[id] from=$&from_final to=$&tend
+  meas tran dda_final avg @m.xdda.xmn0.msky130_fd_pr__nfet_01v8[id] from=$&from_final to=$&tend
 
   * settled check over the last microsecond
   let det_high = -1
   let det_low = -1
   let dda_high = -1
   let dda_low = -1
-  meas tran det_high max i(vdet) from=$&from_check to=$&tend
-  meas tran det_low min i(vdet) from=$&from_check to=$&tend
-  meas tran dda_high max i(vdda) from=$&from_check to=$&tend
-  meas tran dda_low min i(vdda) from=$&from_check to=$&tend
+  meas tran det_high max @m.xdet.xmb.msky130_fd_pr__nfet_01v8[id] from=$&from_check to=$&tend
+  meas tran det_low min @m.xdet.xmb.msky130_fd_pr__nfet_01v8[id] from=$&from_check to=$&tend
+  meas tran dda_high max @m.xdda.xmn0.msky130_fd_pr__nfet_01v8[id] from=$&from_check to=$&tend
+  meas tran dda_low min @m.xdda.xmn0.msky130_fd_pr__nfet_01v8[id] from=$&from_check to=$&tend
 
   * A core left in its zero-current state gives nanoamps, so a final
   * current under a fifth of nominal means the bias never started.
@@ -80,8 +78,8 @@ foreach ramp 10e-9 1e-6 100e-6
   end
 
   * last exit from the 2 percent band
-  let det_error = abs(i(vdet) / det_final - 1)
-  let dda_error = abs(i(vdda) / dda_final - 1)
+  let det_error = abs(@m.xdet.xmb.msky130_fd_pr__nfet_01v8[id] / det_final - 1)
+  let dda_error = abs(@m.xdda.xmn0.msky130_fd_pr__nfet_01v8[id] / dda_final - 1)
   let det_last = -1
   let dda_last = -1
   meas tran det_last when det_error=0.02 cross=last
