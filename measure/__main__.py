@@ -1,5 +1,6 @@
-"""Usage: python3 -m measure {stepped,ramp,settle} [RAW] [--carrier-hz F]
-Reads $SIGNOFF_DIR/BENCH.raw unless RAW is given and prints "name = number" lines."""
+"""Usage: python3 -m measure {stepped,ramp,settle,codes} [RAW] [--carrier-hz F]
+Reads $SIGNOFF_DIR/BENCH.raw unless RAW is given and prints "name = number" lines;
+codes prints a table of every judged clock of a stepped or ramp record."""
 
 import argparse
 import os
@@ -7,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError
-from . import ramp, settle, stepped
+from . import codes, ramp, settle, stepped
 from .rawfile import read_raw
 
 BENCHES = {"stepped": stepped.measure, "ramp": ramp.measure, "settle": settle.measure}
@@ -20,7 +21,7 @@ class Arguments(argparse.ArgumentParser):
 
 def parse(argv):
     parser = Arguments(prog="python3 -m measure", add_help=False)
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["codes"])
     parser.add_argument("raw", nargs="?")
     parser.add_argument("--carrier-hz", type=float, default=None)
     return parser.parse_args(argv)
@@ -42,6 +43,9 @@ def run(argv):
             raise MeasureError("SIGNOFF_DIR is not set and no raw file was given")
         path = Path(folder) / f"{arguments.bench}.raw"
     record = read_raw(path)
+    if arguments.bench == "codes":
+        print("\n".join(codes.table(record)))
+        return []
     figures, failures = BENCHES[arguments.bench](record, {"carrier_hz": arguments.carrier_hz})
     for name, value in figures.items():
         print(f"{name} = {format_value(value)}")
