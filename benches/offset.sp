@@ -1,0 +1,168 @@
+* witlev_flash comparator offsets at the taps
+
+.param vdd=1.8
+
+* supplies and references
+vdd vdd 0 {vdd}
+vrefl refl_source 0 0.9
+rrefl refl_source vrefl 10
+vrefh refh_source 0 1.38
+rrefh refh_source vrefh 10
+
+* 40 MHz clock, rising at the pin near 12.5 ns plus multiples of 25 ns
+* The extra corners in the first 1.5 ns after each rising edge hold the time
+* step at 50 ps while the comparators decide, so the rest of the period can
+* run at 0.2 ns. A plain 0.1 ns limit gave wrong decisions at tap 5.
+vclk clk_source 0 pwl(0 0 0.15n {vdd} 0.20n {vdd} 0.25n {vdd}
++ 0.30n {vdd} 0.35n {vdd} 0.40n {vdd} 0.45n {vdd} 0.50n {vdd} 0.55n {vdd} 0.60n {vdd} 0.65n {vdd}
++ 0.70n {vdd} 0.75n {vdd} 0.80n {vdd} 0.85n {vdd} 0.90n {vdd} 0.95n {vdd} 1.00n {vdd} 1.05n {vdd}
++ 1.10n {vdd} 1.15n {vdd} 1.20n {vdd} 1.25n {vdd} 1.30n {vdd} 1.35n {vdd} 1.40n {vdd} 1.45n {vdd}
++ 1.50n {vdd} 12.5n {vdd} 12.65n 0 25n 0) r=0 td=12.4n
+rclk clk_source clk 50
+
+* stiff VIN, levels written by the control section
+vin vin_source 0 pwl(0 0.9 1n 0.9)
+rin vin_source vin 1
+
+xflash vdd 0 vin vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 witlev_flash
+
+* mode block inputs
+ct1 t1 0 5f
+ct2 t2 0 5f
+ct3 t3 0 5f
+ct4 t4 0 5f
+ct5 t5 0 5f
+ct6 t6 0 5f
+ct7 t7 0 5f
+
+.save v(vdd) v(vin) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4)
++ v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+
+.control
+set num_threads=1
+option reltol=1e-4
+
+* Each transient gives one clock well below tap 1, then one clock near every
+* tap in turn, and halves all seven trip brackets at once. Seven rounds take
+* a 56 mV bracket below 0.5 mV. The offset is the midpoint of VIN minus the
+* tap, both sampled 1 ns before the two edges that bracket the flip.
+let window = 28m
+let rounds = 7
+let clocks = 8
+
+* bookkeeping plot, kept across transients and resets
+op
+set store = $curplot
+let tap = vector(7)
+foreach i 1 2 3 4 5 6 7
+  let tap[$i - 1] = v(xflash.tap$i)
+end
+let half = v(vdd) / 2
+set bad = 0
+
+* One pass per VIN source. A pass names the PWL source that it rewrites
+* and maps wanted VIN onto that source's value.
+foreach pass stiff
+  setplot $store
+  set driver = vin
+  let drive_gain = 1
+  let drive_offset = 0
+
+  let low = tap * 0 - window
+  let high = tap * 0 + window
+  let sample_low = tap * 0
+  let sample_high = tap * 0
+  let found_low = tap * 0
+  let found_high = tap * 0
+
+  let round = 0
+  while round < rounds
+    setplot $store
+
+    * VIN levels, each change 3 ns after a rising edge
+    let level = vector(clocks) * 0
+    let level[0] = tap[0] - 2 * window
+    let k = 1
+    while k < clocks
+      let level[k] = tap[k - 1] + (low[k - 1] + high[k - 1]) / 2
+      let k = k + 1
+    end
+    let wave = vector(4 * clocks - 2) * 0
+    let wave[1] = drive_offset + level[0] / drive_gain
+    let k = 1
+    while k < clocks
+      let change = 12.5n + 25n * (k - 1) + 3n
+      let wave[4 * k - 2] = change
+      let wave[4 * k - 1] = drive_offset + level[k - 1] / drive_gain
+      let wave[4 * k] = change + 1n
+      let wave[4 * k + 1] = drive_offset + level[k] / drive_gain
+      let k = k + 1
+    end
+    alter @{$driver}[pwl] = wave
+    let stop = 25n * clocks + 12.5n
+    tran 0.5n $&stop 0 0.2n
+
+    * samples 1 ns before edge k and 12 ns after it, on a 0.5 ns grid
+    linearize v(vin) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4) v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+    set grid = $curplot
+    setplot $store
+    foreach i 1 2 3 4 5 6 7
+      let before = 23 + 50 * $i
+      let after = 49 + 50 * $i
+      let sample = {$grid}.v(vin)[before] - {$grid}.v(xflash.tap$i)[before]
+      let out = {$grid}.v(t$i)[after]
+      if out > 1.8 * half
+        let high[$i - 1] = (low[$i - 1] + high[$i - 1]) / 2
+        let sample_high[$i - 1] = sample
+        let found_high[$i - 1] = 1
+      else
+        if out < 0.2 * half
+          let low[$i - 1] = (low[$i - 1] + high[$i - 1]) / 2
+          let sample_low[$i - 1] = sample
+          let found_low[$i - 1] = 1
+        else
+          echo "Error: comparator $i undecided in round $&round of pass $pass"
+          set bad = 1
+        end
+      end
+    end
+    destroy $grid
+    let round = round + 1
+  end
+
+  * A comparator that never flipped has its trip outside the window.
+  foreach i 1 2 3 4 5 6 7
+    if found_low[$i - 1] = 0 | found_high[$i - 1] = 0
+      echo "Error: comparator $i has no trip inside the window in pass $pass"
+      set bad = 1
+    else
+      if sample_high[$i - 1] - sample_low[$i - 1] > 0.5m
+        echo "Error: comparator $i trip bracket wider than 0.5 mV in pass $pass"
+        set bad = 1
+      end
+    end
+  end
+  let offset_$pass = (sample_low + sample_high) / 2
+end
+
+if $bad = 1
+  quit 1
+end
+
+setplot $store
+let offset1_mv = offset_stiff[0] * 1e3
+let offset2_mv = offset_stiff[1] * 1e3
+let offset3_mv = offset_stiff[2] * 1e3
+let offset4_mv = offset_stiff[3] * 1e3
+let offset5_mv = offset_stiff[4] * 1e3
+let offset6_mv = offset_stiff[5] * 1e3
+let offset7_mv = offset_stiff[6] * 1e3
+let offset_mid_mv = offset4_mv
+let worst_offset_mv = vecmax(abs(offset_stiff)) * 1e3
+let offset_mean_mv = mean(offset_stiff) * 1e3
+let offset_sigma_mv = sqrt(mean((offset_stiff - mean(offset_stiff)) ^ 2) * 7 / 6) * 1e3
+print worst_offset_mv offset_mid_mv offset_mean_mv offset_sigma_mv
+print offset1_mv offset2_mv offset3_mv offset4_mv offset5_mv offset6_mv offset7_mv
+.endc
+
+.end
