@@ -25,7 +25,7 @@ foreach amplitude 0 0.26608
   alterparam amp = $amplitude
   reset
   save v(xcore.out)
-  foreach device xmn0 xmta xmtb xmt2
+  foreach device xmn0 xmta1 xmta2 xmtb1 xmtb2 xmt2
     save @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
   end
   foreach device xma1 xma2 xmb1 xmb2
@@ -37,7 +37,7 @@ foreach amplitude 0 0.26608
   tran 25p 150n 0 25p
   meas tran out_level avg v(xcore.out) from=100n to=150n
   echo "out_{$level} = $&out_level"
-  foreach device xmn0 xmta xmtb xmt2
+  foreach device xmn0 xmta1 xmta2 xmtb1 xmtb2 xmt2
     meas tran vds avg @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8[vds] from=100n to=150n
     meas tran vdsat avg @m.xcore.xdda.{$device}.msky130_fd_pr__nfet_01v8[vdsat] from=100n to=150n
     let margin = 1000*(vds - vdsat)

@@ -24,6 +24,15 @@ rclk clk_source clk 50
 vin vin_source 0 pwl(0 0.9 1n 0.9)
 rin vin_source vin 1
 
+* VIN from the difference amplifier, as in the core, for the second pass
+* Its signal input INN is the driven one; rin and rdda are swapped between passes.
+xbias vdd 0 ib_det ib_dda witlev_bias
+xdet_load ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+vinp dda_inp 0 1.5
+vinn dda_inn 0 pwl(0 1.5 1n 1.5)
+xdda vdd 0 dda_inp dda_inn vrefl dda_out ib_dda witlev_dda
+rdda dda_out vin 1e9
+
 xflash vdd 0 vin vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 witlev_flash
 
 * mode block inputs
@@ -62,11 +71,23 @@ set bad = 0
 
 * One pass per VIN source. A pass names the PWL source that it rewrites
 * and maps wanted VIN onto that source's value.
-foreach pass stiff
+let pass_index = 0
+foreach pass stiff dda
   setplot $store
-  set driver = vin
-  let drive_gain = 1
-  let drive_offset = 0
+  let pass_index = pass_index + 1
+  if pass_index = 1
+    set driver = vin
+    let drive_gain = 1
+    let drive_offset = 0
+  else
+    * OUT = VREFL + G (INP - INN) with G near 3.5; the trips are read from v(vin) itself,
+    * so this map only has to place the levels near the taps
+    alter rin resistance = 1e9
+    alter rdda resistance = 1e-3
+    set driver = vinn
+    let drive_gain = -3.5
+    let drive_offset = 1.5 + 0.9 / 3.5
+  end
 
   let low = tap * 0 - window
   let high = tap * 0 + window
@@ -161,7 +182,11 @@ let offset_mid_mv = offset4_mv
 let worst_offset_mv = vecmax(abs(offset_stiff)) * 1e3
 let offset_mean_mv = mean(offset_stiff) * 1e3
 let offset_sigma_mv = sqrt(mean((offset_stiff - mean(offset_stiff)) ^ 2) * 7 / 6) * 1e3
-print worst_offset_mv offset_mid_mv offset_mean_mv offset_sigma_mv
+
+* the array's kick: trip points with VIN from the DDA against the stiff source
+let kick_mv = vecmax(abs(offset_dda - offset_stiff)) * 1e3
+let kick_mean_mv = mean(offset_dda - offset_stiff) * 1e3
+print worst_offset_mv offset_mid_mv offset_mean_mv offset_sigma_mv kick_mv kick_mean_mv
 print offset1_mv offset2_mv offset3_mv offset4_mv offset5_mv offset6_mv offset7_mv
 .endc
 

@@ -1,10 +1,19 @@
 Witlev settling of 6 dB input steps
-* whole core clocked at 40 MHz; out settles after steps of -16/-10/-4 dBm and -7.5/-1.5 dBm
+* whole core with the clock held low, so the flash loads OUT as it does between decisions
+* and its kicks stay out of the figure; out settles after steps of -16/-10/-4 dBm and -7.5/-1.5 dBm
 
 .include circuits/witlev_core.spice
-.include benches/core_bench.inc
 
-* envelope: peak volts at a matched load, 10*env^2 mW; each step starts 1 ns after a rising clock edge
+vsupply vdd 0 {vdd}
+vrefh_src vrefh_s 0 1.38
+rrefh vrefh_s vrefh 10
+vrefl_src vrefl_s 0 0.90
+rrefl vrefl_s vrefl 10
+rclk clk 0 50
+
+xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 witlev_core
+
+* envelope: peak volts at a matched load, 10*env^2 mW, held 100 ns a level
 venv env 0 pwl(
 + 0 0.05012
 + 111.1n 0.05012 111.3n 0.1

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and again by a second reading. The table keeps each failing case that held, what was done about it, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Exists
+   * - 1
+     - A ramp from -12 to 0 dBm misses T7 at ss_hot and T1 at ff_cold, so the crossing figure has nothing to measure where the gain error is largest.
+     - serious
+     - The ramp runs from -14 to +2 dBm over 100 clocks and crossings are interpolated between clocks. A comparator that never fires, or fires on the first judged clock, fails the figure.
+     - ramp.sp at every corner; tests/test_ramp.py (T7 never fires, T1 set on the first clock)
+     - yes
+   * - 2
+     - The kick of seven comparators on the shared DDA output makes a one-sided offset that a stiff-source offset bench cannot see.
+     - serious
+     - Each comparator's VIN input gets the same series res_high_po and local MIM as its tap input, and the array's kick is held to a 1.5 mV share by the project's own row.
+     - offset.sp with VIN from witlev_dda against a stiff source (row array_kick)
+     - no
+   * - 3
+     - The code 0 level at -11 dBm sits only 12 mV below T1, and at the extreme corners codes 0 and 7 are never reached.
+     - serious
+     - End levels at -16 and +2 dBm, outside the 2.5 dB band at every corner.
+     - stepped.sp at every corner, with the judged clocks of each code printed
+     - yes
+   * - 4
+     - With pfet_01v8 loads and a strong-inversion bias the DDA input device leaves saturation at 1.6 V, ss, and DET falls below the pair's floor at ss_hot.
+     - serious
+     - nfet_01v8_lvt pairs with pfet_01v8_lvt loads, and a weak-inversion PTAT/R bias, so the detector drop goes as T and the sheet corner cancels.
+     - headroom.sp at ss_cold and ss_hot (row buffer_input_range)
+     - yes
+   * - 5
+     - The threshold budget does not close: -1.8 dB of gain, 5 mV of zero error and 3 mV of offset put T1 2.35 dB off.
+     - serious
+     - Gain share of 1.8 dB, zero-error target 3 mV, systematic offset with kick 1.5 mV, interpolated crossings. A remedy for the gain, if needed, is chosen from the corner runs with a new review.
+     - ramp.sp at every corner; make ramp-long at ss_hot
+     - yes
+   * - 6
+     - An offset sigma of 5 mV with 3 mV systematic gives a 7% chance that one of 210 fixed-seed draws exceeds 20 mV.
+     - moderate
+     - Comparators sized for 3 mV sigma (4 mV at most) with systematic offset under 1.5 mV.
+     - offset.sp mean and sigma beside the worst value
+     - yes
+   * - 7
+     - With alternating lower requests the hold rule could be read two ways.
+     - moderate
+     - The count runs over consecutive clocks below the current mode and clears on any request at or above it; at hold + 1 such clocks the mode steps down to the highest mode asked for in the count.
+     - logic bench with hold 0, 1 and 15; stepped.sp mode misses
+     - logic bench no, stepped.sp yes
+   * - 8
+     - A DDA slow to leave saturation holds code 7 and HPM after a drop, and no row sees it.
+     - moderate
+     - The stepped envelope drops from +2 to -16 dBm, and a judged clock also misses when OUT is more than 20 mV from its level's settled value.
+     - stepped.sp at ss_cold and ff_cold
+     - yes
+   * - 9
+     - At the extreme corners some stepped levels fall inside the band where comparisons are not judged.
+     - moderate
+     - A 10 mV band, the end levels of case 3, and the ramp judging every comparator.
+     - ramp.sp and stepped.sp print judged and skipped clocks per comparator
+     - yes
+   * - 10
+     - Mismatch of detector, replica and DDA is neither budgeted nor simulated. With a gain near 3.4, a few mV of input offset moves T1 by several dB while every nominal row passes.
+     - serious
+     - zero.sp is run over the fixed-seed mismatch samples, and the worst error and sigma are recorded beside the nominal row.
+     - zero.sp with 30 mismatch samples (row zero_mismatch)
+     - yes
+   * - 11
+     - The clock after each step is not judged, which is where a slow recovery gives a wrong code.
+     - moderate
+     - code_errors judges every clock after reset, the first after a step included; only the misses figure leaves it out.
+     - stepped.sp at tt (row function_typical); tests/test_stepped.py
+     - yes
+   * - 12
+     - The ripple budget names only 1.7 GHz, but the detector passes the 850 MHz carrier itself, several times larger.
+     - moderate
+     - Ripple is taken over all frequencies at OUT and held to 3 mV peak by the project's own row.
+     - settle.sp ripple_mv at every corner (row ripple)
+     - yes
