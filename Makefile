@@ -4,31 +4,38 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+STEPPED_TT = build/signoff/witlev.sim.stepped/spec/stepped/tt
 
-.PHONY: all run test pytest signoff cpu ramp-long clean
+.PHONY: all deps run test pytest signoff cpu ramp-long clean
 
 all: build/witlev_mode.vvp
+
+# Python packages that the measurement code and its tests import
+deps:
+	$(PYTHON) -m pip install --quiet numpy pytest
 
 build/witlev_mode.vvp: rtl/witlev_mode.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
 # whole circuit at typical, with the code and mode of every clock
-run: all
+run: deps all
 	$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt
-	$(PYTHON) -m measure codes build/signoff/witlev.sim.stepped/spec/stepped/tt/stepped.raw
+	$(PYTHON) -m measure codes $(STEPPED_TT)/stepped.raw
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: all pytest signoff
+test: deps all pytest signoff
 
-# CPU seconds of one 100-clock whole-circuit run on one thread
+# CPU time of one 100-clock whole-circuit run on one thread: the deck that
+# signoff wrote for the stepped run at tt, run again alone
 cpu: all
-	/usr/bin/time -f "cpu_seconds = %U user + %S system" $(SIGNOFF) sim signoff/witlev.toml stepped --corner tt
+	$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt > /dev/null
+	cd $(STEPPED_TT) && HOME=$$PWD/../../../spice /usr/bin/time -f "cpu_seconds = %U user + %S system" ngspice -b run.sp > cpu.log
 
 # 1000-clock ramp at ss_hot, recorded in doc/ramp_long.md
 ramp-long: all

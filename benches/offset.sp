@@ -28,8 +28,8 @@ rin vin_source vin 1
 * Its signal input INN is the driven one; rin and rdda are swapped between passes.
 xbias vdd 0 ib_det ib_dda witlev_bias
 xdet_load ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-vinp dda_inp 0 1.5
-vinn dda_inn 0 pwl(0 1.5 1n 1.5)
+vinp dda_inp 0 {vdd-0.28}
+vinn dda_inn 0 pwl(0 {vdd-0.28} 1n {vdd-0.28})
 xdda vdd 0 dda_inp dda_inn vrefl dda_out ib_dda witlev_dda
 rdda dda_out vin 1e9
 
@@ -80,13 +80,25 @@ foreach pass stiff dda
     let drive_gain = 1
     let drive_offset = 0
   else
-    * OUT = VREFL + G (INP - INN) with G near 3.5; the trips are read from v(vin) itself,
-    * so this map only has to place the levels near the taps
+    * The map from INN to VIN comes from two operating points, so that the
+    * amplifier's own offset and gain do not push the trips out of the window.
     alter rin resistance = 1e9
     alter rdda resistance = 1e-3
     set driver = vinn
-    let drive_gain = -3.5
-    let drive_offset = 1.5 + 0.9 / 3.5
+    let inn_high = v(vdd) - 0.28
+    let inn_low = inn_high - 0.1
+    alter @vinn[pwl] = [ 0 $&inn_high 1n $&inn_high ]
+    op
+    let calibration = v(vin)
+    set vin_at_high = $&calibration
+    setplot $store
+    alter @vinn[pwl] = [ 0 $&inn_low 1n $&inn_low ]
+    op
+    let calibration = v(vin)
+    set vin_at_low = $&calibration
+    setplot $store
+    let drive_gain = ($vin_at_low - $vin_at_high) / (inn_low - inn_high)
+    let drive_offset = inn_high - $vin_at_high / drive_gain
   end
 
   let low = tap * 0 - window

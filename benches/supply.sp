@@ -12,7 +12,7 @@ rterm rfin 0 50
 .control
 set num_threads=1
 save i(vsupply) v(xcore.out)
-tran 20p 460n 0 20p
+tran 25p 460n 0 25p
 * ten whole clock periods
 meas tran supply_avg avg i(vsupply) from=210n to=460n
 let idd_ma = -1000*supply_avg
