@@ -19,9 +19,10 @@ build/witlev_mode.vvp: rtl/witlev_mode.sv
 	iverilog -g2012 -o $@ $<
 
 # whole circuit at typical, with the code and mode of every clock
+# signoff sim exits non-zero when a row is missed; the table is printed either way
 run: deps all
-	$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt
-	$(PYTHON) -m measure codes $(STEPPED_TT)/stepped.raw
+	$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt; status=$$?; \
+	$(PYTHON) -m measure codes $(STEPPED_TT)/stepped.raw && exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -34,7 +35,7 @@ test: deps all pytest signoff
 # CPU time of one 100-clock whole-circuit run on one thread: the deck that
 # signoff wrote for the stepped run at tt, run again alone
 cpu: all
-	$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt > /dev/null
+	-$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt > /dev/null
 	cd $(STEPPED_TT) && HOME=$$PWD/../../../spice /usr/bin/time -f "cpu_seconds = %U user + %S system" ngspice -b run.sp > cpu.log
 
 # 1000-clock ramp at ss_hot, recorded in doc/ramp_long.md

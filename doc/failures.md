@@ -61,3 +61,21 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 - Symptom: a file cut 20 bytes short still parsed.
 - Cause: a number cut midway is still a valid float.
 - Fix: a complete data block must end with a newline.
+
+## Comparator kick swamped the DDA output
+
+- Symptom: in the first whole-circuit stepped run at tt every code was one low, and OUT swung by 300 mV around each clock edge (schematic, first flash design).
+- Cause: the StrongARM's 20/0.75 input pair kicked about 26 fC into each 3 kohm, 0.2 pF input network. Seven kicks at once through 3 kohm moved the shared DDA output far more than any single tap, so the matched networks no longer matched at the decision instant, and 1.4 pF on OUT cut the DDA's phase margin to 42 degrees.
+- Fix: a resistively loaded preamplifier ahead of each StrongARM, so the kick lands on 52 kohm loads, and lighter input networks (10 kohm with 34 fF). OUT now moves by about 15 mV at an edge and is back within 0.5 mV at the next decision; the array's kick on the trip points is under 1 mV (offset.sp, nominal devices).
+
+## Slow return from the +2 dBm level
+
+- Symptom: in stepped.sp at tt the first clock after +2 dBm to -1.8 dBm read code 7 (OUT 1.425 V against a 1.287 V level), and OUT crept for three clocks at +2 dBm.
+- Cause: at +2 dBm both input pairs of the DDA switch fully, in opposite directions, so only their small difference drives the Miller node. The output stage drifts towards the rail for as long as the level lasts, and coming back is slewed by that same small difference.
+- Fix so far: 7 kohm degeneration in both pairs (split tails), the Miller capacitor cut to 0.15 pF and the output sink kept at L = 4. OUT is now within a few mV of its level 25 ns after that step at tt (scratch run of the whole core). The creep at +2 dBm is still there at the corners with the highest conversion gain.
+
+## Supply bench stopped with a time step too small
+
+- Symptom: supply.sp at tt aborted at 210 ns, "timestep too small", at a clock edge.
+- Cause: a 20 ps step limit on the clock edges of the new flash.
+- Fix: the same 25 ps limit as the other whole-circuit benches.
