@@ -3,13 +3,13 @@
 .subckt witlev_comparator VDD VSS INP INN CLK NB Q
 
 * preamplifier
-* The latch's kick lands on the preamplifier's 50k loads instead of on the input
+* The latch's kick lands on the preamplifier's 26k loads instead of on the input
 * networks, so the shared DDA output is not pulled during a decision.
 XP1 an INP ps VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 10/1: sigma of the pair near 2.4 mV, and little gate load on the DDA
 XP2 ap INN ps VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPT ps NB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the flash's 8 uA reference, Vdsat under 0.15 V
-XRL1 VDD an VSS sky130_fd_pr__res_high_po W=0.5 L=77 $ 52k: 0.2 V drop, gain near 6
-XRL2 VDD ap VSS sky130_fd_pr__res_high_po W=0.5 L=77
+XPT ps NB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=16.58 ps=24.87 $ twice the flash's 8 uA reference, Vdsat under 0.15 V
+XRL1 VDD an VSS sky130_fd_pr__res_high_po W=0.5 L=38 $ 26k: 0.2 V drop, gain near 5, recovers from a 0.4 V overload in a few ns
+XRL2 VDD ap VSS sky130_fd_pr__res_high_po W=0.5 L=38
 
 * StrongARM
 XM0 tail CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small: the preamplifier's gain carries the overdrive

@@ -18,33 +18,33 @@ XB3 clki clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd
 XB4 clki clkb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input networks, equal on the VIN and tap sides
-XRV1 VIN in1 VSS sky130_fd_pr__res_high_po W=1 L=30 $ 10k with 34 fF and the preamplifier gate: 0.7 ns
+XRV1 VIN in1 VSS sky130_fd_pr__res_high_po W=1 L=15 $ 5k with 34 fF and the preamplifier gate: 0.4 ns, so the tap side is not dragged by the preamplifier's source
 XCV1 in1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRT1 tap1 ref1 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRT1 tap1 ref1 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCT1 ref1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRV2 VIN in2 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRV2 VIN in2 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCV2 in2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRT2 tap2 ref2 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRT2 tap2 ref2 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCT2 ref2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRV3 VIN in3 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRV3 VIN in3 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCV3 in3 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRT3 tap3 ref3 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRT3 tap3 ref3 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCT3 ref3 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRV4 VIN in4 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRV4 VIN in4 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCV4 in4 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRT4 tap4 ref4 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRT4 tap4 ref4 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCT4 ref4 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRV5 VIN in5 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRV5 VIN in5 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCV5 in5 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRT5 tap5 ref5 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRT5 tap5 ref5 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCT5 ref5 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRV6 VIN in6 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRV6 VIN in6 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCV6 in6 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRT6 tap6 ref6 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRT6 tap6 ref6 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCT6 ref6 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRV7 VIN in7 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRV7 VIN in7 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCV7 in7 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRT7 tap7 ref7 VSS sky130_fd_pr__res_high_po W=1 L=30
+XRT7 tap7 ref7 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCT7 ref7 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 * comparators
