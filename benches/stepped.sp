@@ -48,7 +48,7 @@ save v(clk) v(vdd) v(rst_n) v(env) v(xcore.out) v(xcore.xflash.tap1) v(xcore.xfl
 + v(xcore.xflash.tap4) v(xcore.xflash.tap5) v(xcore.xflash.tap6) v(xcore.xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5)
 + v(t6) v(t7) v(code2) v(code1) v(code0) v(mode1) v(mode0) v(bnd_mpm2) v(bnd_mpm1) v(bnd_mpm0) v(bnd_hpm2)
 + v(bnd_hpm1) v(bnd_hpm0) v(hold3) v(hold2) v(hold1) v(hold0)
-tran 25p 2680n 0 25p
+tran 80p 2680n 0 80p
 write stepped.raw v(clk) v(vdd) v(rst_n) v(env) v(xcore.out) v(xcore.xflash.tap1) v(xcore.xflash.tap2)
 + v(xcore.xflash.tap3) v(xcore.xflash.tap4) v(xcore.xflash.tap5) v(xcore.xflash.tap6) v(xcore.xflash.tap7)
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(code2) v(code1) v(code0) v(mode1) v(mode0)

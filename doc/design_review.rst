@@ -24,7 +24,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - Each comparator's VIN input gets the same series res_high_po and local MIM as its tap input, and the array's kick is held to a 1.5 mV share by the project's own row.
      - offset.sp with VIN from witlev_dda against a stiff source (row array_kick)
-     - no
+     - yes
    * - 3
      - The code 0 level at -11 dBm sits only 12 mV below T1, and at the extreme corners codes 0 and 7 are never reached.
      - serious

@@ -72,10 +72,22 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 
 - Symptom: in stepped.sp at tt the first clock after +2 dBm to -1.8 dBm read code 7 (OUT 1.425 V against a 1.287 V level), and OUT crept for three clocks at +2 dBm.
 - Cause: at +2 dBm both input pairs of the DDA switch fully, in opposite directions, so only their small difference drives the Miller node. The output stage drifts towards the rail for as long as the level lasts, and coming back is slewed by that same small difference.
-- Fix so far: 7 kohm degeneration in both pairs (split tails), the Miller capacitor cut to 0.15 pF and the output sink kept at L = 4. OUT is now within a few mV of its level 25 ns after that step at tt (scratch run of the whole core). The creep at +2 dBm is still there at the corners with the highest conversion gain.
+- Fix so far: 7 kohm degeneration in both pairs (split tails), the Miller capacitor cut to 0.13 pF and the output sink kept at L = 4. OUT is now 10 mV above its level 24 ns after that step at tt (scratch run of the whole core). The creep at +2 dBm is still there at the corners with the highest conversion gain.
+
+## Comparator 7 still high with its input below the tap
+
+- Symptom: with OUT back at 1.300 V, 19 mV under tap 7, at the first clock after +2 dBm, T7 still read 1 (stepped.sp at tt).
+- Cause: the preamplifier had been driven 0.4 V over for four clocks. Its 52 kohm outputs recovered slowly, and as VIN fell its source node pulled the tap-side input down through the gate capacitance of the idle device, by 9 mV through the 10 kohm network.
+- Fix: preamplifier current doubled with 26 kohm loads, and 5 kohm input networks. At the same instant the preamplifier now reads 13 mV the right way (scratch run of the whole core).
 
 ## Supply bench stopped with a time step too small
 
 - Symptom: supply.sp at tt aborted at 210 ns, "timestep too small", at a clock edge.
 - Cause: a 20 ps step limit on the clock edges of the new flash.
 - Fix: the same 25 ps limit as the other whole-circuit benches.
+
+## Whole-circuit run over its CPU budget
+
+- Symptom: one 100-clock stepped run at tt took 599 s of CPU (make cpu), against a budget of 5 minutes.
+- Cause: a 25 ps step limit, 110,000 time points for 2.7 us.
+- Fix: an 80 ps limit on the stepped and ramp decks. At tt OUT at every sampling edge moved by 0.46 mV at most and no code changed (stepped.sp), and the seven ramp crossings came out the same to 0.01 dB (ramp.sp), against runs at 25 ps.
