@@ -25,7 +25,32 @@ A square-law NMOS detector turns the carrier's envelope into a DC shift, and a m
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/witlev.toml` on commit 2ae11aa, from the schematic with estimated wire loads; nothing is drawn or extracted yet, and no model exists yet. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff). The rows that still miss are listed, with their reasons, in signoff/pending.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Zero-signal output error, nominal devices | at most 8 mV | 1.85 mV | ff_hot | met |
+| Buffer input range (least Vds - Vdsat in the DDA) | at least 0 mV | -50 mV | ss_cold | missed |
+| Threshold-crossing error (ramp) | at most 2.5 dB | +2.87 dB | ss_hot | missed |
+| Comparator offset, worst of 30 mismatch samples | at most 20 mV | 12.5 mV | ss_cold | met |
+| Decision time at 10 mV overdrive | at most 3 ns | 0.65 ns | ss_hot | met |
+| Settling of a 6 dB step to 90% | at most 25 ns | 20.6 ns | ss_cold | met |
+| Supply current, ladder excluded | at most 0.9 mA | 0.44 mA | tt | met |
+| Stepped envelope, wrong codes | 0 clocks | 0 | tt | met |
+| Stepped envelope, misses | 0 clocks | 3 | ff_cold | missed |
+| Ramped envelope, misses | 0 clocks | 0 | all five | met |
+| DDA phase margin with the flash load | at least 60 deg | 64.3 deg | ff_hot | met |
+| Bias start-up after the supply ramp | at most 1000 ns | 616 ns | ss_cold | met |
+| Array kick on the trip points (own row) | at most 1.5 mV | 0.41 mV | tt | met |
+| Ripple at the DDA output (own row) | at most 3 mV | 0.20 mV | ss_hot | met |
+| Zero-signal error over 30 mismatch samples (own row) | at most 15 mV | 66.8 mV | tt | missed |
+| Offset sigma of the middle comparator (stretch) | at most 3 mV | 2.57 mV | ss_cold | met |
+| Wrong codes at 1.5 V (stretch) | 0 clocks | 4 | tt | missed |
+| Model agreement, logic bench, reset test, flow | | | | not built yet |
+
+The threshold error at each corner is +0.12 dB at tt, -1.62 dB at ss_cold, +2.87 dB at ss_hot, -2.30 dB at ff_cold and +1.99 dB at ff_hot (worst tap, sign of the crossing against nominal power). The conversion from input power to OUT is 595 mV/mW at tt, and the corner errors follow its spread, which is mostly with temperature.
+
+One 100-clock whole-circuit run at tt takes 174 s of CPU on one thread (`make cpu` on commit d460d90), inside the 5-minute budget.
 
 ## Running it
 

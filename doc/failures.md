@@ -72,7 +72,7 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 
 - Symptom: in stepped.sp at tt the first clock after +2 dBm to -1.8 dBm read code 7 (OUT 1.425 V against a 1.287 V level), and OUT crept for three clocks at +2 dBm.
 - Cause: at +2 dBm both input pairs of the DDA switch fully, in opposite directions, so only their small difference drives the Miller node. The output stage drifts towards the rail for as long as the level lasts, and coming back is slewed by that same small difference.
-- Fix so far: 7 kohm degeneration in both pairs (split tails), the Miller capacitor cut to 0.13 pF and the output sink kept at L = 4. OUT is now 10 mV above its level 24 ns after that step at tt (scratch run of the whole core). The creep at +2 dBm is still there at the corners with the highest conversion gain.
+- Fix so far: 7 kohm degeneration in both pairs (split tails), the Miller capacitor cut to 0.13 pF and the output sink kept at L = 4. OUT is now 10 mV above its level 24 ns after that step at tt (scratch run of the whole core). The creep at +2 dBm is still there at the corners with the highest conversion gain. At ff_cold (stepped.sp, commit 2ae11aa) OUT rises from 1.87 V to 1.93 V over the four clocks at +2 dBm, and a scratch rerun of the same deck with the amplifier's nodes saved shows the output device's gate falling by 100 mV over that time, so three clocks miss by up to 25 mV against the settled value. At ss_cold OUT sits at 1.57 V on the 1.6 V supply and is still 64 mV high on the second clock back at -1.82 dBm. Both come from the conversion gain's spread and stay open with it.
 
 ## Comparator 7 still high with its input below the tap
 
@@ -91,3 +91,9 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 - Symptom: one 100-clock stepped run at tt took 599 s of CPU (make cpu), against a budget of 5 minutes.
 - Cause: a 25 ps step limit, 110,000 time points for 2.7 us.
 - Fix: an 80 ps limit on the stepped and ramp decks. At tt OUT at every sampling edge moved by 0.46 mV at most and no code changed (stepped.sp), and the seven ramp crossings came out the same to 0.01 dB (ramp.sp), against runs at 25 ps.
+
+## 1000-clock ramp stopped by the sign-off time limit
+
+- Symptom: `make ramp-long` at ss_hot ended with "ngspice had not finished after 30 minutes".
+- Cause: the run is ten times the 100-clock ramp, about 30 minutes of CPU or more, and the sign-off command stops a deck after 30 minutes unless the bench says otherwise.
+- Fix: `minutes = 120` on that bench only. It is a make target and no row uses it.
