@@ -14,4 +14,4 @@ The run below is from the schematic at ss_hot (ss, 1.6 V, 85 C, low resistor and
 | 6 | -2.17 | +0.34 | +2.51 | +2.64 |
 | 7 | -1.50 | +1.03 | +2.53 | +2.61 |
 
-Every comparator crossed once and never toggled back, and the run had no misses in 1000 judged clocks. The slow ramp moves the crossings by -0.14 to +0.01 dB, so the 100-clock ramp reads the error about 0.1 dB high, within the plan's 0.09 dB share for reading between clocks and lag only at some taps. The error itself is the circuit's. Every tap stays above the specification's 2.5 dB limit at ss_hot, which is the detector's conversion gain being 2.6 dB low there (README, Results).
+Every comparator crossed once and never toggled back, and the run had no misses in 1000 judged clocks. Against the 100-clock ramp the slow ramp moves the errors by -0.14 to +0.01 dB. So the 100-clock ramp reads the error up to 0.14 dB high, which is more than the plan's 0.09 dB share for reading between clocks and path lag at four of the seven taps (1, 2, 5 and 6). Every tap stays above the specification's 2.5 dB limit at ss_hot, which is the detector's conversion gain being 2.6 dB low there (README, Results).
