@@ -48,7 +48,7 @@ All figures below come from one `signoff run signoff/witlev.toml` on commit 2ae1
 | Wrong codes at 1.5 V (stretch) | 0 clocks | 4 | tt | missed |
 | Model agreement, logic bench, reset test, flow | | | | not built yet |
 
-The threshold error at each corner is +0.12 dB at tt, -1.62 dB at ss_cold, +2.87 dB at ss_hot, -2.30 dB at ff_cold and +1.99 dB at ff_hot (worst tap, sign of the crossing against nominal power). The conversion from input power to OUT is 595 mV/mW at tt, and the corner errors follow its spread, which is mostly with temperature.
+The threshold error at each corner is +0.12 dB at tt, -1.62 dB at ss_cold, +2.87 dB at ss_hot, -2.30 dB at ff_cold and +1.99 dB at ff_hot (worst tap, sign of the crossing against nominal power). The conversion from input power to OUT is 595 mV/mW at tt, and the corner errors follow its spread, which is mostly with temperature. The 1000-clock ramp at ss_hot puts every tap between +2.51 and +2.73 dB (doc/ramp_long.md), so that miss is the circuit's and not the read-out's.
 
 One 100-clock whole-circuit run at tt takes 174 s of CPU on one thread (`make cpu` on commit d460d90), inside the 5-minute budget.
 
@@ -64,7 +64,7 @@ Build everything, run the measurement tests and run `signoff run` on each config
 
     make test
 
-Both commands install the two Python packages first. Other targets: `make cpu` times one 100-clock whole-circuit run on one thread, and `make ramp-long` runs a 1000-clock ramp at ss_hot.
+Both commands install the two Python packages first. Other targets: `make cpu` times one 100-clock whole-circuit run on one thread, and `make ramp-long` runs a 1000-clock ramp at ss_hot, whose last result is in doc/ramp_long.md.
 
 ## Layout of the repository
 
@@ -76,4 +76,4 @@ Both commands install the two Python packages first. Other targets: `make cpu` t
 | measure/ | Python measurement of the whole-circuit and settling records |
 | tests/ | pytest tests of measure/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, a copy of the locked limits, and the pending list |
-| doc/ | design review table, design failures, datasheet |
+| doc/ | design review table, design failures, datasheet, 1000-clock ramp record |
