@@ -1,42 +1,71 @@
 * witlev_dda: two-stage differential difference amplifier, OUT = REF + G (INP - INN)
 
-.subckt witlev_dda VDD VSS INP INN REF OUT IB
+.subckt witlev_dda VDD VSS INP INN REF REFH OUT IB
 
 * bias mirror
 XMN0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * signal pair, common tail, degenerated
-XMTA ta IB VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XRA1 ta sa1 VSS sky130_fd_pr__res_high_po W=1 L=76
-XRA2 ta sa2 VSS sky130_fd_pr__res_high_po W=1 L=76
-XMA1 y INP sa1 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMA2 x INN sa2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMTA ta IB VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+XRA1 ta sa1 VSS sky130_fd_pr__res_high_po W=1 L=17
+XRA2 ta sa2 VSS sky130_fd_pr__res_high_po W=1 L=17
+XMA1 y INP sa1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMA2 x INN sa2 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * feedback pair, one tail
-XMTB tb IB VSS VSS sky130_fd_pr__nfet_01v8 W=20.8 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMB1 y REF tb VSS sky130_fd_pr__nfet_01v8_lvt W=2.3 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 x fb tb VSS sky130_fd_pr__nfet_01v8_lvt W=2.3 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTB tb g1 VSS VSS sky130_fd_pr__nfet_01v8 W=26 L=2 nf=13 ad=3.48 as=4.06 pd=30.16 ps=35.18
+XMB1 y REF tb VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMB2 x fb tb VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* constant-overdrive reference
+XO1 g1 g1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XO2 g2 g2 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8
+XOP1 g1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XOP2 g2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* V0/2 between va and vb: a fixed share of REF less a PTAT/R share
+XOR1 REF va VSS sky130_fd_pr__res_high_po W=1 L=84
+XOR2 va vb VSS sky130_fd_pr__res_high_po W=1 L=60
+XOR3 vb VSS VSS sky130_fd_pr__res_high_po W=1 L=160
+XOMP pd IB VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XOPD pd pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOPS vb pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* loop amplifier, holds g1 - g2 at va - vb
+XOPT od pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOTD od od VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8
+XOTA ota od VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8
+XOTB otb od VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8
+XOQ1 om g1 ota VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOQ2 pg g2 ota VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOQ3 pg va otb VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOQ4 om vb otb VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOL1 om om VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOL2 pg om VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOC pg VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * mirror load
-XMP1 x x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMP2 y x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMP1 x x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMP2 y x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* output stage
-XMP3 OUT y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-XMT2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=4 nf=20 ad=23.2 as=25.5 pd=165 ps=181
+* output stage, twice a load
+XMP3 OUT y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMT2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+XMT3 OUT g1 VSS VSS sky130_fd_pr__nfet_01v8 W=26 L=2 nf=13 ad=3.48 as=4.06 pd=30.16 ps=35.18
 
 * Miller compensation
-XRZ y z VSS sky130_fd_pr__res_high_po W=1 L=16
+XRZ y z VSS sky130_fd_pr__res_high_po W=1 L=40
 XCC z OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 
-* divider, k = 1/7
-XRT1 OUT t1 VSS sky130_fd_pr__res_high_po W=1 L=10
-XRT2 t1 t2 VSS sky130_fd_pr__res_high_po W=1 L=10
-XRT3 t2 t3 VSS sky130_fd_pr__res_high_po W=1 L=10
-XRT4 t3 t4 VSS sky130_fd_pr__res_high_po W=1 L=10
-XRT5 t4 t5 VSS sky130_fd_pr__res_high_po W=1 L=10
-XRT6 t5 fb VSS sky130_fd_pr__res_high_po W=1 L=10
-XRB1 fb REF VSS sky130_fd_pr__res_high_po W=1 L=10
+* divider, k = 1/8
+XRD1 OUT d1 VSS sky130_fd_pr__res_high_po W=1 L=10
+XRD2 d1 d2 VSS sky130_fd_pr__res_high_po W=1 L=10
+XRD3 d2 d3 VSS sky130_fd_pr__res_high_po W=1 L=10
+XRD4 d3 d4 VSS sky130_fd_pr__res_high_po W=1 L=10
+XRD5 d4 d5 VSS sky130_fd_pr__res_high_po W=1 L=10
+XRD6 d5 d6 VSS sky130_fd_pr__res_high_po W=1 L=10
+XRD7 d6 fb VSS sky130_fd_pr__res_high_po W=1 L=10
+XRD8 fb REF VSS sky130_fd_pr__res_high_po W=1 L=10
 
 * estimated wire loads
 CWX x VSS 5f
