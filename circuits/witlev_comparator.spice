@@ -43,11 +43,4 @@ XM20 QB sp a2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 XM21 QB sp VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM22 QB Q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* estimated wire loads
-CW1 op VSS 1f
-CW2 on VSS 1f
-CW3 dp VSS 1f
-CW4 dn VSS 1f
-CW5 an VSS 3f
-CW6 ap VSS 3f
 .ends witlev_comparator

@@ -1,0 +1,264 @@
+# witlev_flash layout, drawn from the kit's device generators
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/witlev_flash.tcl
+
+drc off
+snap internal
+set out build/layout
+file mkdir $out
+
+# Every device sits in a row with m2 tracks in the channel below it (sources
+# and drains, reached by m1 stubs) and above it (gates). m3 risers join the
+# tracks of one net across channels. Track pitch 0.6, riser pitch 0.8.
+set pitch 0.6
+
+# geometry, um
+proc grid {v} { expr {round($v / 0.005)} }
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
+proc via2 {x y} { square m2 $x $y 0.19; square m3 $x $y 0.19; square via2 $x $y 0.14 }
+proc via3 {x y} { square m3 $x $y 0.21; square m4 $x $y 0.21; square via3 $x $y 0.16 }
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# kit device cells, one per size
+proc device {model args} {
+    global devices
+    set key "$model $args"
+    if {![info exists devices($key)]} {
+        set devices($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
+    }
+    return $devices($key)
+}
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x] [grid $y]
+}
+
+# One transistor, its diffusion's lower edge at yb, gate contact on top only
+proc mos {model w l x yb} {
+    set lift [expr {[string match p* $model] ? 0.18 : 0.155}]
+    place [device $model w $w l $l nf 1 guard 0 botc 0] $x [expr {$yb + $w / 2.0 + $lift}]
+}
+proc gate_pad {model w yb} {
+    expr {$yb + $w + ([string match p* $model] ? 0.32 : 0.275)}
+}
+
+# Substrate or well tap strip under a track, with m1 and vias to the track
+proc tap {kind x1 x2 y} {
+    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.12}] [expr {$y - 0.17}] [expr {$x2 - 0.12}] [expr {$y + 0.17}]
+    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.16}] [expr {$x2 - 0.1}] [expr {$y + 0.16}]
+    rect m2 [expr {$x1 + 0.1}] [expr {$y - 0.16}] [expr {$x2 - 0.1}] [expr {$y + 0.16}]
+    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.5} {set x [expr {$x + 2.0}]} { via1 $x $y }
+}
+
+# A block of rows. spec alternates
+#   channel NAME {gate nets of the row below | source and drain nets of the row above}
+#   row NAME {{model w l x left gate right} ...}
+# A net that a channel holds twice, for the gates below and for the sources
+# and drains above, is written NET.g in the gate part.
+# taps: {channel net kind}, risers: {net x channels ?low? ?high?},
+# full: channel,net tracks that span the block's width x1..x2.
+proc block {spec taps risers full x1 x2 tapx1 tapx2} {
+    global pitch track
+    array unset track
+    array unset reach
+
+    # heights
+    set y 0.0
+    set channels {}
+    foreach {kind name body} $spec {
+        if {$kind eq "channel"} {
+            set nets [lsearch -all -inline -not -exact $body |]
+            for {set i 0} {$i < [llength $nets]} {incr i} {
+                set track($name,[lindex $nets $i]) [expr {$y + 0.45 + $i * $pitch}]
+            }
+            set y [expr {$y + 0.45 + [llength $nets] * $pitch}]
+            lappend channels $name
+        } else {
+            set bottom($name) $y
+            set high 0
+            foreach device $body { set high [expr {max($high, [lindex $device 1])}] }
+            set y [expr {$y + $high + 0.45}]
+        }
+    }
+    set top $y
+
+    # devices and their stubs
+    set below ""
+    foreach {kind name body} $spec {
+        if {$kind eq "channel"} {
+            if {[info exists pending]} {
+                foreach {x ypad net} $pending {
+                    if {[info exists track($name,$net.g)]} { set net $net.g }
+                    set ytrack $track($name,$net)
+                    vwire m1 $x $ypad $ytrack 0.23
+                    via1 $x $ytrack
+                    lappend reach($name,$net) $x
+                }
+                unset pending
+            }
+            set below $name
+            continue
+        }
+        set yb $bottom($name)
+        foreach device $body {
+            lassign $device model w l x left gate right
+            mos $model $w $l $x $yb
+            set offset [expr {$l / 2.0 + 0.145}]
+            foreach {xs net} [list [expr {$x - $offset}] $left [expr {$x + $offset}] $right] {
+                set ytrack $track($below,$net)
+                vwire m1 $xs [expr {$yb + 0.1}] $ytrack 0.23
+                via1 $xs $ytrack
+                lappend reach($below,$net) $xs
+            }
+            lappend pending $x [gate_pad $model $w $yb] $gate
+        }
+    }
+
+    foreach item $taps {
+        lassign $item channel net kind
+        tap $kind $tapx1 $tapx2 $track($channel,$net)
+    }
+
+    foreach riser $risers {
+        lassign $riser net x list low high
+        set ys {}
+        foreach channel $list {
+            foreach name [list $net $net.g] {
+                if {![info exists track($channel,$name)]} continue
+                lappend ys $track($channel,$name)
+                via2 $x $track($channel,$name)
+                lappend reach($channel,$name) $x
+            }
+        }
+        if {$low ne ""} { lappend ys $low }
+        if {$high eq "top"} { lappend ys $top } elseif {$high ne ""} { lappend ys $high }
+        vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+    }
+
+    foreach key [array names track] {
+        if {$key in $full} {
+            hwire m2 $track($key) $x1 $x2 0.38
+        } elseif {[info exists reach($key)]} {
+            hwire m2 $track($key) [tcl::mathfunc::min {*}$reach($key)] [tcl::mathfunc::max {*}$reach($key)] 0.38
+        }
+    }
+    return $top
+}
+
+# Comparator
+# Preamplifier pair as a common-centroid quad in rows 2 and 3, StrongARM
+# mirrored about x = 0. The loads stand at the two edges.
+set comparator_rows {
+    channel c1 {| VSS ps}
+    row r1 {
+        {nfet_01v8 4 2 -5.4 VSS NB ps} {nfet_01v8 4 2 -1.8 ps NB VSS}
+        {nfet_01v8 4 2 1.8 VSS NB ps} {nfet_01v8 4 2 5.4 ps NB VSS}
+    }
+    channel c2 {NB | an ap ps}
+    row r2 {{nfet_01v8_lvt 5 1 -3 an INP ps} {nfet_01v8_lvt 5 1 3 ps INN ap}}
+    channel c3 {INP INN | ap an ps}
+    row r3 {{nfet_01v8_lvt 5 1 -3 ap INN ps} {nfet_01v8_lvt 5 1 3 ps INP an}}
+    channel c4 {INN INP | VSS dp tail dn}
+    row r4 {
+        {nfet_01v8_lvt 4 0.5 -3 dp ap tail} {nfet_01v8_lvt 2 0.15 0 tail CLK VSS}
+        {nfet_01v8_lvt 4 0.5 3 tail an dn}
+    }
+    channel c5 {ap CLK an | op dp on dn}
+    row r5 {{nfet_01v8_lvt 2 0.15 -3 op on dp} {nfet_01v8_lvt 2 0.15 3 dn op on}}
+    channel c6 {on op | VSS sp sn Q QB}
+    row r6 {
+        {nfet_01v8 0.5 0.15 -5.5 VSS QB Q} {nfet_01v8 0.5 0.15 -3.5 Q sn VSS}
+        {nfet_01v8 0.5 0.15 -1.5 VSS op sp} {nfet_01v8 0.5 0.15 1.5 sn on VSS}
+        {nfet_01v8 0.5 0.15 3.5 VSS sp QB} {nfet_01v8 0.5 0.15 5.5 QB Q VSS}
+    }
+    channel c7 {QB sn op.g on.g sp Q | VDD dp op on dn}
+    row r7 {
+        {pfet_01v8_lvt 1 0.35 -5.5 dp CLK VDD} {pfet_01v8_lvt 1 0.35 -3.5 VDD CLK op}
+        {pfet_01v8_lvt 1 0.5 -1.5 op on VDD} {pfet_01v8_lvt 1 0.5 1.5 VDD op on}
+        {pfet_01v8_lvt 1 0.35 3.5 on CLK VDD} {pfet_01v8_lvt 1 0.35 5.5 VDD CLK dn}
+    }
+    channel c8 {CLK on op | VDD sp sn a1 Q a2 QB}
+    row r8 {
+        {pfet_01v8 2 0.15 -5.5 Q sn a1} {pfet_01v8 2 0.15 -3.5 a1 QB VDD}
+        {pfet_01v8 1 0.15 -1.5 sp op VDD} {pfet_01v8 1 0.15 1.5 VDD on sn}
+        {pfet_01v8 2 0.15 3.5 VDD Q a2} {pfet_01v8 2 0.15 5.5 a2 sp QB}
+    }
+    channel c9 {op on QB sn Q sp | VDD}
+}
+set comparator_taps {{c1 VSS p} {c4 VSS p} {c6 VSS p} {c7 VDD n} {c8 VDD n} {c9 VDD n}}
+set comparator_risers {
+    {VSS -7.6 {c1 c4 c6}} {VSS 7.6 {c1 c4 c6}} {VDD -7.6 {c7 c8 c9}} {VDD 7.6 {c7 c8 c9}}
+    {ps 0 {c1 c2 c3}} {CLK 0 {c5 c8}}
+    {INP -0.8 {c3 c4} -3.5} {INN 0.8 {c3 c4} -3.5}
+    {an -1.6 {c2 c3 c5}} {ap 1.6 {c2 c3 c5}}
+    {dp -2.4 {c4 c5 c7}} {dn 2.4 {c4 c5 c7}}
+    {op -3.2 {c5 c6 c7 c8 c9}} {on 3.2 {c5 c6 c7 c8 c9}}
+    {sp -4.0 {c6 c7 c8 c9}} {sn 4.0 {c6 c7 c8 c9}}
+    {Q -4.8 {c6 c7 c8 c9} {} top} {QB 4.8 {c6 c7 c8 c9}}
+}
+set half_width 11.0
+
+proc comparator {} {
+    global comparator_rows comparator_taps comparator_risers half_width track
+    load comparator
+    set top [block $comparator_rows $comparator_taps $comparator_risers \
+                 {c1,VSS c2,NB c8,CLK c9,VDD} -$half_width $half_width -8.3 8.3]
+
+    # nwell over rows 7 and 8
+    rect nwell -8.6 [expr {$track(c7,VDD) - 0.5}] 8.6 [expr {$track(c9,VDD) + 0.5}]
+
+    # preamplifier loads, 26k, from the an and ap tracks in c2 up to VDD
+    set load [device res_high_po_0p35 w 0.5 l 38 guard 0]
+    set middle [expr {($track(c2,an) + $track(c9,VDD)) / 2.0}]
+    foreach {x net} {-10.2 an 10.2 ap} {
+        place $load $x $middle
+        vwire m1 $x $track(c2,$net) [expr {$middle - 20.0}] 0.4
+        vwire m1 $x $track(c9,VDD) [expr {$middle + 20.0}] 0.4
+        via1 $x $track(c2,$net)
+        via1 $x $track(c9,VDD)
+        hwire m2 $track(c2,$net) $x [expr {$x < 0 ? -3.6 : 3.6}] 0.38
+    }
+    return $top
+}
+
+# A port's label sits on a patch of its metal drawn in the labelling cell
+# itself, since Magic drops a label whose layer only a subcell holds.
+proc label_at {name layer x y} {
+    square $layer $x $y 0.15
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+}
+
+# comparator alone, with its ports, for checking it as a cell of its own
+set comparator_top [comparator]
+if {[info exists env(SHOW)]} { foreach key [lsort [array names track]] { puts "TRACK $key $track($key)" } }
+load witlev_comparator
+place comparator 0 0
+label_at VDD m2 0 $track(c9,VDD)
+label_at VSS m2 0 $track(c1,VSS)
+label_at CLK m2 0 $track(c8,CLK)
+label_at NB m2 0 $track(c2,NB)
+label_at INP m3 -0.8 -3.4
+label_at INN m3 0.8 -3.4
+label_at Q m3 -4.8 [expr {$comparator_top - 0.1}]
+gds write $out/witlev_comparator.gds
+
+quit -noprompt
