@@ -6,13 +6,20 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STEPPED_TT = build/signoff/witlev.sim.stepped/spec/stepped/tt
 
-.PHONY: all deps run test pytest signoff cpu ramp-long clean
+.PHONY: all deps layout run test pytest signoff cpu ramp-long clean
 
 all: build/witlev_mode.vvp
 
 # Python packages that the measurement code and its tests import
 deps:
 	$(PYTHON) -m pip install --quiet numpy pytest
+
+# witlev_flash drawn by its Magic script, into build/layout
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/witlev_flash.tcl > build/layout/magic.log 2>&1 < /dev/null
+	test -s build/layout/witlev_flash.gds
 
 build/witlev_mode.vvp: rtl/witlev_mode.sv
 	mkdir -p build

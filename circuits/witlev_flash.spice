@@ -7,7 +7,12 @@
 XL VSS VREFL VREFH tap1 tap2 tap3 tap4 tap5 tap6 tap7 witlev_ladder
 
 * preamplifier bias, about 8 uA at tt 1.8 V
-XRB VDD nb VSS sky130_fd_pr__res_high_po W=0.35 L=140 $ 140k: the current goes as 1/R, so the 52k loads keep a 0.2 V drop
+* 140k in five strips: the current goes as 1/R, so the 26k loads keep a 0.2 V drop
+XRB1 VDD rb1 VSS sky130_fd_pr__res_high_po W=0.35 L=27.225 $ 27.225: five strips with their heads equal one L=140 strip
+XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po W=0.35 L=27.225
+XRB3 rb2 rb3 VSS sky130_fd_pr__res_high_po W=0.35 L=27.225
+XRB4 rb3 rb4 VSS sky130_fd_pr__res_high_po W=0.35 L=27.225
+XRB5 rb4 nb VSS sky130_fd_pr__res_high_po W=0.35 L=27.225
 XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XCB nb VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF holds the tails' gates against the clock's coupling
 
@@ -56,16 +61,4 @@ X5 VDD VSS in5 ref5 clki nb T5 witlev_comparator
 X6 VDD VSS in6 ref6 clki nb T6 witlev_comparator
 X7 VDD VSS in7 ref7 clki nb T7 witlev_comparator
 
-* estimated wire loads
-* VIN and the clock run along the row of seven, 150 um each; taps are short
-CWV VIN VSS 20f
-CWC clki VSS 20f
-CWB nb VSS 10f
-CWT1 tap1 VSS 3f
-CWT2 tap2 VSS 3f
-CWT3 tap3 VSS 3f
-CWT4 tap4 VSS 3f
-CWT5 tap5 VSS 3f
-CWT6 tap6 VSS 3f
-CWT7 tap7 VSS 3f
 .ends witlev_flash

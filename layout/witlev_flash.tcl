@@ -65,32 +65,33 @@ proc tap {kind x1 x2 y} {
     rect viali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
     rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.16}] [expr {$x2 - 0.1}] [expr {$y + 0.16}]
     rect m2 [expr {$x1 + 0.1}] [expr {$y - 0.16}] [expr {$x2 - 0.1}] [expr {$y + 0.16}]
-    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.5} {set x [expr {$x + 2.0}]} { via1 $x $y }
+    via1 [expr {$x1 + 0.4}] $y
+    via1 [expr {$x2 - 0.4}] $y
 }
 
 # A block of rows. spec alternates
 #   channel NAME {gate nets of the row below | source and drain nets of the row above}
 #   row NAME {{model w l x left gate right} ...}
 # A net that a channel holds twice, for the gates below and for the sources
-# and drains above, is written NET.g in the gate part.
+# and drains above, is written NET.g in the gate part, and "-" leaves a slot
+# free. Heights come from frame, so that blocks built on one frame abut with
+# their full-width tracks in line.
 # taps: {channel net kind}, risers: {net x channels ?low? ?high?},
 # full: channel,net tracks that span the block's width x1..x2.
-proc block {spec taps risers full x1 x2 tapx1 tapx2} {
+proc block {spec frame taps risers full x1 x2 tapx1 tapx2} {
     global pitch track
     array unset track
     array unset reach
 
     # heights
     set y 0.0
-    set channels {}
-    foreach {kind name body} $spec {
+    foreach {kind name body} $frame {
         if {$kind eq "channel"} {
-            set nets [lsearch -all -inline -not -exact $body |]
-            for {set i 0} {$i < [llength $nets]} {incr i} {
-                set track($name,[lindex $nets $i]) [expr {$y + 0.45 + $i * $pitch}]
+            set count [llength [lsearch -all -inline -not -exact $body |]]
+            for {set i 0} {$i < $count} {incr i} {
+                set slot($name,$i) [expr {$y + 0.45 + $i * $pitch}]
             }
-            set y [expr {$y + 0.45 + [llength $nets] * $pitch}]
-            lappend channels $name
+            set y [expr {$y + 0.45 + $count * $pitch}]
         } else {
             set bottom($name) $y
             set high 0
@@ -99,6 +100,14 @@ proc block {spec taps risers full x1 x2 tapx1 tapx2} {
         }
     }
     set top $y
+    foreach {kind name body} $spec {
+        if {$kind ne "channel"} continue
+        set i 0
+        foreach net [lsearch -all -inline -not -exact $body |] {
+            if {$net ne "-"} { set track($name,$net) $slot($name,$i) }
+            incr i
+        }
+    }
 
     # devices and their stubs
     set below ""
@@ -219,16 +228,16 @@ set half_width 11.0
 proc comparator {} {
     global comparator_rows comparator_taps comparator_risers half_width track
     load comparator
-    set top [block $comparator_rows $comparator_taps $comparator_risers \
-                 {c1,VSS c2,NB c8,CLK c9,VDD} -$half_width $half_width -8.3 8.3]
+    set top [block $comparator_rows $comparator_rows $comparator_taps $comparator_risers \
+                 {c1,VSS c2,NB c8,CLK c9,VDD} -$half_width $half_width -8.0 8.0]
 
     # nwell over rows 7 and 8
-    rect nwell -8.6 [expr {$track(c7,VDD) - 0.5}] 8.6 [expr {$track(c9,VDD) + 0.5}]
+    rect nwell -8.3 [expr {$track(c7,VDD) - 0.5}] 8.3 [expr {$track(c9,VDD) + 0.5}]
 
     # preamplifier loads, 26k, from the an and ap tracks in c2 up to VDD
     set load [device res_high_po_0p35 w 0.5 l 38 guard 0]
     set middle [expr {($track(c2,an) + $track(c9,VDD)) / 2.0}]
-    foreach {x net} {-10.2 an 10.2 ap} {
+    foreach {x net} {-9.6 an 9.6 ap} {
         place $load $x $middle
         vwire m1 $x $track(c2,$net) [expr {$middle - 20.0}] 0.4
         vwire m1 $x $track(c9,VDD) [expr {$middle + 20.0}] 0.4
@@ -241,24 +250,192 @@ proc comparator {} {
 
 # A port's label sits on a patch of its metal drawn in the labelling cell
 # itself, since Magic drops a label whose layer only a subcell holds.
+# Input networks below the comparator, the VIN side left and the tap side
+# right, drawn as one shape moved across. The VIN bus runs at y = -22.
+proc slice {} {
+    load slice
+    place comparator 0 0
+    set resistor [device res_high_po_0p35 w 1 l 15 guard 0]
+    set capacitor [device cap_mim_m3_1 w 4 l 4]
+    foreach side {-1 1} {
+        set xr [expr {9.5 * $side}]
+        set xc [expr {4.5 * $side}]
+        set xplate [expr {$xc - 0.73}]
+        set xground [expr {$xc + 1.5}]
+
+        # node from resistor and top plate to the preamplifier riser
+        place $resistor $xr -12.0
+        via1 $xr -3.5
+        hwire m2 -3.5 $xr [expr {0.8 * $side}] 0.38
+        via2 [expr {0.8 * $side}] -3.5
+        place $capacitor $xc -8.0
+        vwire m4 $xplate -8.0 -4.3 0.4
+        via3 $xplate -4.3
+        vwire m3 $xplate -4.3 -3.5 0.42
+        via2 $xplate -3.5
+
+        # bottom plate up to VSS
+        vwire m3 $xground -6.0 0.45 0.4
+        via2 $xground 0.45
+
+        # far end down through m3, on the bus for VIN and past it for the tap
+        via1 $xr -20.5
+        via2 $xr -20.5
+        vwire m3 $xr -20.5 -22.0 0.3
+    }
+    via2 -9.5 -22.0
+    hwire m2 -22.0 -11 11 0.38
+}
+
+# Bias and clock buffer column, on the comparator's frame so that VSS, NB,
+# the clock and VDD run on through the row.
+set bias_rows {
+    channel c1 {| VSS NB}
+    row r1 {{nfet_01v8 4 2 -1.8 VSS NB NB} {nfet_01v8 4 2 1.8 NB NB VSS}}
+    channel c2 {NB | VSS clkb clki}
+    row r2 {
+        {nfet_01v8 2 0.15 -3.6 VSS CLK clkb}
+        {nfet_01v8 4 0.15 -1.2 clki clkb VSS} {nfet_01v8 4 0.15 1.2 VSS clkb clki}
+    }
+    channel c3 {CLK clkb | - - -}
+    row r3 {}
+    channel c4 {- - | - - - -}
+    row r4 {}
+    channel c5 {- - - | - - - -}
+    row r5 {}
+    channel c6 {- - | - - - - -}
+    row r6 {}
+    channel c7 {- - - - - - | - - - - -}
+    row r7 {}
+    channel c8 {clki.g - - | VDD clkb clki}
+    row r8 {
+        {pfet_01v8 2 0.15 -5.4 clkb CLK VDD} {pfet_01v8 2 0.15 -4.2 VDD CLK clkb}
+        {pfet_01v8 2 0.15 -3.0 clki clkb VDD} {pfet_01v8 2 0.15 -1.8 VDD clkb clki}
+        {pfet_01v8 2 0.15 -0.6 clki clkb VDD} {pfet_01v8 2 0.15 0.6 VDD clkb clki}
+        {pfet_01v8 2 0.15 1.8 clki clkb VDD} {pfet_01v8 2 0.15 3.0 VDD clkb clki}
+        {pfet_01v8 2 0.15 4.2 clki clkb VDD} {pfet_01v8 2 0.15 5.4 VDD clkb clki}
+    }
+    channel c9 {clkb CLK - - - - | VDD}
+}
+set bias_taps {{c1 VSS p} {c2 VSS p} {c8 VDD n} {c9 VDD n}}
+set bias_risers {
+    {NB -6.0 {c1 c2}} {VSS 7.6 {c1 c2}} {VDD 7.6 {c8 c9}}
+    {CLK -6.8 {c3 c9}} {clkb 6.0 {c2 c3 c8 c9}} {clki 6.8 {c2 c8}}
+}
+
+proc bias {} {
+    global bias_rows comparator_rows bias_taps bias_risers track
+    load bias
+    block $bias_rows $comparator_rows $bias_taps $bias_risers \
+        {c1,VSS c2,NB c8,clki.g c9,VDD} -16.5 11 -6.0 8.3
+    rect nwell -6.3 [expr {$track(c8,VDD) - 0.5}] 8.6 [expr {$track(c9,VDD) + 0.5}]
+    set clock_port $track(c9,CLK)
+
+    # 140k in five strips from VDD down to NB
+    set strip [device res_high_po_0p35 w 0.35 l 27.225 guard 0]
+    set low $track(c2,NB)
+    set high [expr {$low + 29.225}]
+    for {set i 0} {$i < 5} {incr i} {
+        set x [expr {-15.6 + 2.0 * $i}]
+        place $strip $x [expr {($low + $high) / 2.0}]
+        if {$i % 2 == 0 && $i < 4} { hwire m1 $low $x [expr {$x + 2.0}] 0.3 }
+        if {$i % 2 == 1} { hwire m1 $high $x [expr {$x + 2.0}] 0.3 }
+    }
+    via1 -7.6 $low
+    vwire m1 -15.6 $high $track(c9,VDD) 0.3
+    via1 -15.6 $track(c9,VDD)
+
+    # 0.2 pF on NB below the column
+    place [device cap_mim_m3_1 w 10 l 10] 0 -10.0
+    vwire m4 -0.73 -10.0 -2.5 0.4
+    via3 -0.73 -2.5
+    vwire m3 -0.73 -2.5 $track(c2,NB) 0.42
+    via2 -0.73 $track(c2,NB)
+    vwire m3 3.5 -6.0 $track(c1,VSS) 0.4
+    via2 3.5 $track(c1,VSS)
+}
+
+# Ladder: strip positions 0 to 17 under comparator 4, dummies at 0 and 17.
+# Segment k is split between positions k and 17 - k, so every segment has
+# its centroid in the middle of the row. Segment 1's trim is the strip at
+# position 1 and segment 8's the strip at position 9.
+set unit 2.38
+set strip_pitch 3.5
+set ladder_x 88.0
+proc ladder {} {
+    global unit strip_pitch ladder_x
+    set ycentre -31.6
+    set length [dict create 1 2.29 9 2.48]
+    for {set p 0} {$p <= 17} {incr p} {
+        set x [expr {$ladder_x + ($p - 8.5) * $strip_pitch}]
+        set l [expr {[dict exists $length $p] ? [dict get $length $p] : $unit}]
+        place [device res_high_po_0p35 w 2 l $l guard 0] $x $ycentre
+        set ytop [expr {$ycentre + $l / 2.0 + 1.0}]
+        set ybottom [expr {$ycentre - $l / 2.0 - 1.0}]
+        if {$p == 0 || $p == 17} {
+            # dummy, both ends on the ladder's own end
+            set xo [expr {$p == 0 ? $x - 1.6 : $x + 1.6}]
+            hwire m1 $ytop $x $xo 0.4
+            vwire m1 $xo $ytop $ybottom 0.4
+            hwire m1 $ybottom $x $xo 0.4
+            set node [expr {$p == 0 ? 0 : 8}]
+        } elseif {$p <= 8} {
+            set link $p
+            set node [expr {$p - 1}]
+        } else {
+            set link [expr {17 - $p}]
+            set node [expr {17 - $p}]
+        }
+        if {$p > 0 && $p < 17} {
+            set y [expr {-23.5 - 0.6 * ($link - 1)}]
+            vwire m1 $x $ytop $y 0.4
+            via1 $x $y
+            lappend reach(link$link) $x
+        }
+        set y [expr {-35.5 - 0.6 * $node}]
+        vwire m1 $x $ybottom $y 0.4
+        via1 $x $y
+        lappend reach($node) $x
+    }
+
+    # taps up to the comparators' reference networks
+    for {set k 1} {$k <= 7} {incr k} {
+        set x [expr {22.0 * $k + 9.5}]
+        set y [expr {-35.5 - 0.6 * $k}]
+        via2 $x $y
+        vwire m3 $x $y -22.0 0.3
+        lappend reach($k) $x
+    }
+    foreach key [array names reach] {
+        set y [expr {[string match link* $key] ? -23.5 - 0.6 * ([string range $key 4 end] - 1) : -35.5 - 0.6 * $key}]
+        hwire m2 $y [tcl::mathfunc::min {*}$reach($key)] [tcl::mathfunc::max {*}$reach($key)] 0.38
+    }
+}
+
 proc label_at {name layer x y} {
     square $layer $x $y 0.15
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $name c $layer
 }
 
-# comparator alone, with its ports, for checking it as a cell of its own
 set comparator_top [comparator]
-if {[info exists env(SHOW)]} { foreach key [lsort [array names track]] { puts "TRACK $key $track($key)" } }
-load witlev_comparator
-place comparator 0 0
-label_at VDD m2 0 $track(c9,VDD)
-label_at VSS m2 0 $track(c1,VSS)
-label_at CLK m2 0 $track(c8,CLK)
-label_at NB m2 0 $track(c2,NB)
-label_at INP m3 -0.8 -3.4
-label_at INN m3 0.8 -3.4
-label_at Q m3 -4.8 [expr {$comparator_top - 0.1}]
-gds write $out/witlev_comparator.gds
+slice
+bias
+
+# whole block
+load witlev_flash
+place bias 0 0
+for {set k 1} {$k <= 7} {incr k} { place slice [expr {22.0 * $k}] 0 }
+ladder
+label_at VSS m2 -16 $track(c1,VSS)
+label_at VDD m2 -16 $track(c9,VDD)
+label_at CLK m3 -6.8 [expr {$track(c9,CLK) - 0.5}]
+label_at VIN m2 12 -22.0
+label_at VREFL m2 [expr {$ladder_x - 7.5 * $strip_pitch}] -35.5
+label_at VREFH m2 [expr {$ladder_x + 0.5 * $strip_pitch}] [expr {-35.5 - 0.6 * 8}]
+for {set k 1} {$k <= 7} {incr k} {
+    label_at T$k m3 [expr {22.0 * $k - 4.8}] [expr {$comparator_top - 0.2}]
+}
+gds write $out/witlev_flash.gds
 
 quit -noprompt
