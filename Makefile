@@ -34,7 +34,7 @@ run: deps all
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: deps all pytest signoff

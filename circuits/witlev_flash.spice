@@ -7,6 +7,10 @@
 XL VSS VREFL VREFH tap1 tap2 tap3 tap4 tap5 tap6 tap7 witlev_ladder
 
 * preamplifier bias, about 8 uA at tt 1.8 V
+* The tails follow VDD through 140k, 13 uA at 1.6 V and 18 uA at 1.98 V (tt, 27 C).
+* The preamplifier's gain then rises from 3.2 to 4.1 and its loads' drop from 0.17 to 0.24 V,
+* so the StrongARM's inputs stay near VDD and the offset and decision rows, held at 1.6 V,
+* see the least gain and current.
 * 140k in five strips: the current goes as 1/R, so the 26k loads keep a 0.2 V drop
 XRB1 VDD rb1 VSS sky130_fd_pr__res_high_po W=0.35 L=27.225 $ 27.225: five strips with their heads equal one L=140 strip
 XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po W=0.35 L=27.225
