@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STEPPED_TT = build/signoff/witlev.sim.stepped/spec/stepped/tt
 
-.PHONY: all deps layout run test pytest signoff cpu ramp-long clean
+.PHONY: all deps layout layout-png run test pytest signoff cpu ramp-long clean
 
 all: build/witlev_mode.vvp
 
@@ -20,6 +20,10 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/witlev_flash.tcl > build/layout/magic.log 2>&1 < /dev/null
 	test -s build/layout/witlev_flash.gds
+
+# picture of the drawn flash, committed as doc/witlev_flash_layout.png
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/witlev_flash_png.py build/layout/witlev_flash.gds doc/witlev_flash_layout.png
 
 build/witlev_mode.vvp: rtl/witlev_mode.sv
 	mkdir -p build
