@@ -181,30 +181,30 @@ set comparator_rows {
         {nfet_01v8 4 2 -5.4 VSS NB ps} {nfet_01v8 4 2 -1.8 ps NB VSS}
         {nfet_01v8 4 2 1.8 VSS NB ps} {nfet_01v8 4 2 5.4 ps NB VSS}
     }
-    channel c2 {NB | an ap ps}
+    channel c2 {NB | ps an ap}
     row r2 {{nfet_01v8_lvt 5 1 -3 an INP ps} {nfet_01v8_lvt 5 1 3 ps INN ap}}
-    channel c3 {INP INN | ap an ps}
+    channel c3 {INP INN | ps ap an}
     row r3 {{nfet_01v8_lvt 5 1 -3 ap INN ps} {nfet_01v8_lvt 5 1 3 ps INP an}}
-    channel c4 {INN INP | VSS dp tail dn}
+    channel c4 {INN INP - | VSS - dp tail dn}
     row r4 {
         {nfet_01v8_lvt 4 0.5 -3 dp ap tail} {nfet_01v8_lvt 2 0.15 0 tail CLK VSS}
         {nfet_01v8_lvt 4 0.5 3 tail an dn}
     }
     channel c5 {ap CLK an | op dp on dn}
     row r5 {{nfet_01v8_lvt 2 0.15 -3 op on dp} {nfet_01v8_lvt 2 0.15 3 dn op on}}
-    channel c6 {on op | VSS sp sn Q QB}
+    channel c6 {on op - | VSS - sp sn Q QB}
     row r6 {
         {nfet_01v8 0.5 0.15 -5.5 VSS QB Q} {nfet_01v8 0.5 0.15 -3.5 Q sn VSS}
         {nfet_01v8 0.5 0.15 -1.5 VSS op sp} {nfet_01v8 0.5 0.15 1.5 sn on VSS}
         {nfet_01v8 0.5 0.15 3.5 VSS sp QB} {nfet_01v8 0.5 0.15 5.5 QB Q VSS}
     }
-    channel c7 {QB sn op.g on.g sp Q | VDD dp op on dn}
+    channel c7 {QB sn op.g on.g sp Q - | VDD - dp op on dn}
     row r7 {
         {pfet_01v8_lvt 1 0.35 -5.5 dp CLK VDD} {pfet_01v8_lvt 1 0.35 -3.5 VDD CLK op}
         {pfet_01v8_lvt 1 0.5 -1.5 op on VDD} {pfet_01v8_lvt 1 0.5 1.5 VDD op on}
         {pfet_01v8_lvt 1 0.35 3.5 on CLK VDD} {pfet_01v8_lvt 1 0.35 5.5 VDD CLK dn}
     }
-    channel c8 {CLK on op | VDD sp sn a1 Q a2 QB}
+    channel c8 {CLK on op - | VDD - sp sn a1 Q a2 QB}
     row r8 {
         {pfet_01v8 2 0.15 -5.5 Q sn a1} {pfet_01v8 2 0.15 -3.5 a1 QB VDD}
         {pfet_01v8 1 0.15 -1.5 sp op VDD} {pfet_01v8 1 0.15 1.5 VDD on sn}
