@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STEPPED_TT = build/signoff/witlev.sim.stepped/spec/stepped/tt
 
-.PHONY: all deps run test pytest signoff cpu ramp-long clean
+.PHONY: all deps run test pytest signoff cpu ramp-long mismatch-groups clean
 
 all: build/witlev_mode.vvp
 
@@ -41,6 +41,11 @@ cpu: all
 # 1000-clock ramp at ss_hot, recorded in doc/ramp_long.md
 ramp-long: all
 	$(SIGNOFF) sim signoff/witlev.toml ramp_long --corner ss_hot
+
+# zero-signal error with mismatch on one group of devices at a time, 30 samples
+# at tt for each group, one group after another
+mismatch-groups:
+	tclsh scripts/mismatch_groups.tcl
 
 clean:
 	rm -rf build

@@ -1,0 +1,150 @@
+#!/usr/bin/env tclsh
+# Zero-signal error at OUT with mismatch on one group of devices at a time
+
+# A device takes the first group whose subcircuit:instance pattern it matches.
+set groups {
+    detector {witlev_det:*}
+    signal   {witlev_dda:XMA* witlev_dda:XMTA* witlev_dda:XRA* witlev_dda:XRSA*}
+    feedback {witlev_dda:XMB* witlev_dda:XMTB* witlev_dda:XRSB* witlev_dda:XO*}
+    rest     {*:*}
+}
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
+set samples 30
+
+proc group_of {subcircuit instance} {
+    foreach {name patterns} $::groups {
+        foreach pattern $patterns {
+            lassign [split $pattern :] cell device
+            if {[string match -nocase $cell $subcircuit] && [string match -nocase $device $instance]} {
+                return $name
+            }
+        }
+    }
+    return ""
+}
+
+# The kit divides every mismatch term by sqrt(l*w*mult) and uses mult for
+# nothing else, so mult=1e12 removes a device's mismatch and nothing more.
+proc quiet_others {folder keep} {
+    set count 0
+    foreach path [glob -directory [file join $folder circuits] *.spice] {
+        set handle [open $path]
+        set lines [split [read $handle] \n]
+        close $handle
+        set subcircuit ""
+        set out {}
+        foreach line $lines {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+                set subcircuit $name
+            } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+                set subcircuit ""
+            } elseif {[regexp -nocase {^\s*(x\S+)\s.*\ssky130_fd_pr__\S+} $line -> instance]} {
+                set group [group_of $subcircuit $instance]
+                if {$group eq $keep || $keep eq "all"} {
+                    incr count
+                } else {
+                    regexp {^(.*?)(\s\$.*)?$} $line -> device comment
+                    regsub -nocase {\s+mult=\S+} $device "" device
+                    set line "$device mult=1e12$comment"
+                }
+            }
+            lappend out $line
+        }
+        set handle [open $path w]
+        puts -nonewline $handle [join $out \n]
+        close $handle
+    }
+    return $count
+}
+
+proc run_group {group} {
+    global root signoff samples
+    set folder [file join $root build mismatch $group]
+    file delete -force $folder
+    file mkdir $folder
+    foreach item {circuits benches measure rtl signoff Makefile} {
+        file copy [file join $root $item] $folder
+    }
+    set devices [quiet_others $folder $group]
+    if {$group ne "all" && $devices == 0} {
+        error "group $group matches no kit device"
+    }
+
+    # signoff exits 1 when the row is missed, so each sample's figure is checked instead
+    cd $folder
+    set status [catch {exec {*}$signoff sim signoff/witlev.toml zero --corner tt --out build/zero >& zero.log}]
+    cd $root
+    set errors {}
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        set log [file join $folder build zero spec zero tt_sample_$sample run.log]
+        if {[catch {open $log} handle]} {
+            error "$group: no log for sample $sample (see $folder/zero.log)"
+        }
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^signed_error_mv = (\S+)$} $text -> value] || ![string is double -strict $value]} {
+            error "$group: no signed_error_mv in $log"
+        }
+        lappend errors $value
+    }
+    return [list $devices $errors]
+}
+
+proc sigma {values} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+proc worst {values} {
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    return $largest
+}
+
+# Groups to run: the arguments, else every group and the run with all of them
+set names [dict keys $groups]
+set chosen [expr {$argc ? $argv : [concat $names all]}]
+foreach group $chosen {
+    if {$group ni $names && $group ne "all"} {
+        puts stderr "unknown group $group"
+        exit 1
+    }
+}
+
+set commit [exec git -C $root rev-parse --short HEAD]
+set dirty [expr {[exec git -C $root status --porcelain -- circuits] ne "" ? " with changes" : ""}]
+set rows {}
+set squares 0.0
+foreach group $chosen {
+    puts "$group: $samples samples at tt"
+    if {[catch {run_group $group} result]} {
+        puts stderr $result
+        exit 1
+    }
+    lassign $result devices errors
+    set spread [sigma $errors]
+    lappend rows [format "| %s | %d | %.2f | %.2f |" $group $devices $spread [worst $errors]]
+    if {$group ne "all"} {
+        set squares [expr {$squares + $spread ** 2}]
+    }
+}
+
+set table [list \
+    "Zero-signal error at OUT, schematic, tt, $samples samples, commit $commit$dirty" "" \
+    "| Group | Devices with mismatch | Sigma (mV) | Worst (mV) |" \
+    "|---|---|---|---|" {*}$rows]
+if {[llength [lsearch -all -inline -not $chosen all]] > 1} {
+    lappend table [format "| root sum of squares of the groups | | %.2f | |" [expr {sqrt($squares)}]]
+}
+set handle [open [file join $root build mismatch table.md] w]
+puts $handle [join $table \n]
+close $handle
+puts [join $table \n]
