@@ -3,24 +3,33 @@
 .subckt witlev_det VDD VSS RFIN IB DET REP
 
 * gate bias copy
-XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter width: 5 uA in, about 24 uA in each of XMD and XMR
-XCB IB VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF: the carrier leaking back through XRGD would be rectified by XMB
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a tenth of each side's width: 5 uA in, about 60 uA in each side
+XCB IB VSS sky130_fd_pr__cap_mim_m3_1 W=13.2 L=13.2 $ 0.35 pF: the carrier leaking back through XRGD would be rectified by XMB
 
-* gate networks, equal on both sides
-XRGD IB gdet VSS sky130_fd_pr__res_high_po W=0.69 L=5 $ 2.5k: the gate settles in 5 ns after a step of the rectified gate current
-XRGR IB grep VSS sky130_fd_pr__res_high_po W=0.69 L=5
-XCC RFIN gdet sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF: 6% loss against Cgs, 60 MHz corner with XRGD
-XCR grep VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ replica gate sees the same capacitance
+* gate networks
+* The replica's gate gets a small capacitor and a large resistor with the same
+* time constant as the detector's gate. Every gate capacitor charges from the
+* 5 uA of IB at power-up, so a full copy of XCC would only slow start-up.
+XRGD IB gdet VSS sky130_fd_pr__res_high_po W=0.69 L=2.3 $ 1.5k: 4 ns with XCC; at 2.5k the square law sagged by 3% at -1.5 dBm
+XRGR IB grep VSS sky130_fd_pr__res_high_po W=0.69 L=14 $ 7k: 4 ns with XCR
+XCC RFIN gdet sky130_fd_pr__cap_mim_m3_1 W=35.3 L=35.3 $ 2.5 pF: 6% loss against the gates, 40 MHz corner with XRGD
+XCR grep VSS sky130_fd_pr__cap_mim_m3_1 W=14.1 L=14.1 $ 0.4 pF
 
 * detector and replica
-XMD ndet gdet VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/2 at 4 uA/sq: square law within 1% up to -1.5 dBm
-XMR nrep grep VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Three 5/2 units a side give 30 um2 against the threshold mismatch and stay in
+* the model bin of the 6/2 device that the conversion was first set with.
+XMD1 ndet gdet VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 uA/sq: square law within 1% up to -1.5 dBm
+XMD2 ndet gdet VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD3 ndet gdet VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR1 nrep grep VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR2 nrep grep VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR3 nrep grep VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * drain loads and first pole
-XRLD VDD ndet VSS sky130_fd_pr__res_high_po W=1 L=34.5 $ 11.6k: 0.28 V drop at typical
-XRLR VDD nrep VSS sky130_fd_pr__res_high_po W=1 L=34.5
-XCDD ndet VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.1 pF: 1.2 ns with the load, first pole on the 850 MHz ripple
-XCDR nrep VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XRLD VDD ndet VSS sky130_fd_pr__res_high_po W=6 L=84.4 $ 4.64k: 0.28 V drop at typical, 6 um wide for 0.09% matching
+XRLR VDD nrep VSS sky130_fd_pr__res_high_po W=6 L=84.4
+XCDD ndet VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF: 1.1 ns with the load, first pole on the 850 MHz ripple
+XCDR nrep VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * smoothing
 XRSD ndet DET VSS sky130_fd_pr__res_high_po W=1 L=45 $ 15k: 1.8 ns with XCSD and the amplifier gate
