@@ -33,9 +33,9 @@ XOPS vb pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=1
 
 * loop amplifier, holds g1 - g2 at va - vb
 XOPT od pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XOTD od od VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8
-XOTA ota od VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8
-XOTB otb od VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8
+XOTD od od VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8 ad=9.28 as=10.44 pd=73.3 ps=82.5
+XOTA ota od VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8 ad=9.28 as=10.44 pd=73.3 ps=82.5
+XOTB otb od VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8 ad=9.28 as=10.44 pd=73.3 ps=82.5
 XOQ1 om g1 ota VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOQ2 pg g2 ota VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOQ3 pg va otb VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -45,11 +45,11 @@ XOL2 pg om VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8
 XOC pg VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * mirror load
-XMP1 x x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMP2 y x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMP1 x x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XMP2 y x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * output stage, twice a load
-XMP3 OUT y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMP3 OUT y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 XMT2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 XMT3 OUT g1 VSS VSS sky130_fd_pr__nfet_01v8 W=26 L=2 nf=13 ad=3.48 as=4.06 pd=30.16 ps=35.18
 
