@@ -16,8 +16,7 @@ xbias VDD 0 IB_DET IB_DDA witlev_bias
 rterm rfin 0 50
 vrefl_src vrefl 0 0.90
 xdet VDD 0 rfin IB_DET det rep witlev_det
-vrefh_src vrefh 0 1.38
-xdda VDD 0 rep det vrefl vrefh out IB_DDA witlev_dda
+xdda VDD 0 rep det vrefl out IB_DDA witlev_dda
 
 .control
 set num_threads=1

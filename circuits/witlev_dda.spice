@@ -1,63 +1,74 @@
 * witlev_dda: two-stage differential difference amplifier, OUT = REF + G (INP - INN)
 
-.subckt witlev_dda VDD VSS INP INN REF REFH OUT IB
+.subckt witlev_dda VDD VSS INP INN REF OUT IB
 
 * bias mirror
-XMN0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMN0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 uA PTAT/R in; fingers of 8/4 are the mirror's unit
 
 * signal pair, common tail, degenerated
-XMTA ta IB VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-XRA1 ta sa1 VSS sky130_fd_pr__res_high_po W=1 L=17
+* The pair's transconductance is about 1/(R + 1/gm), so the gain follows the
+* load resistors of the detector and not the transistors.
+XMTA ta IB VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ 80 uA, 40 uA a side
+XRA1 ta sa1 VSS sky130_fd_pr__res_high_po W=1 L=17 $ 5.5k: gm R near 5, and G sets the conversion with k
 XRA2 ta sa2 VSS sky130_fd_pr__res_high_po W=1 L=17
-XMA1 y INP sa1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMA1 y INP sa1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ weak inversion, 0.9 mS; lvt for headroom at 1.6 V
 XMA2 x INN sa2 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* feedback pair, one tail
-XMTB tb g1 VSS VSS sky130_fd_pr__nfet_01v8 W=26 L=2 nf=13 ad=3.48 as=4.06 pd=30.16 ps=35.18
-XMB1 y REF tb VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* feedback pair, one tail from the reference
+XMTB tb g1 VSS VSS sky130_fd_pr__nfet_01v8 W=26 L=2 nf=13 ad=3.48 as=4.06 pd=30.16 ps=35.18 $ 6.5 times XO1, about 52 uA
+XMB1 y REF tb VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 0.19 V effective overdrive, curvature near 1% at tap 7
 XMB2 x fb tb VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * constant-overdrive reference
-XO1 g1 g1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XO2 g2 g2 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8
-XOP1 g1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* XO1 and XO2 carry equal currents with their gates held V0/2 apart, so the
+* current is beta V0^2 / 2 in the detector's kind of device.
+XO1 g1 g1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 8 uA; L=2 keeps the tail gates' pole above the loop
+XO2 g2 g2 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8 $ four units of XO1
+XOP1 g1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ long, so the two branches match
 XOP2 g2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * V0/2 between va and vb: a fixed share of REF less a PTAT/R share
-XOR1 REF va VSS sky130_fd_pr__res_high_po W=1 L=84
-XOR2 va vb VSS sky130_fd_pr__res_high_po W=1 L=60
+* The share falls with temperature. A rising one, as first planned, left the
+* conversion 2 dB apart from -20 C to 85 C.
+XOR1 REF va VSS sky130_fd_pr__res_high_po W=1 L=84 $ puts va near 0.75 V, beside the gates of XO1 and XO2
+XOR2 va vb VSS sky130_fd_pr__res_high_po W=1 L=60 $ about 100 mV of V0/2 at 27 C
 XOR3 vb VSS VSS sky130_fd_pr__res_high_po W=1 L=160
-XOMP pd IB VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XOMP pd IB VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 7.5 uA PTAT/R
 XOPD pd pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XOPS vb pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOPS vb pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ into vb: the share set from conversion.sp at -20 C and 85 C
 
 * loop amplifier, holds g1 - g2 at va - vb
+* Both pairs see about 100 mV and run compressed, so the share above was set
+* by simulation rather than from va - vb alone.
 XOPT od pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XOTD od od VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8 ad=9.28 as=10.44 pd=73.3 ps=82.5
+XOTD od od VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8 ad=9.28 as=10.44 pd=73.3 ps=82.5 $ wide: the tails keep 0.1 V or more at ss_hot
 XOTA ota od VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8 ad=9.28 as=10.44 pd=73.3 ps=82.5
 XOTB otb od VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8 ad=9.28 as=10.44 pd=73.3 ps=82.5
-XOQ1 om g1 ota VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOQ1 om g1 ota VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: inputs at 0.6 to 0.8 V
 XOQ2 pg g2 ota VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOQ3 pg va otb VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOQ4 om vb otb VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOL1 om om VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOL1 om om VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as XOP1, so om sits at pg
 XOL2 pg om VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOC pg VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XOC pg VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF: crossover 1 to 3 MHz, 70 degrees or more
 
 * mirror load
-XMP1 x x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XMP1 x x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 66 uA; wide enough that x stays above the signal pair at 1.6 V
 XMP2 y x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * output stage, twice a load
-XMP3 OUT y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-XMT2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-XMT3 OUT g1 VSS VSS sky130_fd_pr__nfet_01v8 W=26 L=2 nf=13 ad=3.48 as=4.06 pd=30.16 ps=35.18
+* Its sinks take the same mix of PTAT/R and reference current as the loads,
+* so y sits at x at every corner.
+XMP3 OUT y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ the loads' density at 132 uA
+XMT2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ twice the signal pair's share
+XMT3 OUT g1 VSS VSS sky130_fd_pr__nfet_01v8 W=26 L=2 nf=13 ad=3.48 as=4.06 pd=30.16 ps=35.18 $ twice the feedback pair's share
 
 * Miller compensation
-XRZ y z VSS sky130_fd_pr__res_high_po W=1 L=40
-XCC z OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XRZ y z VSS sky130_fd_pr__res_high_po W=1 L=40 $ 13k: its zero takes phase back from the output pole at ff_cold
+XCC z OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF: crossover 27 MHz at ss_hot to 61 MHz at ff_cold
 
 * divider, k = 1/8
+* The feedback pair sees at most 60 mV at tap 7; 3.3k units keep the pole at fb far out.
 XRD1 OUT d1 VSS sky130_fd_pr__res_high_po W=1 L=10
 XRD2 d1 d2 VSS sky130_fd_pr__res_high_po W=1 L=10
 XRD3 d2 d3 VSS sky130_fd_pr__res_high_po W=1 L=10
@@ -66,6 +77,12 @@ XRD5 d4 d5 VSS sky130_fd_pr__res_high_po W=1 L=10
 XRD6 d5 d6 VSS sky130_fd_pr__res_high_po W=1 L=10
 XRD7 d6 fb VSS sky130_fd_pr__res_high_po W=1 L=10
 XRD8 fb REF VSS sky130_fd_pr__res_high_po W=1 L=10
+
+* Miller node floor
+* Above the range OUT would pull y far down and the loop would take a clock
+* to come back. This diode keeps y within about a threshold of OUT; the
+* ramp's crossings came out the same with and without it.
+XYD OUT OUT y VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16
 
 * estimated wire loads
 CWX x VSS 5f
