@@ -55,7 +55,7 @@ ramp-long: all
 
 # zero-signal error with mismatch on one group of devices at a time, 30 samples
 # at tt for each group, one group after another
-mismatch-groups:
+mismatch-groups: layout
 	tclsh scripts/mismatch_groups.tcl
 
 clean:

@@ -85,3 +85,61 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Ripple is taken over all frequencies at OUT and held to 3 mV peak by the project's own row.
      - settle.sp ripple_mv at every corner (row ripple)
      - yes
+
+Review of the conversion change
+-------------------------------
+
+After the first whole-path runs the plan was changed in its conversion, overrange, budget and layout sections, and the changed plan was reviewed again by a reader who had only the specification and the plan. Each case below was checked against the plan's numbers and the first cut's figures before the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Exists
+   * - 13
+     - The constant-overdrive reference holds its 1:4 pair about 100 mV apart, well above n Ut ln 4, so it and the feedback pair sit in moderate inversion. Their transconductance per unit beta then moves with temperature, and a fixed overdrive no longer cancels the detector's drift.
+     - serious
+     - The overdrive is a fixed share of VREFL plus a temperature-dependent share from the PTAT/R output, both through res_high_po ratios, set from conversion.sp at -20 C and 85 C. The runs showed that the share has to fall with temperature, not rise (doc/failures.md).
+     - conversion.sp at the five corners (own row conversion, within 1.0 dB); ramp.sp at the five corners (threshold_error)
+     - yes
+   * - 14
+     - A current error at the first stage's summing nodes reaches OUT as delta / (k gm_B), about 1.4 V per unit of the feedback tail, so 0.4% of load mismatch is several mV of sigma at OUT. Nominally, a feedback tail that follows beta against loads that follow PTAT/R leaves the mirror's two drains unequal.
+     - serious
+     - The output stage takes the same mix of PTAT/R and reference current as the loads, so x and y sit at equal voltages at every corner. The mismatch share is measured group by group before any resizing.
+     - zero.sp at the five corners (zero_error); zero.sp over 30 samples with mismatch on one group at a time (make mismatch-groups) and the own row zero_mismatch
+     - yes, zero_mismatch unmet
+   * - 15
+     - A limiter that senses OUT through one device has an exponential knee, so 41 mV below its level it still draws a large part of its current and moves threshold 7 by up to 1.5 dB.
+     - serious
+     - The plan placed a limit as high as 1.6 V allows, driven by a gain of 5 or more. Three built limiters failed (doc/failures.md): one acting on the first stage oscillated, and the clamps on OUT either moved threshold 7 at hot corners or recovered slowly. No limit is built. A diode from OUT to the Miller node keeps that node from winding up.
+     - ramp.sp at ss_cold and ss_hot (threshold 7); own rows limiter and limit_headroom
+     - rows yes, both unmet
+   * - 16
+     - After a drop from +2 dBm to -16 dBm the smoothing node still holds the +2 dBm level, so OUT needs 3.8 time constants where a 6 dB step needs 2.3, and a slow pole reads code 1 where code 0 is due.
+     - serious
+     - The drop is judged at every corner, in settle.sp and in stepped.sp. The slowest pole is kept under about 4.4 ns where the DDA allows it.
+     - settle.sp (own row overload_recovery, at most 20 mV); stepped.sp at the five corners (function_stepped)
+     - yes, both unmet at the hot corners
+   * - 17
+     - The DDA's crossover goes as gm_B over the Miller capacitor and so follows beta, faster at ff_cold and slower at ss_hot, which the settling and supply budgets did not take as worst.
+     - moderate
+     - Compensated at ff_cold with a nulling resistor, and settling and supply judged at every corner and at tt respectively.
+     - loop.sp at the five corners (dda_phase_margin); settle.sp at the five corners (settling); supply.sp
+     - yes
+   * - 18
+     - Once witlev_flash has its layout key, offset.sp and settle.sp run on the extracted array, while the specification states those rows on the schematic.
+     - moderate
+     - Kept: the extracted array is the stricter case, and every locked row stays in one configuration. The README keeps the last schematic figures beside the extracted ones.
+     - offset.sp and settle.sp on the extracted array in the sign-off run
+     - yes
+   * - 19
+     - The layout drew a preamplifier in each comparator while the plan's block and supply tables still described a bare StrongARM, so LVS or the flash's current share would fail.
+     - moderate
+     - The plan follows the circuit as built, a resistor-loaded preamplifier, a StrongARM latch and an SR latch in each comparator.
+     - LVS of witlev_flash (signoff/witlev_flash.toml); supply.sp
+     - yes

@@ -64,9 +64,12 @@ proc run_group {group} {
     set folder [file join $root build mismatch $group]
     file delete -force $folder
     file mkdir $folder
-    foreach item {circuits benches measure rtl signoff Makefile} {
+    foreach item {circuits benches measure rtl signoff layout Makefile} {
         file copy [file join $root $item] $folder
     }
+    # the drawn flash, whose extracted netlist the bench simulates as it is
+    file mkdir [file join $folder build]
+    file copy [file join $root build layout] [file join $folder build]
     set devices [quiet_others $folder $group]
     if {$group ne "all" && $devices == 0} {
         error "group $group matches no kit device"

@@ -66,7 +66,7 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 
 - Symptom: in the first whole-circuit stepped run at tt every code was one low, and OUT swung by 300 mV around each clock edge (schematic, first flash design).
 - Cause: the StrongARM's 20/0.75 input pair kicked about 26 fC into each 3 kohm, 0.2 pF input network. Seven kicks at once through 3 kohm moved the shared DDA output far more than any single tap, so the matched networks no longer matched at the decision instant, and 1.4 pF on OUT cut the DDA's phase margin to 42 degrees.
-- Fix: a resistively loaded preamplifier ahead of each StrongARM, so the kick lands on 52 kohm loads, and lighter input networks (10 kohm with 34 fF). OUT now moves by about 15 mV at an edge and is back within 0.5 mV at the next decision; the array's kick on the trip points is under 1 mV (offset.sp, nominal devices).
+- Fix: a resistively loaded preamplifier ahead of each StrongARM, so the kick lands on its loads (52 kohm at the time), and lighter input networks (10 kohm with 34 fF at the time). The entry "Comparator 7 still high with its input below the tap" below later cut these to 26 kohm and 5 kohm. OUT then moved by about 15 mV at an edge and was back within 0.5 mV at the next decision, and the array's kick on the trip points was under 1 mV (offset.sp, nominal devices).
 
 ## Slow return from the +2 dBm level
 
@@ -97,3 +97,52 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 - Symptom: `make ramp-long` at ss_hot ended with "ngspice had not finished after 30 minutes".
 - Cause: the run is ten times the 100-clock ramp, about 30 minutes of CPU or more, and the sign-off command stops a deck after 30 minutes unless the bench says otherwise.
 - Fix: `minutes = 120` on that bench only. It is a make target and no row uses it.
+
+## Conversion with a PTAT/R feedback tail still spread by 3.5 dB
+
+- Symptom: with the signal pair degenerated and the feedback pair on one tail from the PTAT/R mirror (commit 61a120d, conversion.sp at the five corners, schematic), the conversion against 592 mV/mW was -0.01 dB at tt, +1.29 at ss_cold, -1.94 at ss_hot, +1.56 at ff_cold and -1.65 at ff_hot, against +1.57 to -2.65 dB in the first cut.
+- Cause: a PTAT/R tail cancels only half of the load's sheet resistance and mobility, as expected for this step.
+- Fix: the tail from a constant-overdrive reference (next entries).
+
+## The PTAT share of the overdrive went the wrong way
+
+- Symptom: with the constant-overdrive reference and V0/2 of 94 mV at -20 C rising to 106 mV at 85 C, conversion.sp read +1.38 dB at ss_cold and -0.74 dB at ss_hot. At tt process alone (scratch runs of conversion.sp at -20 C and 85 C) a fixed V0/2 gave a cold-to-hot spread of 1.77 dB at 59 mV, 0.88 dB at 110 mV and 0.90 to 0.98 dB at 150 and 200 mV.
+- Cause: the reference and the feedback pair sit in moderate inversion, and at these densities the conversion still falls with temperature however large V0 is made. The share needed is the opposite of the plan's estimate.
+- Fix: V0/2 is a fixed share of REF less a PTAT/R share (XOPD and XOPS source a PTAT/R current into vb). A fall of about 23 mV from -20 C to 85 C flattened the tt runs to +0.52 dB at both ends, and the gain was then centred with the degeneration.
+
+## The loop amplifier of the reference did not hold its inputs apart
+
+- Symptom: g1 - g2 read 102 to 107 mV at every corner while va - vb was set to 87 to 111 mV (scratch operating points of the DDA alone).
+- Cause: both input pairs of the loop amplifier see about 100 mV in weak inversion, where a pair is compressed to a tenth of its small-signal gain. A few percent between the two pairs' tails or slope factors then moves the balance by several mV. At ss_hot the first pair's tail also sat in triode at 0.125 V.
+- Fix: the tails get their own low-Vdsat mirror (XOPT, XOTD). The pairs still work compressed, so the share of V0 is set by conversion.sp rather than from va - vb, and the loop gain of the reference is only 12 to 19 dB (loop.sp). This is left as it is because the conversion meets its row at every corner.
+
+## The reference rang at 2 MHz at ss_cold
+
+- Symptom: the DDA's loop gain read from loop.sp showed a 240 degree phase step near 2 MHz at ss_cold.
+- Cause: the diode XO1 (4 uA, L = 4) carried the gates of the feedback tail and the output sink, 3.5 pF in all, a pole near 1.8 MHz inside the reference's own loop.
+- Fix: the reference, the feedback tail and the output sink at L = 2, the reference at 8 uA. The reference loop's phase margin is now 71 degrees or more (loop.sp, five corners).
+
+## The DDA's loop crossed over at 3 to 9 MHz
+
+- Symptom: after the change to a constant-overdrive tail the loop crossed over at 2.6 MHz at tt (loop.sp).
+- Cause: with k = 1/7 and a feedback pair at 10 uA, k gm_B was 8 uS against 38 uS in the first cut.
+- Fix: the first stage scaled up (feedback tail 52 uA, signal pair 40 uA a side), k = 1/8.
+
+## Phase margin of 50 degrees at ff_cold
+
+- Symptom: loop.sp gave 50 to 58 degrees at ff_cold, ss_cold and tt with the 0.1 pF Miller capacitor.
+- Cause: the output device's 0.7 pF gate against a small Miller capacitor splits the poles poorly, so the second pole sat near 50 to 100 MHz.
+- Fix: a 13 kohm nulling resistor (its zero near the second pole) and 0.13 pF. The margin is now 66 degrees or more, with crossover from 27 MHz (ss_hot) to 61 MHz (ff_cold).
+
+## Headroom at 1.6 V with the larger first stage
+
+- Symptom: headroom.sp at ss_cold gave -15.5 mV, XMA1 in triode at the code 7 level, and the loop amplifier's tail at ss_hot 5 mV from triode.
+- Cause: the loads at 65 uA each pulled y down to 0.74 V at ss_cold, and the output device near the top of the range pulled it further.
+- Fix: loads and output device 1.5 times wider at the same current, and the loop amplifier's tails twice as wide.
+
+## Output limit: three attempts
+
+- Attempt 1, a first-stage limiter as planned. A preamplifier (gain about 11) comparing a divider tap with VREFH drove a steering pair whose current went into y. With the DDA alone at tt and a step into overload, OUT oscillated between 1.35 V and 1.63 V with a period near 10 ns (scratch transient). Cause: a limiter that acts on the first stage adds its transconductance to k gm_B ahead of the Miller integrator. Holding OUT within 40 mV against the 15 to 31 uA that +2 dBm leaves over asks for 0.6 mS, 13 to 20 times k gm_B, which puts the loop's crossover far above the output pole. With the gain cut until it was stable (preamplifier gain 2, degenerated steering pair) the limit no longer held, and OUT reached 1.75 V at tt.
+- Attempt 2, a clamp on OUT with a floor on y. A PMOS follower from OUT, its gate one Vsg below VREFH through a replica, and an NMOS follower that kept y from falling far below a replica of x. The limit sat at 1.34 V to 1.49 V over the corners, the clamp conducted from 1.2 V at hot corners (the replica was one narrow finger against 10-wide fingers in the clamp), and recovery from overload took 23 to 56 ns because the floor still let y fall 0.3 to 0.4 V. A floor that leaks no current into y in normal operation must sit about 200 mV or more below y, because y moves by up to 70 mV near the top of the range at 1.6 V.
+- Attempt 3, the clamp on OUT with its current beyond a dead zone mirrored back into the first stage. With the DDA alone the limit held at 1.36 V to 1.44 V with recovery in 7 to 17 ns, but with enough mirror gain to hold 1.40 V the loop rang by 20 to 40 mV at ff_cold. In the whole path (stepped, ramp and settle at the five corners) the limit fell to 1.34 V at the hot corners, so threshold 7 read 2.29 dB off at ff_hot, settling grew to 37 ns at ss_hot and ripple to 7.8 mV at ff_hot, and OUT was still 35 to 115 mV high one clock after the drop from +2 dBm.
+- Where this leaves the limit: none is built. The rows limiter, limit_headroom and overload_recovery are open with their figures in signoff/pending. A diode from OUT to y (an lvt NMOS, 4/0.5) cut the DDA's own recovery from 24 ns to 17 ns at tt, but it drew current at 1.39 V at ss_hot and did not remove the wrong codes after the drop in stepped.sp at tt, so it was not kept.
