@@ -52,11 +52,12 @@ set num_threads=1
 option reltol=1e-4
 
 * Each transient gives one clock well below tap 1, then one clock near every
-* tap in turn, and halves all seven trip brackets at once. Seven rounds take
-* a 56 mV bracket below 0.5 mV. The offset is the midpoint of VIN minus the
+* tap in turn, and halves all seven trip brackets at once. Eight rounds take
+* a 56 mV bracket to 0.22 mV, which leaves room for the DDA-driven pass to
+* settle short of exact. The offset is the midpoint of VIN minus the
 * tap, both sampled 1 ns before the two edges that bracket the flip.
 let window = 28m
-let rounds = 7
+let rounds = 8
 let clocks = 8
 
 * bookkeeping plot, kept across transients and resets
@@ -67,7 +68,11 @@ foreach i 1 2 3 4 5 6 7
   let tap[$i - 1] = v(xflash.tap$i)
 end
 let half = v(vdd) / 2
-set bad = 0
+* A failure in the stiff pass voids the run. A failure in the pass from the DDA
+* only leaves the kick unprinted, so array_kick fails at a nominal corner, while
+* the mismatch samples, which judge no kick, keep their offsets.
+set bad_stiff = 0
+set bad_dda = 0
 
 * One pass per VIN source. A pass names the PWL source that it rewrites
 * and maps wanted VIN onto that source's value.
@@ -76,17 +81,20 @@ foreach pass stiff dda
   setplot $store
   let pass_index = pass_index + 1
   if pass_index = 1
+    set failure = "Error:"
     set driver = vin
-    let drive_gain = 1
-    let drive_offset = 0
+    let drive_gain = tap * 0 + 1
+    let drive_offset = tap * 0
   else
-    * The map from INN to VIN comes from two operating points, so that the
-    * amplifier's own offset and gain do not push the trips out of the window.
+    set failure = "Kick pass failed:"
+    * The map from INN to VIN is taken near each tap from two operating points,
+    * twice over, so that the amplifier's own offset, gain and curvature do not
+    * push the trips out of the window.
     alter rin resistance = 1e9
     alter rdda resistance = 1e-3
     set driver = vinn
     let inn_high = v(vdd) - 0.28
-    let inn_low = inn_high - 0.1
+    let inn_low = inn_high - 0.05
     alter @vinn[pwl] = [ 0 $&inn_high 1n $&inn_high ]
     op
     let calibration = v(vin)
@@ -97,8 +105,27 @@ foreach pass stiff dda
     let calibration = v(vin)
     set vin_at_low = $&calibration
     setplot $store
-    let drive_gain = ($vin_at_low - $vin_at_high) / (inn_low - inn_high)
-    let drive_offset = inn_high - $vin_at_high / drive_gain
+    let drive_gain = tap * 0 + ($vin_at_low - $vin_at_high) / (inn_low - inn_high)
+    let drive_offset = tap * 0 + inn_high - $vin_at_high / drive_gain[0]
+    foreach refinement 1 2
+      foreach i 1 2 3 4 5 6 7
+        setplot $store
+        let inn_a = drive_offset[$i - 1] + (tap[$i - 1] - 0.015) / drive_gain[$i - 1]
+        let inn_b = drive_offset[$i - 1] + (tap[$i - 1] + 0.015) / drive_gain[$i - 1]
+        alter @vinn[pwl] = [ 0 $&inn_a 1n $&inn_a ]
+        op
+        let calibration = v(vin)
+        set vin_a = $&calibration
+        setplot $store
+        alter @vinn[pwl] = [ 0 $&inn_b 1n $&inn_b ]
+        op
+        let calibration = v(vin)
+        set vin_b = $&calibration
+        setplot $store
+        let drive_gain[$i - 1] = ($vin_b - $vin_a) / (inn_b - inn_a)
+        let drive_offset[$i - 1] = inn_a - $vin_a / drive_gain[$i - 1]
+      end
+    end
   end
 
   let low = tap * 0 - window
@@ -120,15 +147,20 @@ foreach pass stiff dda
       let level[k] = tap[k - 1] + (low[k - 1] + high[k - 1]) / 2
       let k = k + 1
     end
+    * level k sits at tap k, and level 0 below tap 1, so both use the map of tap max(k, 1)
     let wave = vector(4 * clocks - 2) * 0
-    let wave[1] = drive_offset + level[0] / drive_gain
+    let wave[1] = drive_offset[0] + level[0] / drive_gain[0]
     let k = 1
     while k < clocks
       let change = 12.5n + 25n * (k - 1) + 3n
+      let before = k - 2
+      if before < 0
+        let before = 0
+      end
       let wave[4 * k - 2] = change
-      let wave[4 * k - 1] = drive_offset + level[k - 1] / drive_gain
+      let wave[4 * k - 1] = drive_offset[before] + level[k - 1] / drive_gain[before]
       let wave[4 * k] = change + 1n
-      let wave[4 * k + 1] = drive_offset + level[k] / drive_gain
+      let wave[4 * k + 1] = drive_offset[k - 1] + level[k] / drive_gain[k - 1]
       let k = k + 1
     end
     alter @{$driver}[pwl] = wave
@@ -154,8 +186,8 @@ foreach pass stiff dda
           let sample_low[$i - 1] = sample
           let found_low[$i - 1] = 1
         else
-          echo "Error: comparator $i undecided in round $&round of pass $pass"
-          set bad = 1
+          echo "$failure comparator $i undecided in round $&round of pass $pass"
+          set bad_{$pass} = 1
         end
       end
     end
@@ -166,19 +198,19 @@ foreach pass stiff dda
   * A comparator that never flipped has its trip outside the window.
   foreach i 1 2 3 4 5 6 7
     if found_low[$i - 1] = 0 | found_high[$i - 1] = 0
-      echo "Error: comparator $i has no trip inside the window in pass $pass"
-      set bad = 1
+      echo "$failure comparator $i has no trip inside the window in pass $pass"
+      set bad_{$pass} = 1
     else
       if sample_high[$i - 1] - sample_low[$i - 1] > 0.5m
-        echo "Error: comparator $i trip bracket wider than 0.5 mV in pass $pass"
-        set bad = 1
+        echo "$failure comparator $i trip bracket wider than 0.5 mV in pass $pass"
+        set bad_{$pass} = 1
       end
     end
   end
   let offset_$pass = (sample_low + sample_high) / 2
 end
 
-if $bad = 1
+if $bad_stiff = 1
   quit 1
 end
 
@@ -195,11 +227,15 @@ let worst_offset_mv = vecmax(abs(offset_stiff)) * 1e3
 let offset_mean_mv = mean(offset_stiff) * 1e3
 let offset_sigma_mv = sqrt(mean((offset_stiff - mean(offset_stiff)) ^ 2) * 7 / 6) * 1e3
 
-* the array's kick: trip points with VIN from the DDA against the stiff source
-let kick_mv = vecmax(abs(offset_dda - offset_stiff)) * 1e3
-let kick_mean_mv = mean(offset_dda - offset_stiff) * 1e3
-print worst_offset_mv offset_mid_mv offset_mean_mv offset_sigma_mv kick_mv kick_mean_mv
+print worst_offset_mv offset_mid_mv offset_mean_mv offset_sigma_mv
 print offset1_mv offset2_mv offset3_mv offset4_mv offset5_mv offset6_mv offset7_mv
+
+* the array's kick: trip points with VIN from the DDA against the stiff source
+if $bad_dda = 0
+  let kick_mv = vecmax(abs(offset_dda - offset_stiff)) * 1e3
+  let kick_mean_mv = mean(offset_dda - offset_stiff) * 1e3
+  print kick_mv kick_mean_mv
+end
 .endc
 
 .end

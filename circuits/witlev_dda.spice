@@ -28,7 +28,7 @@ XOP1 g1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=
 XOP2 g2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * V0/2 between va and vb: a fixed share of REF less a PTAT/R share
-* The share falls with temperature. A rising one, as first planned, left the
+* The share falls with temperature. A rising one left the
 * conversion 2 dB apart from -20 C to 85 C.
 XOR1 REF va VSS sky130_fd_pr__res_high_po W=1 L=84 $ puts va near 0.75 V, beside the gates of XO1 and XO2
 XOR2 va vb VSS sky130_fd_pr__res_high_po W=1 L=60 $ about 100 mV of V0/2 at 27 C

@@ -146,3 +146,57 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 - Attempt 2, a clamp on OUT with a floor on y. A PMOS follower from OUT, its gate one Vsg below VREFH through a replica, and an NMOS follower that kept y from falling far below a replica of x. The limit sat at 1.34 V to 1.49 V over the corners, the clamp conducted from 1.2 V at hot corners (the replica was one narrow finger against 10-wide fingers in the clamp), and recovery from overload took 23 to 56 ns because the floor still let y fall 0.3 to 0.4 V. A floor that leaks no current into y in normal operation must sit about 200 mV or more below y, because y moves by up to 70 mV near the top of the range at 1.6 V.
 - Attempt 3, the clamp on OUT with its current beyond a dead zone mirrored back into the first stage. With the DDA alone the limit held at 1.36 V to 1.44 V with recovery in 7 to 17 ns, but with enough mirror gain to hold 1.40 V the loop rang by 20 to 40 mV at ff_cold. In the whole path (stepped, ramp and settle at the five corners) the limit fell to 1.34 V at the hot corners, so threshold 7 read 2.29 dB off at ff_hot, settling grew to 37 ns at ss_hot and ripple to 7.8 mV at ff_hot, and OUT was still 35 to 115 mV high one clock after the drop from +2 dBm.
 - Where this leaves the limit: none is built. The rows limiter, limit_headroom and overload_recovery are open with their figures in signoff/pending. A diode from OUT to y (an lvt NMOS, 4/0.5) cut the DDA's own recovery from 24 ns to 17 ns at tt, but it drew current at 1.39 V at ss_hot and did not remove the wrong codes after the drop in stepped.sp at tt, so it was not kept.
+
+## Detector square law sagged with larger gates
+
+- Symptom: with 2.5 times the gate area, a 2.5 pF coupling capacitor and the 2.5 kohm gate resistor kept, the square law read -3.2% at -1.5 dBm against -1.15% before (scratch conversion runs at tt).
+- Cause: the bias node's DC level rose with input power, by 1.0 mV at the threshold 7 power against 0.19 mV before, which raises both gates' overdrive. That is the likely cause; it was not isolated further.
+- Fix: 1.5 kohm gate resistor. At 1 kohm the square law was better still, but the gate was loaded and the conversion fell by 0.36 dB.
+
+## Longer detector channels sagged more
+
+- Symptom: at L = 3.2 to 3.5 um the square law read -5 to -6% and the conversion at threshold 1 rose by 8%. These runs still had the 2.5 kohm gate resistor.
+- Fix: L = 2 kept, and the width added as 5/2 units in the model bin of the first device.
+
+## Start-up with a full-size replica gate capacitor
+
+- Symptom: with the replica's gate capacitor equal to a 4 pF coupling capacitor, startup.sp gave 1324 ns at ss_cold.
+- Cause: every gate capacitor on the bias node charges from the 5 uA of IB at power-up.
+- Fix: a small replica capacitor (0.4 pF) with a larger resistor (7 kohm) at the detector gate's time constant. Start-up is 784 ns at ss_cold.
+
+## Layout: resistors lost their RPM layer
+
+- Symptom: the preamplifier loads came out of LVS as res_generic_po, with no RPM layer in the GDS.
+- Cause: Magic leaves RPM out of a resistor cell on the second `gds write` in one session.
+- Fix: one GDS written per run of the layout script.
+
+## Layout: DRC between comparator slices
+
+- Symptom: RPM width errors at the boundaries between comparators, Metal2 spacing notches at via pads, via1 spacing at the tap strips, and 182 Magic LU.2 errors once the inner tap strips were removed.
+- Cause: neighbouring loads 1.6 um apart merged their RPM with a thin neck; via pads wider than 0.2 um tracks left notches; tap vias sat close to device vias; N diffusion lay more than 15 um from a P tap without the inner strips.
+- Fix: loads moved in to 9.6 um from the axis, 0.38 um Metal2 tracks, tap vias at the strip ends only, and the inner tap strips kept.
+
+## Layout: ports and inputs
+
+- Symptom: "port has no label on a drawn shape of the top cell", and the input networks open in LVS.
+- Cause: Magic moves a label to space when only a subcell holds its metal, and the via2 at the foot of the preamplifier input risers was missing.
+- Fix: a metal patch under each label in the top cell, and the via2 added.
+
+## Layout: systematic offset from the wiring
+
+- Symptom: 6.8 mV of systematic offset in the extracted array against 0.22 mV in the schematic, at tt with nominal devices (offset.sp).
+- Cause: the inner tap strips each lay next to a net of one side only (op, dp, INP), and NB and ps ran beside one preamplifier output only.
+- Fix: free slots beside the tap strips and ps between the two outputs. The extracted array now shows 1.4 mV mean and 2.4 mV worst at tt.
+
+## Layout: slower decision
+
+- Symptom: decision.sp gives 1.32 ns at ss_cold on the extracted array against 0.63 ns on the schematic.
+- Cause: about 12 fF of wiring on each latch output and 7 fF on each latch tail node, against 1 fF estimated.
+- Fix: none; it is inside the 3 ns limit and the plan's 1.5 ns.
+
+## The offset bench lost a sample and a corner
+
+- Symptom: in the sign-off run of commit 6e78117, offset.sp stopped at ss_hot ("comparator 4 has no trip inside the window in pass dda") and at sample 21 of ss_cold ("trip bracket wider than 0.5 mV").
+- Cause: the pass with VIN from the DDA mapped INN to VIN by a straight line through two operating points. The constant-overdrive DDA has a gain of 2 to 6 over the corners and some curvature, so the mapped levels missed the 28 mV window at the upper taps.
+- Fix: the map is taken near each tap from two operating points, twice over.
+- A 30-sample run at ss_cold with that map still lost 4 samples to the DDA-driven pass, each with one comparator's trip bracket just over 0.5 mV. Fix: eight bisection rounds instead of seven, and a failure of the DDA-driven pass now leaves only the kick unprinted, so it no longer voids the stiff offsets of a mismatch sample, which judge no kick.

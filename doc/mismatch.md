@@ -34,3 +34,16 @@ The detector and replica went from one 6/2 device to three 5/2 units a side, wit
 | rest | 130 | 21.04 | 48.22 |
 | all | 160 | 23.55 | 45.37 |
 | root sum of squares | | 25.49 | |
+
+## Constant-overdrive DDA (commit b990ce7)
+
+With the DDA of the conversion change the groups read as below (`make mismatch-groups`, schematic, tt). The rest group, which holds the DDA's loads and output stage, is the largest share, and an estimate from the kit's constants puts most of it on the loads. A current error delta at the mirror reaches OUT as delta / (k gm_B), about 1.9 V per unit of the load current here, and the pfet_01v8_lvt loads carry 10.9 mV um of threshold mismatch, so 60 by 1 um loads give a current mismatch sigma near 1.6% between the two sides, about 30 mV at OUT by that estimate. Lowering it means more gate area on x and y, which the loop's phase margin and speed do not leave room for, or a lower k gm_B factor, which costs settling. The row zero_mismatch stays open with these figures.
+
+| Group | Devices | Sigma (mV) | Worst (mV) |
+|---|---|---|---|
+| detector | 20 | 8.92 | 19.57 |
+| signal | 5 | 10.48 | 24.15 |
+| feedback | 24 | 10.84 | 28.27 |
+| rest | 131 | 22.69 | 56.48 |
+| all | 180 | 27.32 | 76.30 |
+| root sum of squares | | 28.67 | |
