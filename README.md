@@ -40,14 +40,14 @@ The drawn witlev_flash (doc/witlev_flash_layout.png, rendered by layout/witlev_f
 
 ## Results
 
-The figures below come from one `signoff run signoff/witlev.toml` on commit 6e78117 and `signoff run signoff/witlev_flash.toml` on the same tree, on this machine before landing. The bias, detector and DDA are schematic with estimated wire loads, and witlev_flash is its extracted netlist wherever a bench holds it. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff), with the resistor and capacitor corners of signoff/witlev.limits.toml. In that run offset.sp lost one mismatch sample at ss_cold and its ss_hot corner to the pass that drives VIN from the DDA, which then voided the whole run (doc/failures.md). The bench now takes its map from the DDA's input to VIN near each tap, runs eight rounds, and lets a failure of that pass void only the kick. The array kick above is from its rerun at the five corners with nominal devices; the 30-sample offset run at ss_cold was not repeated before this table was written. Rows that still miss are listed with their reasons in signoff/pending.
+The figures below come from one `signoff run signoff/witlev.toml` on commit 6e78117 and `signoff run signoff/witlev_flash.toml` on the same tree, on this machine before landing. The bias, detector and DDA are schematic with estimated wire loads, and witlev_flash is its extracted netlist wherever a bench holds it. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff), with the resistor and capacitor corners of signoff/witlev.limits.toml. In that run offset.sp lost one mismatch sample at ss_cold and its ss_hot corner to the pass that drives VIN from the DDA, which then voided the whole run (doc/failures.md). The bench now takes its map from the DDA's input to VIN near each tap, runs eight rounds, and lets a failure of that pass void only the kick. The offset rows marked as from the clean-clone run come from the .ci/run of commit 8be9d4a, whose other figures equal those of 6e78117. Rows that still miss are listed with their reasons in signoff/pending.
 
 | Row | Limit | Worst | Where | tt | Status |
 |---|---|---|---|---|---|
 | Zero-signal output error, nominal devices | at most 8 mV | 4.20 mV | ff_hot | 0.02 mV | met |
 | Buffer input range (least Vds - Vdsat in the DDA) | at least 0 mV | 18.0 mV | ss_cold | | met (ss_hot 19.2 mV) |
 | Threshold-crossing error, ramp, extracted flash | at most 2.5 dB | 0.77 dB | ss_hot | 0.12 dB | met |
-| Comparator offset, worst of 30 mismatch samples, extracted | at most 20 mV | | ss_cold | | not measured in this run (see below) |
+| Comparator offset, worst of 30 mismatch samples, extracted | at most 20 mV | 8.86 mV | ss_cold | 2.30 mV nominal | met (clean-clone run) |
 | Decision time at 10 mV overdrive, extracted | at most 3 ns | 1.32 ns | ss_cold | | met (ss_hot 1.31 ns) |
 | Settling of a 6 dB step to 90%, extracted flash | at most 25 ns | 19.3 ns | ss_hot | 15.6 ns | met |
 | Supply current, ladder excluded | at most 0.9 mA | 0.67 mA | tt | 0.67 mA | met |
@@ -60,12 +60,12 @@ The figures below come from one `signoff run signoff/witlev.toml` on commit 6e78
 | Reference loop phase margin (own row) | at least 60 deg | 73.6 deg | ss_hot | 86.5 deg | met |
 | Reference start-up (own row) | at most 1000 ns | 821 ns | ss_cold | 607 ns | met |
 | Ripple at the DDA output (own row) | at most 3 mV | 0.72 mV | ff_hot | 0.17 mV | met |
-| Array kick on the trip points (own row) | at most 1.5 mV | 0.31 mV | ss_hot | 0.17 mV | met (rerun) |
+| Array kick on the trip points (own row) | at most 1.5 mV | 0.31 mV | ss_hot | 0.17 mV | met (clean-clone run) |
 | Overload recovery, one clock after +2 dBm to -16 dBm (own row) | at most 20 mV | 61.6 mV | ff_hot | 10.6 mV | missed |
 | Limit step, overshoot or late settling (own row) | at most 20 mV | 65.6 mV | ff_hot | 8.0 mV | missed, no limit built |
 | Headroom with OUT at +2 dBm (own row) | at least 0 mV | -153 mV | ss_hot | | missed, no limit built |
 | Zero-signal error, 30 mismatch samples (own row) | at most 15 mV | 76.3 mV | tt | sigma 27.3 mV | missed |
-| Offset sigma (stretch) | at most 3 mV | | ss_cold | | not measured in this run |
+| Offset sigma (stretch) | at most 3 mV | 3.10 mV | ss_cold | | missed (clean-clone run) |
 | Wrong codes at 1.5 V (stretch) | 0 clocks | 0 | tt | | met |
 | witlev_flash: DRC, LVS, decision time (signoff/witlev_flash.toml) | | SIGNOFF PASS | tt, ss_cold, ss_hot | | met |
 | Model agreement, logic bench, reset test, flow | | | | | not built yet |

@@ -45,7 +45,7 @@ From benches/input_capacitance.sp, an AC run of the core at tt on commit 6e78117
 
 ## Performance
 
-Figures are from `signoff run signoff/witlev.toml` on commit 6e78117 (bias, detector and DDA schematic, witlev_flash extracted), with the offset figures from a rerun of offset.sp with nominal devices after its DDA-driven pass was mended (doc/failures.md). Typical is tt, 1.8 V, 27 C; the worst case is taken over tt, ss at 1.6 V and ff at 1.98 V, each at -20 C and 85 C, with the resistor and capacitor corners that the sign-off configuration pairs with them.
+Figures are from `signoff run signoff/witlev.toml` on commit 6e78117 (bias, detector and DDA schematic, witlev_flash extracted), with the offset figures from the .ci/run of commit 8be9d4a, after the bench's DDA-driven pass was mended (doc/failures.md). Typical is tt, 1.8 V, 27 C; the worst case is taken over tt, ss at 1.6 V and ff at 1.98 V, each at -20 C and 85 C, with the resistor and capacitor corners that the sign-off configuration pairs with them.
 
 | Parameter | Conditions | Typical | Worst | Limit |
 |---|---|---|---|---|
@@ -53,7 +53,8 @@ Figures are from `signoff run signoff/witlev.toml` on commit 6e78117 (bias, dete
 | Zero-signal error at OUT | 30 mismatch samples, tt | sigma 27.3 mV | 76.3 mV | 15 mV (own row, missed) |
 | Conversion, OUT - VREFL | threshold 4 power | 606 mV/mW, +0.10 dB | -0.22 dB (ss_hot) | 1.0 dB either way (own row) |
 | Threshold-crossing error | 0.16 dB a clock ramp | 0.12 dB | 0.77 dB (ss_hot) | 2.5 dB |
-| Comparator offset, extracted | nominal devices, five corners | 2.30 mV | 2.73 mV (ff_hot) | 20 mV over 30 mismatch samples at ss_cold (not repeated for this table) |
+| Comparator offset, extracted | nominal devices, five corners | 2.30 mV | 2.73 mV (ff_hot) | |
+| Comparator offset, extracted | 30 mismatch samples, ss_cold | sigma 3.10 mV (middle comparator) | 8.86 mV | 20 mV |
 | Decision time, extracted | 10 mV overdrive, ss at 1.6 V | | 1.32 ns (ss_cold) | 3 ns |
 | Settling of OUT to 90% | 6 dB steps | 15.6 ns | 19.3 ns (ss_hot) | 25 ns |
 | Ripple at OUT | all frequencies, peak | 0.17 mV | 0.72 mV (ff_hot) | 3 mV (own row) |
