@@ -67,7 +67,7 @@ foreach ramp 10e-9 1e-6 100e-6
     echo Error: IB_DDA never started with a $ramp s ramp
     let failed = failed + 1
   end
-  * the constant-overdrive reference of the DDA runs near 4 uA
+  * the constant-overdrive reference of the DDA runs at several uA, so under 1 uA it never started
   if ref_final < 1e-6
     echo Error: the DDA reference never started with a $ramp s ramp
     let failed = failed + 1
