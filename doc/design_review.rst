@@ -110,9 +110,9 @@ After the first whole-path runs the plan was changed in its conversion, overrang
    * - 14
      - A current error at the first stage's summing nodes reaches OUT as delta / (k gm_B), about 1.4 V per unit of the feedback tail, so 0.4% of load mismatch is several mV of sigma at OUT. Nominally, a feedback tail that follows beta against loads that follow PTAT/R leaves the mirror's two drains unequal.
      - serious
-     - The output stage takes the same mix of PTAT/R and reference current as the loads, so x and y sit at equal voltages at every corner. The mismatch share is measured group by group before any resizing.
+     - The output stage takes the same mix of PTAT/R and reference current as the loads, so x and y sit at equal voltages at every corner. The mismatch share is measured group by group before any resizing. The loads carry 22.5 mV of the 27.3 mV sigma at OUT, about 1.76 V per unit of load mismatch, and three attempts at larger devices are recorded in doc/failures.md.
      - zero.sp at the five corners (zero_error); zero.sp over 30 samples with mismatch on one group at a time (make mismatch-groups) and the own row zero_mismatch
-     - yes, zero_mismatch unmet
+     - yes, zero_mismatch unmet after three attempts
    * - 15
      - A limiter that senses OUT through one device has an exponential knee, so 41 mV below its level it still draws a large part of its current and moves threshold 7 by up to 1.5 dB.
      - serious

@@ -200,3 +200,18 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 - Cause: the pass with VIN from the DDA mapped INN to VIN by a straight line through two operating points. The constant-overdrive DDA has a gain of 2 to 6 over the corners and some curvature, so the mapped levels missed the 28 mV window at the upper taps.
 - Fix: the map is taken near each tap from two operating points, twice over.
 - A 30-sample run at ss_cold with that map still lost 4 samples to the DDA-driven pass, each with one comparator's trip bracket just over 0.5 mV. Fix: eight bisection rounds instead of seven, and a failure of the DDA-driven pass now leaves only the kick unprinted, so it no longer voids the stiff offsets of a mismatch sample, which judge no kick.
+
+## The loop bench read the margin from OUT/VREFL
+
+- Symptom: with the feedback pair's gate area made four times larger, loop.sp printed a phase margin of 390 deg at ff_cold, and with the loads' area made four times larger it printed 426 to 435 deg. Both read as met. At the landed sizes it printed 67.0 deg at 59 MHz at ff_cold.
+- Cause: the bench took T from OUT/VREFL = T/(1 + T), which holds only while VREFL reaches OUT through the feedback pair's difference alone. A pole at fb, from the larger gate behind the divider, lets VREFL through the other gate first, so OUT/VREFL rose above 1 between 1 and 50 MHz and the phase came out a turn high. Nothing folded the margin into one turn.
+- Fix: a test current into fb sees Zc with the loop closed and Zo with OUT held at its operating point, and T = Zo/Zc - 1, as the reference loop is measured. The margin is taken from the phase at 1 kHz and folded into -180 to 180 deg. At the landed sizes the bench now reads 64.8 deg at 26 MHz at tt and 63.8 deg at 35 MHz at ff_cold (schematic with the extracted flash). A second method, T = A beta with A from the feedback pair's two gates and beta from a current into OUT, gave 69.1 deg at tt and 64.5 deg at ff_cold; it counts every other path from VREFL to OUT as loop gain, so it was not kept.
+
+## Zero-signal mismatch: three attempts
+
+The rest group of doc/mismatch.md is nearly all the DDA's mirror loads, so the three attempts went at the loads, the detector and the two input pairs, one each, and each was measured against the rows that it could move. None was kept. Each halved its own group at the cost of margin on a row that is met, and together they would give an estimated 14.8 mV of sigma, about 41 mV worst of 30 samples, against the 15 mV of the row.
+
+- Attempt 1, the detector with six 5/2 units a side instead of three, at the same current density, with loads of half the resistance and a 5 pF coupling capacitor. The detector group fell from 8.9 to 4.6 mV sigma (9.5 mV worst). Start-up went to 1678 ns at ss_cold, because the gate capacitors charge from the 5 uA of IB, and a local mirror that copies IB four times brought it to 458 ns. The conversion held within 0.27 dB at the five corners, settling at ss_hot stayed at 19.0 ns and the input range at 18.0 mV. The cost is 0.18 mA of supply current (0.844 mA at tt against the 0.9 mA limit) and 401 fF at RFIN instead of 192 fF. Nine units gave 0.964 mA, over the limit, and no lower sigma. The conversion and the 0.28 V drop that sets the DDA's input level fix the current of each unit, so the detector's area can only grow with supply current.
+- Attempt 2, the loads with four times the gate area at the same W/L (120/2 instead of 60/1). The loads fell from 22.5 to 10.9 mV sigma (27.4 mV worst). With the output device scaled alike the Miller node carried four times the gate capacitance, the phase margin fell to 34 deg at ff_cold and settling at ss_hot to 51 ns. With the output device kept at L = 1 (100/1, a fifth denser than the loads, so that y sits at x) and the compensation at 9.8k and 0.18 pF, every row held, but settling at ss_hot went from 19.3 to 22.6 ns, the input range at ss_cold from 18.0 to 15.8 mV and overload recovery at ss_hot from 48 to 104 mV.
+- Attempt 3, the feedback pair with four times the gate area (24/4) and the signal pair's degeneration resistors twice as wide at the same value. The feedback group fell from 10.8 to 5.3 mV sigma and the signal group from 10.5 to 7.1 mV. With the 3.6k divider units the larger gate put a pole at fb and settling at ss_hot went to 26.4 ns, over the limit. With 1.2k units it came back to 23.6 ns, but the lower divider loads OUT at +2 dBm, and overload recovery went from 10.6 to 23.4 mV at tt, from 48 to 85 mV at ss_hot and from 62 to 134 mV at ff_hot, so it fails at tt where it had passed.
+- Where this leaves the row: out of reach in this architecture within the specification's supply and headroom, as doc/mismatch.md works out. It stays in signoff/pending with its best figure and the breakdown.

@@ -47,3 +47,19 @@ With the DDA of the conversion change the groups read as below (`make mismatch-g
 | rest | 131 | 22.69 | 56.48 |
 | all | 180 | 27.32 | 76.30 |
 | root sum of squares | | 28.67 | |
+
+## The rest group, split (commit 8710bc9)
+
+A scratch copy of the script with the rest group split further gave the table below (schematic, tt, 30 samples, same draws as above). The loads carry nearly all of it. The divider carries no current at zero signal, so its mismatch does not show here.
+
+| Group | Devices | Sigma (mV) | Worst (mV) |
+|---|---|---|---|
+| loads (XMP1, XMP2) | 2 | 22.52 | 54.76 |
+| output stage and bias mirror (XMP3, XMT2, XMT3, XMN0) | 4 | 0.32 | 0.78 |
+| divider (XRD1 to XRD8) | 8 | 0.00 | 0.02 |
+
+## What 15 mV asks for
+
+The worst of these 30 samples has been about 2.8 times the sigma, so 15 mV worst asks for about 5.4 mV of sigma, or near 3 mV for each of the four groups. Three attempts, one for each large group, are recorded in doc/failures.md. Each halved its own group (detector 4.6 mV, loads 10.9 mV, feedback pair 5.3 mV, signal pair 7.1 mV), and their root sum of squares is about 14.8 mV, near 41 mV worst. None was kept, because each one took margin from a row that is met and none brings the row within reach.
+
+The loads set the floor. An error delta between the two load currents reaches OUT as delta I_load / (k gm_B), and with the conversion, the feedback pair's overdrive and k fixed by the ranges, that is about 1.76 V for every unit of delta whatever the currents. A 3 mV share therefore needs delta near 0.17%. At the gm/I of about 6 per volt that the loads run at, the pair's threshold mismatch must be near 0.27 mV, which in pfet_01v8_lvt (10.9 mV um) takes about 3300 um2 for each load, fifty times the present gate area, and puts the mirror's pole near 7 MHz, below the loop's crossover. The standard pfet_01v8 mismatches half as much but does not turn on with the headroom left at 1.6 V and -20 C, and resistive degeneration of the loads has at most about 15 mV of that headroom to use. The detector needs more than twice the area of attempt 1 for its 3 mV, which costs a further 0.4 mA of supply current against the 0.9 mA limit and puts about 1 pF on RFIN. Reaching the row would take a different first stage, for example a lower detector output level that leaves room for degenerated loads, rather than larger devices in this one.
