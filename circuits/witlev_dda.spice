@@ -65,7 +65,7 @@ XMT3 OUT g1 VSS VSS sky130_fd_pr__nfet_01v8 W=26 L=2 nf=13 ad=3.48 as=4.06 pd=30
 
 * Miller compensation
 XRZ y z VSS sky130_fd_pr__res_high_po W=1 L=40 $ 13k: its zero takes phase back from the output pole at ff_cold
-XCC z OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF: crossover 27 MHz at ss_hot to 61 MHz at ff_cold
+XCC z OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF: crossover 19 MHz at ss_hot to 35 MHz at ff_cold
 
 * divider, k = 1/8
 * The feedback pair sees at most 60 mV at tap 7; 3.3k units keep the pole at fb far out.

@@ -132,7 +132,7 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 
 - Symptom: loop.sp gave 50 to 58 degrees at ff_cold, ss_cold and tt with the 0.1 pF Miller capacitor.
 - Cause: the output device's 0.7 pF gate against a small Miller capacitor splits the poles poorly, so the second pole sat near 50 to 100 MHz.
-- Fix: a 13 kohm nulling resistor (its zero near the second pole) and 0.13 pF. The margin is now 66 degrees or more, with crossover from 27 MHz (ss_hot) to 61 MHz (ff_cold).
+- Fix: a 13 kohm nulling resistor (its zero near the second pole) and 0.13 pF. The margin is now 66 degrees or more, with crossover from 27 MHz (ss_hot) to 61 MHz (ff_cold), as the loop bench read them before the entry "The loop bench read the margin from OUT/VREFL" below.
 
 ## Headroom at 1.6 V with the larger first stage
 
