@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STEPPED_TT = build/signoff/witlev.sim.stepped/spec/stepped/tt
 
-.PHONY: all deps layout layout-png run test pytest signoff cpu ramp-long mismatch-groups clean
+.PHONY: all deps layout layout-png run test pytest signoff cpu ramp-long mismatch-groups plots clean
 
 all: build/witlev_mode.vvp
 
@@ -57,6 +57,12 @@ ramp-long: all
 # at tt for each group, one group after another
 mismatch-groups: layout
 	tclsh scripts/mismatch_groups.tcl
+
+# datasheet plots in doc/ from the records of a whole sign-off run
+RUN ?= build/signoff/witlev
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) --out doc
 
 clean:
 	rm -rf build
