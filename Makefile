@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STEPPED_TT = build/signoff/witlev.sim.stepped/spec/stepped/tt
 
-.PHONY: all deps layout layout-png run test pytest signoff cpu ramp-long mismatch-groups clean
+.PHONY: all deps layout layout-png flow run test pytest signoff cpu ramp-long mismatch-groups clean
 
 all: build/witlev_mode.vvp
 
@@ -24,6 +24,10 @@ layout:
 # picture of the drawn flash, committed as doc/witlev_flash_layout.png
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/witlev_flash_png.py build/layout/witlev_flash.gds doc/witlev_flash_layout.png
+
+# witlev_mode through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/witlev_mode.tcl build/flow
 
 build/witlev_mode.vvp: rtl/witlev_mode.sv
 	mkdir -p build

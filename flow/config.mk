@@ -1,0 +1,37 @@
+# witlev_mode on sky130hd, read by the stock flow through DESIGN_CONFIG
+export DESIGN_NAME = witlev_mode
+export DESIGN_NICKNAME = witlev_mode
+export PLATFORM = sky130hd
+
+export FLOW_DIRECTORY := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export VERILOG_FILES = $(FLOW_DIRECTORY)../rtl/witlev_mode.sv
+export SDC_FILE = $(FLOW_DIRECTORY)witlev_mode.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# slow and fast corners, both repaired
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# A block of a few dozen cells is bounded by its 22 pins and by the power
+# grid's 27 um stripe pitch, not by cell area. 30% of the synthesized area
+# gives a core of about 54 um a side, two pitches of the met4 and met5
+# stripes, with room for the port and hold buffers that repair adds.
+export CORE_UTILIZATION = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.55
+
+# timing repair after the tree, with the port budgets moved onto it
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIRECTORY)post_cts.tcl
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# The flow unsets SDC_FILE before the clock tree, so the hook finds the SDC
+# under a name of its own.
+export WITLEV_SDC = $(SDC_FILE)
+
+# slack at each corner, antennas and unrouted nets on the final layout
+export POST_FINAL_REPORT_TCL = $(FLOW_DIRECTORY)final_report.tcl
