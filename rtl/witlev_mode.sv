@@ -5,7 +5,8 @@
 // three-input majority of neighbours and its ones are counted into code. On
 // each rising edge the mode follows a request at or above it at once, and
 // steps down only after hold + 1 consecutive lower requests, to the highest
-// mode asked for during that count. Reset is asserted at once and released
+// mode asked for during that count. A hold lowered during a count takes
+// effect on the next lower request. Reset is asserted at once and released
 // through a two-flip-flop synchroniser.
 module witlev_mode (
     input  logic       clk,
@@ -102,7 +103,7 @@ module witlev_mode (
             count <= 4'd0;
         end else begin
             peak <= peak_next;
-            if (count == hold) begin
+            if (count >= hold) begin
                 mode  <= peak_next;
                 count <= 4'd0;
             end else begin

@@ -97,7 +97,7 @@ module witlev_mode_reference #(
             end else begin
                 lower_peak = (lower_run == 0 || request > lower_peak) ? request : lower_peak;
                 lower_run++;
-                if (lower_run == int'(hold) + 1) begin
+                if (lower_run >= int'(hold) + 1) begin
                     step_downs++;
                     if (lower_peak != request) peak_step_downs++;
                     mode = lower_peak;

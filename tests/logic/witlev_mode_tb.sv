@@ -195,6 +195,17 @@ module witlev_mode_tb;
         forced = 1'b0;
     endtask
 
+    // hold lowered from 15 to 3 eight clocks into a count, which must step
+    // down on the next lower request
+    task automatic hold_lowered();
+        hold = 4'd15;
+        hold_level(7, 2);
+        hold_level(0, 8);
+        hold = 4'd3;
+        hold_level(0, 3);
+        hold_level(7, 2);
+    endtask
+
     task automatic one_setting(input int hold_value, input int mpm, input int hpm);
         hold = hold_value[3:0];
         bnd_mpm = mpm[2:0];
@@ -231,6 +242,7 @@ module witlev_mode_tb;
             one_setting(hold_value, 2, 5);
             every_word();
         end
+        hold_lowered();
 
         $display("rises = %0d", rises);
         $display("step_downs = %0d", step_downs);
