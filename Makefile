@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STEPPED_TT = build/signoff/witlev.sim.stepped/spec/stepped/tt
 
-.PHONY: all deps layout layout-png run test pytest signoff cpu ramp-long mismatch-groups clean
+.PHONY: all deps layout layout-png run test pytest signoff cpu ramp-long mismatch-groups model-params clean
 
 all: build/witlev_mode.vvp
 
@@ -57,6 +57,11 @@ ramp-long: all
 # at tt for each group, one group after another
 mismatch-groups: layout
 	tclsh scripts/mismatch_groups.tcl
+
+# parameter file of the real-number model, fitted from the block simulations at tt
+model-params: layout
+	$(SIGNOFF) sim signoff/witlev.toml model_params --corner tt --out build/model/run
+	cp build/model/run/spec/model_params/tt/model.params build/model/tt.params
 
 clean:
 	rm -rf build

@@ -1,6 +1,8 @@
 """Usage: python3 -m measure {stepped,ramp,settle,codes} [RAW] [--carrier-hz F]
+       python3 -m measure {model [--fit-only],model_step}
 Reads $SIGNOFF_DIR/BENCH.raw unless RAW is given and prints "name = number" lines;
-codes prints a table of every judged clock of a stepped or ramp record."""
+codes prints a table of every judged clock of a stepped or ramp record. The model
+commands run their own simulations under signoff."""
 
 import argparse
 import os
@@ -8,7 +10,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError
-from . import codes, ramp, settle, stepped
+from . import codes, model_bench, ramp, settle, stepped
 from .rawfile import read_raw
 
 BENCHES = {"stepped": stepped.measure, "ramp": ramp.measure, "settle": settle.measure}
@@ -34,6 +36,9 @@ def format_value(value):
 
 
 def run(argv):
+    if argv and argv[0] in model_bench.COMMANDS:
+        model_bench.COMMANDS[argv[0]](argv[1:])
+        return []
     arguments = parse(argv)
     if arguments.raw:
         path = Path(arguments.raw)

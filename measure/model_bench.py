@@ -1,0 +1,228 @@
+"""Command benches of the real-number model: block simulations, fit, Icarus run and transistor ramp."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from .function import COMPARATORS, read_clocks
+from .model_fit import (conversion_parameters, crossings_dbm, format_parameters, agreement,
+                        read_levels, read_model_edges, settling_time, time_constants)
+from .rawfile import read_raw
+
+LEVELS_DECK = "benches/model_levels.sp"
+STEP_DECK = "benches/model_step.sp"
+RAMP_DECK = "benches/ramp.sp"
+MODEL_SOURCES = ["rtl/witlev_model.sv", "benches/model_ramp.sv"]
+MODE_BLOCK = "build/witlev_mode.vvp"
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)", text.lower())
+    if not match:
+        raise MeasureError(f"cannot read {text!r} as a number")
+    scale = SUFFIXES.get(match.group(2)[:1], 1.0) if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+class Bench:
+    """Paths and corner that signoff hands to a command bench."""
+
+    def __init__(self):
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise MeasureError(" and ".join(missing) + " not set; this runs under signoff")
+        self.root = Path.cwd()
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError(f"{path} not found")
+
+    def compose(self, deck):
+        """The deck with its includes written out, after signoff's header and netlist."""
+        path = self.root / deck
+        if not path.is_file():
+            raise MeasureError(f"{deck} not found")
+        lines = path.read_text().splitlines()
+        body = self._inline(lines[1:], set())
+        return "\n".join([lines[0], f".include {self.header}", f".include {self.netlist}"] + body) + "\n"
+
+    def _inline(self, lines, seen):
+        result = []
+        for line in lines:
+            match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+            if not match:
+                result.append(line.replace("$ROOT", str(self.root)))
+                continue
+            name = match.group(1).strip("\"'")
+            path = self.root / name
+            if not path.is_file():
+                raise MeasureError(f"included file {name} not found")
+            if path in seen:
+                raise MeasureError(f"{name} includes itself")
+            result.append(f"* {name}")
+            result.extend(self._inline(path.read_text().splitlines(), seen | {path}))
+        return result
+
+
+class Simulation:
+    """One ngspice run in its own folder, started at once."""
+
+    def __init__(self, bench, deck, raw):
+        self.name = Path(deck).stem
+        self.folder = bench.folder / self.name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        text = bench.compose(deck)
+        stops = re.findall(r"^\s*tran\s+\S+\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+        if len(stops) != 1:
+            raise MeasureError(f"{deck} must hold one tran")
+        self.stop = spice_number(stops[0])
+        self.raw = self.folder / raw
+        if self.raw.exists():
+            self.raw.unlink()
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / "run.sp").write_text(text)
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+
+    def finish(self):
+        code = self.process.wait()
+        self.log.close()
+        where = f"{self.name} (see {self.folder / 'run.log'})"
+        if code != 0:
+            raise MeasureError(f"ngspice exited with {code} in {where}")
+        record = read_raw(self.raw)
+        if record.time[-1] < self.stop * (1 - 1e-6):
+            raise MeasureError(f"{where} stopped at {record.time[-1] * 1e9:.2f} ns "
+                               f"of {self.stop * 1e9:.2f} ns")
+        return record
+
+    def stop_now(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+
+def fit_parameters(bench):
+    """Runs the level and step decks and fits every parameter of the model."""
+    levels_run = Simulation(bench, LEVELS_DECK, "model_levels.raw")
+    try:
+        levels = read_levels(levels_run.finish())
+    finally:
+        levels_run.stop_now()
+    parameters, conversion_error = conversion_parameters(levels)
+    step_run = Simulation(bench, STEP_DECK, "model_step.raw")
+    try:
+        tau1, tau2, misfit, move = time_constants(step_run.finish())
+    finally:
+        step_run.stop_now()
+    parameters["tau1_ns"] = tau1 * 1e9
+    parameters["tau2_ns"] = tau2 * 1e9
+    for comparator in range(1, COMPARATORS + 1):
+        parameters[f"offset{comparator}_v"] = 0.0
+    notes = {"conversion_fit_db": conversion_error, "step_misfit_pct": 100 * misfit,
+             "step_move_mv": 1e3 * move}
+    return parameters, notes
+
+
+def write_parameters(bench, parameters):
+    header = [
+        f"Generated by python3 -m measure model at corner {bench.corner}; do not edit",
+        f"from {LEVELS_DECK} and {STEP_DECK} with the bench's header and netlist",
+        "Comparator offsets are 0: nominal devices, whose trip offset is left out",
+    ]
+    path = bench.folder / "model.params"
+    path.write_text(format_parameters(parameters, header))
+    return path
+
+
+def run_model(bench, parameters_path):
+    folder = bench.folder / "model_ramp"
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "model_ramp.vvp"
+    sources = [str(bench.root / source) for source in MODEL_SOURCES]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + sources,
+                                 capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise MeasureError("iverilog failed: " + compile_run.stderr.strip())
+    model_run = subprocess.run(["vvp", "-n", str(program), f"+params={parameters_path}"],
+                               cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(model_run.stdout + model_run.stderr)
+    if model_run.returncode != 0 or "FATAL" in model_run.stdout + model_run.stderr:
+        raise MeasureError(f"model run failed (see {folder / 'run.log'})")
+    return read_model_edges(model_run.stdout)
+
+
+def show(figures):
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.6g}"
+        print(f"{name} = {text}")
+    sys.stdout.flush()
+
+
+def model(arguments):
+    bench = Bench()
+    fit_only = arguments == ["--fit-only"]
+    if arguments and not fit_only:
+        raise MeasureError(f"unknown arguments {' '.join(arguments)}")
+
+    ramp_run = None
+    if not fit_only:
+        if not (bench.root / MODE_BLOCK).is_file():
+            raise MeasureError(f"{MODE_BLOCK} is missing; make builds it")
+        ramp_run = Simulation(bench, RAMP_DECK, "ramp.raw")
+    try:
+        parameters, notes = fit_parameters(bench)
+        path = write_parameters(bench, parameters)
+        show({f"fit_{name}": parameters[name] for name in parameters if not name.startswith("offset")})
+        show(notes)
+        if fit_only:
+            return
+        model_crossings = crossings_dbm(run_model(bench, path))
+        transistor_crossings = crossings_dbm(read_clocks(ramp_run.finish()))
+    finally:
+        if ramp_run is not None:
+            ramp_run.stop_now()
+
+    worst, comparator = agreement(model_crossings, transistor_crossings)
+    figures = {}
+    for index in range(COMPARATORS):
+        figures[f"model_cross{index + 1}_dbm"] = model_crossings[index]
+        figures[f"transistor_cross{index + 1}_dbm"] = transistor_crossings[index]
+    figures["worst_tap"] = comparator + 1
+    figures["agreement_db"] = worst
+    show(figures)
+
+
+def model_step(arguments):
+    if arguments:
+        raise MeasureError(f"unknown arguments {' '.join(arguments)}")
+    bench = Bench()
+    step_run = Simulation(bench, STEP_DECK, "model_step.raw")
+    try:
+        tau1, tau2, misfit, move = time_constants(step_run.finish())
+    finally:
+        step_run.stop_now()
+    show({"tau1_ns": tau1 * 1e9, "tau2_ns": tau2 * 1e9, "step_misfit_pct": 100 * misfit,
+          "step_move_mv": 1e3 * move, "settle_ns": settling_time(tau1, tau2) * 1e9})
+
+
+COMMANDS = {"model": model, "model_step": model_step}
