@@ -35,7 +35,7 @@ The drawn witlev_flash (doc/witlev_flash_layout.png, rendered by layout/witlev_f
 | Layout script | layout/witlev_flash.tcl, `make layout` | witlev_flash only; DRC clean (KLayout deck and Magic) and LVS matched in `signoff run signoff/witlev_flash.toml` |
 | Extracted netlist | written by `signoff` from build/layout/witlev_flash.gds, capacitance only | witlev_flash; every bench that holds the flash simulates it |
 | RTL | rtl/witlev_mode.sv | the mode block, run in ngspice through d_cosim under Icarus |
-| Real-number model | | not built |
+| Real-number model | rtl/witlev_model.sv, parameters from `make model-params` (build/model/tt.params) | conversion, two poles, output limit, seven taps with offsets; fitted at each corner by the model bench |
 | Routed mode block | | not built |
 
 ## Results
@@ -68,7 +68,9 @@ The figures below come from one `signoff run signoff/witlev.toml` on commit 6e78
 | Offset sigma (stretch) | at most 3 mV | 3.10 mV | ss_cold | | missed (clean-clone run) |
 | Wrong codes at 1.5 V (stretch) | 0 clocks | 0 | tt | | met |
 | witlev_flash: DRC, LVS, decision time (signoff/witlev_flash.toml) | | SIGNOFF PASS | tt, ss_cold, ss_hot | | met |
-| Model agreement, logic bench, reset test, flow | | | | | not built yet |
+| Model against transistors on threshold crossings (own bench, see below) | at most 0.5 dB | 0.16 dB | tt, ss_hot | 0.16 dB | met at the two corners run |
+| Model's settling of a 6 dB step, fitted time constants (own row) | at most 25 ns | 22.3 ns | ss_hot | 19.6 ns | met |
+| Logic bench, reset test, flow | | | | | not built yet |
 
 The conversion against 592 mV/mW is +0.10 dB at tt, +0.16 dB at ss_cold, -0.22 dB at ss_hot, +0.17 dB at ff_cold and -0.01 dB at ff_hot, against +1.57 to -2.65 dB for the first cut (conversion.sp). The threshold error by corner is 0.12 dB at tt and ss_cold, 0.77 dB at ss_hot, 0.20 dB at ff_cold and 0.15 dB at ff_hot (ramp.sp, worst tap).
 
@@ -79,6 +81,24 @@ Above the range the DDA is not limited. At +2 dBm OUT runs to 1.68 V at tt and t
 Outside the locked corners, one run of each block's shortest bench at four crossed corners (ss, 1.6 V, -20 C with low R and C; ff, 1.6 V, 85 C with typical R and C; ss, 1.6 V, 85 C with high R and C; ff, 1.98 V, -20 C with low R and C) held every row but two: the DDA's headroom at the code 7 level at both hot 1.6 V crossings (-17 mV and -3 mV, OUT up to 1.40 V) and settling at ss, 85 C with high R and C (28.6 ns). Both are listed in signoff/pending.
 
 `make cpu` on commit 6e78117 times one 100-clock stepped run at tt with the extracted flash: 219 s user and 3 s system on one thread, inside the 5-minute budget (the machine was busy with other runs at the time).
+
+## Real-number model
+
+rtl/witlev_model.sv models the path from RFIN to the comparator outputs for Icarus. The input power in mW goes through the DDA's static conversion, OUT = VREFL + zero_v + slope P (1 + curve P), then through two real poles integrated in steps of 0.05 ns, and is clipped at the output limit. On each rising clock edge comparator i is set when OUT lies above tap i plus its offset. The model reads every number from a parameter file (`+params=FILE`, one `name value` a line) and stops if one is missing.
+
+The model bench fits that file at each corner from block simulations through the corner's models and the extracted flash. benches/model_levels.sp holds the core, clock running, at zero signal, at the seven threshold powers and at +2 dBm, and OUT and the taps are read just before the last sampling edge of each level. The conversion is fitted to the seven threshold levels with weights that make its misfit a relative one, since that is what moves a crossing, and the level at +2 dBm gives the limit. benches/model_step.sp steps the core from -10 dBm to -4 dBm with the clock held low, and the two time constants are a least-squares fit to OUT over the 95 ns after the step. Comparator offsets are set to 0 for nominal devices. The bench then runs the model on the ramp of ramp.sp, runs ramp.sp itself on transistors, reads both sets of crossings as the ramp bench reads them and prints the worst difference. It fails when a simulation fails, when the conversion is not monotonic or its fit misses a threshold power by more than 0.5 dB, or when the poles miss the step by more than 10% rms.
+
+The path has more poles than two and a delay of about 3 ns, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (19.6 ns against 15.0 ns for the same step at tt). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock.
+
+| Figure (model bench, commit 5c14d23 with the model, extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| agreement_db, worst tap | 0.16 (taps 1, 5, 7) | | 0.16 (taps 1, 3, 5) | | |
+| conversion fit, worst threshold | 0.024 dB | | 0.021 dB | | |
+| tau1_ns = tau2_ns | 5.03 | 5.10 | 5.74 | 4.77 | 5.58 |
+| model settle_ns (model_step) | 19.6 | 19.8 | 22.3 | 18.6 | 21.7 |
+| model settle_ns with the smoothing_cap patch | 36.2 | 40.5 | | | |
+
+Each difference of 0.16 dB is one clock of the ramp, and in each the transistors cross one clock later than the model. Blank cells were not run.
 
 ## Testbenches
 
@@ -97,6 +117,9 @@ Outside the locked corners, one run of each block's shortest bench at four cross
 | startup | benches/startup.sp | start-up of the bias and of the reference over three supply ramps | under 0.1 min |
 | input_capacitance | benches/input_capacitance.sp | capacitance and parallel resistance at RFIN, 850 MHz | under 0.1 min, no row |
 | ramp_long | benches/ramp_long.sp | the ramp over 1000 clocks (`make ramp-long`) | about 30 min, no row |
+| model | `python3 -m measure model`: model_levels.sp, model_step.sp, the model in Icarus (benches/model_ramp.sv) and ramp.sp | model and transistor crossings on the ramp, their worst difference | 2.5 min on two cores |
+| model_step | `python3 -m measure model_step`: model_step.sp | the fitted time constants and the model's 90% settling | 0.6 min |
+| model_params | `python3 -m measure model --fit-only` | the parameter file alone (`make model-params`) | 1 min, no row |
 
 The wall times are from the sign-off run on commit 6e78117, with eight cores shared by all of its runs.
 
@@ -112,7 +135,7 @@ Build everything, run the measurement tests and run `signoff run` on each config
 
     make test
 
-Both commands install the two Python packages first. Other targets: `make layout` draws witlev_flash into build/layout, `make layout-png` renders doc/witlev_flash_layout.png, `make mismatch-groups` breaks the zero-signal mismatch down by device group (doc/mismatch.md), `make cpu` times one 100-clock whole-circuit run on one thread, and `make ramp-long` runs a 1000-clock ramp at ss_hot (doc/ramp_long.md, a record of the first cut).
+Both commands install the two Python packages first. Other targets: `make layout` draws witlev_flash into build/layout, `make layout-png` renders doc/witlev_flash_layout.png, `make mismatch-groups` breaks the zero-signal mismatch down by device group (doc/mismatch.md), `make cpu` times one 100-clock whole-circuit run on one thread, `make ramp-long` runs a 1000-clock ramp at ss_hot (doc/ramp_long.md, a record of the first cut), and `make model-params` fits the model at tt and writes build/model/tt.params.
 
 ## Layout of the repository
 
@@ -120,7 +143,7 @@ Both commands install the two Python packages first. Other targets: `make layout
 |---|---|
 | circuits/ | hand-written SPICE subcircuits, one block a file |
 | layout/ | the Magic script that draws witlev_flash, and the script that renders its picture |
-| rtl/ | the mode block in SystemVerilog |
+| rtl/ | the mode block and the real-number model in SystemVerilog |
 | benches/ | ngspice decks, one for each group of rows |
 | measure/ | Python measurement of the whole-circuit and settling records |
 | scripts/ | the mismatch breakdown by device group |
