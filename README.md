@@ -68,7 +68,7 @@ The figures below come from one `signoff run signoff/witlev.toml` on commit 6e78
 | Offset sigma (stretch) | at most 3 mV | 3.10 mV | ss_cold | | missed (clean-clone run) |
 | Wrong codes at 1.5 V (stretch) | 0 clocks | 0 | tt | | met |
 | witlev_flash: DRC, LVS, decision time (signoff/witlev_flash.toml) | | SIGNOFF PASS | tt, ss_cold, ss_hot | | met |
-| Model against transistors on threshold crossings (own bench, see below) | at most 0.5 dB | 0.16 dB | tt, ss_hot | 0.16 dB | met at the two corners run |
+| Model against transistors on threshold crossings (model bench, see below) | at most 0.5 dB | 0.16 dB | all five | 0.16 dB | met |
 | Model's settling of a 6 dB step, fitted time constants (own row) | at most 25 ns | 22.3 ns | ss_hot | 19.6 ns | met |
 | Logic bench, reset test, flow | | | | | not built yet |
 
@@ -90,15 +90,14 @@ The model bench fits that file at each corner from block simulations through the
 
 The path has more poles than two and a delay of about 3 ns, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (19.6 ns against 15.0 ns for the same step at tt). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock.
 
-| Figure (model bench, commit 5c14d23 with the model, extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (`signoff sim` of each bench at one corner, model code of commit 5c14d23, extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| agreement_db, worst tap | 0.16 (taps 1, 5, 7) | | 0.16 (taps 1, 3, 5) | | |
-| conversion fit, worst threshold | 0.024 dB | | 0.021 dB | | |
+| agreement_db (taps that differ) | 0.16 (1, 5, 7) | 0.16 (1) | 0.16 (1, 3, 5) | 0.16 (1, 2, 6) | 0.16 (1, 2, 6) |
 | tau1_ns = tau2_ns | 5.03 | 5.10 | 5.74 | 4.77 | 5.58 |
 | model settle_ns (model_step) | 19.6 | 19.8 | 22.3 | 18.6 | 21.7 |
 | model settle_ns with the smoothing_cap patch | 36.2 | 40.5 | | | |
 
-Each difference of 0.16 dB is one clock of the ramp, and in each the transistors cross one clock later than the model. Blank cells were not run.
+Each difference of 0.16 dB is one clock of the ramp, and in each the transistors cross one clock later than the model, which fits a small positive trip offset that the model leaves out. The conversion fit missed the threshold powers by at most 0.024 dB at tt. Blank cells were not run.
 
 ## Testbenches
 
