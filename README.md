@@ -95,9 +95,9 @@ The path has more poles than two and a delay of about 3 ns, which two real poles
 | agreement_db (taps that differ) | 0.16 (1, 5, 7) | 0.16 (1) | 0.16 (1, 3, 5) | 0.16 (1, 2, 6) | 0.16 (1, 2, 6) |
 | tau1_ns = tau2_ns | 5.03 | 5.10 | 5.74 | 4.77 | 5.58 |
 | model settle_ns (model_step) | 19.6 | 19.8 | 22.3 | 18.6 | 21.7 |
-| model settle_ns with the smoothing_cap patch | 36.2 | 40.5 | | | |
+| model settle_ns with the smoothing_cap patch | 36.2 | 40.5 | 35.5 | 39.6 | 35.0 |
 
-Each difference of 0.16 dB is one clock of the ramp, and in each the transistors cross one clock later than the model, which fits a small positive trip offset that the model leaves out. The conversion fit missed the threshold powers by at most 0.024 dB at tt. Blank cells were not run.
+Each difference of 0.16 dB is one clock of the ramp, and in each the transistors cross one clock later than the model, which fits a small positive trip offset that the model leaves out. The conversion fit missed the threshold powers by at most 0.024 dB at tt. The patched runs are `signoff sim` of model_step in a copy of the project with tests/faults/smoothing_cap.patch applied, not the fault check of `signoff run`.
 
 ## Testbenches
 
