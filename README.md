@@ -36,7 +36,7 @@ The drawn witlev_flash (doc/witlev_flash_layout.png, rendered by layout/witlev_f
 | Extracted netlist | written by `signoff` from build/layout/witlev_flash.gds, capacitance only | witlev_flash; every bench that holds the flash simulates it |
 | RTL | rtl/witlev_mode.sv | the mode block, run in ngspice through d_cosim under Icarus |
 | Real-number model | rtl/witlev_model.sv, parameters from `make model-params` (build/model/tt.params) | conversion, two poles, output limit, seven taps with offsets; fitted at each corner by the model bench |
-| Routed mode block | | not built |
+| Routed mode block | flow/witlev_mode.tcl with flow/config.mk and flow/witlev_mode.sdc, `make flow` | witlev_mode through the stock OpenROAD flow on sky130hd at 40 MHz, slow and fast corners with a 5% derate; GDS and reports stay in build/flow |
 
 ## Results
 
@@ -119,12 +119,14 @@ Each difference of 0.16 dB is one clock of the ramp, and in each the transistors
 | model | `python3 -m measure model`: model_levels.sp, model_step.sp, the model in Icarus (benches/model_ramp.sv) and ramp.sp | model and transistor crossings on the ramp, their worst difference | 2.5 min on two cores |
 | model_step | `python3 -m measure model_step`: model_step.sp | the fitted time constants and the model's 90% settling | 0.6 min |
 | model_params | `python3 -m measure model --fit-only` | the parameter file alone (`make model-params`) | 1 min, no row |
+| logic | the fit of model_params, then tests/logic/logic.tcl: witlev_mode_tb.sv and witlev_mode_reset_tb.sv in Icarus | failed checks against the reference of tests/logic/witlev_mode_reference.sv, and unknown outputs after reset | 2.5 min, tt only |
+| flow | flow/witlev_mode.tcl | worst setup and hold slack of the routed block at its slow and fast corners, routing, antenna and unrouted-net violations | 2 min on two cores, no corners |
 
 The wall times are from the sign-off run on commit 6e78117, with eight cores shared by all of its runs.
 
 ## Running it
 
-The project needs `signoff` (the sign-off command installed on this machine), ngspice 45 with its XSPICE code models, Icarus Verilog, Magic with the kit's sky130A set-up, GNU make and Python 3 with numpy and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending.
+The project needs `signoff` (the sign-off command installed on this machine), ngspice 45 with its XSPICE code models, Icarus Verilog, Magic with the kit's sky130A set-up, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME) and KLayout for the mode block's flow, Tcl, GNU make and Python 3 with numpy and pytest (matplotlib for `make plots` only). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending.
 
 Run the whole circuit at typical and print the code and mode of every clock:
 
@@ -134,7 +136,7 @@ Build everything, run the measurement tests and run `signoff run` on each config
 
     make test
 
-Both commands install the two Python packages first. Other targets: `make layout` draws witlev_flash into build/layout, `make layout-png` renders doc/witlev_flash_layout.png, `make mismatch-groups` breaks the zero-signal mismatch down by device group (doc/mismatch.md), `make cpu` times one 100-clock whole-circuit run on one thread, `make ramp-long` runs a 1000-clock ramp at ss_hot (doc/ramp_long.md, a record of the first cut), and `make model-params` fits the model at tt and writes build/model/tt.params.
+Both commands install the two Python packages first. Other targets: `make layout` draws witlev_flash into build/layout, `make layout-png` renders doc/witlev_flash_layout.png, `make mismatch-groups` breaks the zero-signal mismatch down by device group (doc/mismatch.md), `make cpu` times one 100-clock whole-circuit run on one thread, `make ramp-long` runs a 1000-clock ramp at ss_hot (doc/ramp_long.md, a record of the first cut), `make model-params` fits the model at tt and writes build/model/tt.params, `make flow` takes witlev_mode through the OpenROAD flow into build/flow, and `make plots RUN=folder` draws the datasheet's plots from the records of a sign-off run.
 
 ## Layout of the repository
 
@@ -143,9 +145,10 @@ Both commands install the two Python packages first. Other targets: `make layout
 | circuits/ | hand-written SPICE subcircuits, one block a file |
 | layout/ | the Magic script that draws witlev_flash, and the script that renders its picture |
 | rtl/ | the mode block and the real-number model in SystemVerilog |
-| benches/ | ngspice decks, one for each group of rows |
-| measure/ | Python measurement of the whole-circuit and settling records |
-| scripts/ | the mismatch breakdown by device group |
-| tests/ | pytest tests of measure/, and the planted faults in tests/faults/ |
+| flow/ | the OpenROAD flow script, configuration and constraints of the mode block |
+| benches/ | ngspice decks, one for each group of rows, and the model's ramp bench |
+| measure/ | Python measurement of the whole-circuit and settling records, and the model's fit and bench |
+| scripts/ | the mismatch breakdown by device group, and the datasheet's plots |
+| tests/ | pytest tests of measure/ and of the flow's figures, the logic testbench and reset test in tests/logic/, self-made inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, a copy of the locked limits, and the pending list |
 | doc/ | datasheet, design review table, design failures, mismatch breakdown, layout picture, 1000-clock ramp record |
