@@ -56,16 +56,16 @@ XOC pg VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF: crossover 1 to 3 MHz, 
 XMP1 x x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 66 uA; wide enough that x stays above the signal pair at 1.6 V
 XMP2 y x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
-* output stage, twice a load
+* output stage, four thirds of a load
 * Its sinks take the same mix of PTAT/R and reference current as the loads,
 * so y sits at x at every corner.
-XMP3 OUT y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ the loads' density at 132 uA
-XMT2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ twice the signal pair's share
-XMT3 OUT g1 VSS VSS sky130_fd_pr__nfet_01v8 W=26 L=2 nf=13 ad=3.48 as=4.06 pd=30.16 ps=35.18 $ twice the feedback pair's share
+XMP3 OUT y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ the loads' density at 88 uA; its gate is most of y's capacitance
+XMT2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=85.3 L=4 nf=10 ad=12.37 as=14.84 pd=88.2 ps=105.84 $ two thirds of the signal pair's tail
+XMT3 OUT g1 VSS VSS sky130_fd_pr__nfet_01v8 W=17.3 L=2 nf=13 ad=2.32 as=3.09 pd=19.45 ps=25.93 $ two thirds of the feedback pair's tail
 
 * Miller compensation
 XRZ y z VSS sky130_fd_pr__res_high_po W=1 L=40 $ 13k: its zero takes phase back from the output pole at ff_cold
-XCC z OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF: crossover 19 MHz at ss_hot to 35 MHz at ff_cold
+XCC z OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF: crossover 18 MHz at ss_hot to 32 MHz at ff_cold
 
 * divider, k = 1/8
 * The feedback pair sees at most 60 mV at tap 7; 3.3k units keep the pole at fb far out.
@@ -79,10 +79,10 @@ XRD7 d6 fb VSS sky130_fd_pr__res_high_po W=1 L=10
 XRD8 fb REF VSS sky130_fd_pr__res_high_po W=1 L=10
 
 * Miller node floor
-* Above the range OUT would pull y far down and the loop would take a clock
-* to come back. This diode keeps y within about a threshold of OUT; the
-* ramp's crossings came out the same with and without it.
-XYD OUT OUT y VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16
+* Above the range OUT would pull y far down, and winding y back up through its
+* gate capacitance is most of the delay back from +2 dBm. This diode keeps y
+* within about a threshold of OUT.
+XYD OUT OUT y VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=0.15 nf=6 ad=5.22 as=6.96 pd=41.22 ps=55.68 $ short and wide for a low knee
 
 * estimated wire loads
 CWX x VSS 5f

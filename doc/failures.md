@@ -147,6 +147,12 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 - Attempt 3, the clamp on OUT with its current beyond a dead zone mirrored back into the first stage. With the DDA alone the limit held at 1.36 V to 1.44 V with recovery in 7 to 17 ns, but with enough mirror gain to hold 1.40 V the loop rang by 20 to 40 mV at ff_cold. In the whole path (stepped, ramp and settle at the five corners) the limit fell to 1.34 V at the hot corners, so threshold 7 read 2.29 dB off at ff_hot, settling grew to 37 ns at ss_hot and ripple to 7.8 mV at ff_hot, and OUT was still 35 to 115 mV high one clock after the drop from +2 dBm.
 - Where this leaves the limit: none is built. The rows limiter, limit_headroom and overload_recovery are open with their figures in signoff/pending. A diode from OUT to y (an lvt NMOS, 4/0.5) cut the DDA's own recovery from 24 ns to 17 ns at tt, but it drew current at 1.39 V at ss_hot and did not remove the wrong codes after the drop in stepped.sp at tt, so it was not kept.
 
+## Recovery from +2 dBm without a limit
+
+- Symptom: after the step from +2 dBm to -1.82 dBm, OUT was 29 mV above its level at the next decision at tt and read code 7 (stepped.sp). A scratch transient of the core with the clock held low showed y, the Miller node, 90 mV below its level while OUT clipped at 1.68 V, and OUT still at 1.67 V 5 ns after the step.
+- Cause: the output device's gate, about 0.7 pF, is most of y's capacitance, and the first stage winds y back with only the loop's error current. Doubling the output stage at the loads' density made it worse, 99 mV at the decision in that scratch run against 33 mV, and left the crossover at ff_cold where it was (34.7 MHz), because the gate grew with the transconductance. An output device at L = 0.5 crossed over at 42 MHz at ff_cold with 85 degrees, but y no longer sat at x and the zero-signal error read 68 mV at ff_hot. An NMOS sink driven from y through 0.29 pF and biased through 100 kohm fell faster at first but left a slow tail, 39 mV at the decision and 31 mV one clock after the drop to -16 dBm. A smaller Miller capacitor took the margin at ff_cold under 60 degrees before the crossover had risen by 10%.
+- Fix: the output stage at two thirds of its size (88 uA at the same density) and a short, wide floor diode (36/0.15 against 12/0.5), which holds y nearer its level while OUT clips. At half size the step back from +2 dBm passed with more room, but the 66 uA sink slewed the drop to -16 dBm, y overshot its level and OUT undershot, so overload_recovery read 21.6 mV at tt (settle.sp).
+
 ## Detector square law sagged with larger gates
 
 - Symptom: with 2.5 times the gate area, a 2.5 pF coupling capacitor and the 2.5 kohm gate resistor kept, the square law read -3.2% at -1.5 dBm against -1.15% before (scratch conversion runs at tt).
