@@ -151,7 +151,7 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 
 - Symptom: after the step from +2 dBm to -1.82 dBm, OUT was 29 mV above its level at the next decision at tt and read code 7 (stepped.sp). A scratch transient of the core with the clock held low showed y, the Miller node, 90 mV below its level while OUT clipped at 1.68 V, and OUT still at 1.67 V 5 ns after the step.
 - Cause: the output device's gate, about 0.7 pF, is most of y's capacitance, and the first stage winds y back with only the loop's error current. Doubling the output stage at the loads' density made it worse, 99 mV at the decision in that scratch run against 33 mV, and left the crossover at ff_cold where it was (34.7 MHz), because the gate grew with the transconductance. An output device at L = 0.5 crossed over at 42 MHz at ff_cold with 85 degrees, but y no longer sat at x and the zero-signal error read 68 mV at ff_hot. An NMOS sink driven from y through 0.29 pF and biased through 100 kohm fell faster at first but left a slow tail, 39 mV at the decision and 31 mV one clock after the drop to -16 dBm. A smaller Miller capacitor took the margin at ff_cold under 60 degrees before the crossover had risen by 10%.
-- Fix: the output stage at two thirds of its size (88 uA at the same density) and a short, wide floor diode (36/0.15 against 12/0.5), which holds y nearer its level while OUT clips. This diode leaks at 1.5 V, where it puts the -1.82 dBm level 12 mV lower at tt and one clock of the stretch run reads code 5 (stepped.sp at 1.5 V). A 12/0.15 diode removed that, but OUT came back 20.1 mV from its level after the drop to -16 dBm at tt and the limiter figure read 29.9 mV at ff_hot (settle.sp), so it was not kept. At half size the step back from +2 dBm passed with more room, but the 66 uA sink slewed the drop to -16 dBm, y overshot its level and OUT undershot, so overload_recovery read 21.6 mV at tt (settle.sp).
+- Fix: the output stage at two thirds of its size (88 uA at the same density) and a short, wide floor diode (36/0.15 against 12/0.5), which holds y nearer its level while OUT clips. At 1.5 V the -1.82 dBm level came out 12 mV lower at tt, 8 mV of it from this diode's leak, and one clock of the stretch run reads code 5 (stepped.sp at 1.5 V). A 12/0.15 diode removed that, but OUT came back 20.1 mV from its level after the drop to -16 dBm at tt and the limiter figure read 29.9 mV at ff_hot (settle.sp), so it was not kept. At half size the step back from +2 dBm passed with more room, but the 66 uA sink slewed the drop to -16 dBm, y overshot its level and OUT undershot, so overload_recovery read 21.6 mV at tt (settle.sp).
 
 ## Detector square law sagged with larger gates
 
