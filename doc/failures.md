@@ -145,7 +145,7 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 - Attempt 1, a first-stage limiter as planned. A preamplifier (gain about 11) comparing a divider tap with VREFH drove a steering pair whose current went into y. With the DDA alone at tt and a step into overload, OUT oscillated between 1.35 V and 1.63 V with a period near 10 ns (scratch transient). Cause: a limiter that acts on the first stage adds its transconductance to k gm_B ahead of the Miller integrator. Holding OUT within 40 mV against the 15 to 31 uA that +2 dBm leaves over asks for 0.6 mS, 13 to 20 times k gm_B, which puts the loop's crossover far above the output pole. With the gain cut until it was stable (preamplifier gain 2, degenerated steering pair) the limit no longer held, and OUT reached 1.75 V at tt.
 - Attempt 2, a clamp on OUT with a floor on y. A PMOS follower from OUT, its gate one Vsg below VREFH through a replica, and an NMOS follower that kept y from falling far below a replica of x. The limit sat at 1.34 V to 1.49 V over the corners, the clamp conducted from 1.2 V at hot corners (the replica was one narrow finger against 10-wide fingers in the clamp), and recovery from overload took 23 to 56 ns because the floor still let y fall 0.3 to 0.4 V. A floor that leaks no current into y in normal operation must sit about 200 mV or more below y, because y moves by up to 70 mV near the top of the range at 1.6 V.
 - Attempt 3, the clamp on OUT with its current beyond a dead zone mirrored back into the first stage. With the DDA alone the limit held at 1.36 V to 1.44 V with recovery in 7 to 17 ns, but with enough mirror gain to hold 1.40 V the loop rang by 20 to 40 mV at ff_cold. In the whole path (stepped, ramp and settle at the five corners) the limit fell to 1.34 V at the hot corners, so threshold 7 read 2.29 dB off at ff_hot, settling grew to 37 ns at ss_hot and ripple to 7.8 mV at ff_hot, and OUT was still 35 to 115 mV high one clock after the drop from +2 dBm.
-- Where this leaves the limit: none is built. The rows limiter, limit_headroom and overload_recovery are open with their figures in signoff/pending. A diode from OUT to y (an lvt NMOS, 4/0.5) cut the DDA's own recovery from 24 ns to 17 ns at tt, but it drew current at 1.39 V at ss_hot and did not remove the wrong codes after the drop in stepped.sp at tt, so it was not kept.
+- Where this leaves the limit: none is built. A fourth attempt, in the next entry, made the way back from the clip fast enough without a limit, which meets function_typical, function_stepped and the limiter row. limit_headroom and overload_recovery at the hot corners stay open with their figures in signoff/pending. A diode from OUT to y (an lvt NMOS, 4/0.5) cut the DDA's own recovery from 24 ns to 17 ns at tt, but it drew current at 1.39 V at ss_hot and did not remove the wrong codes after the drop in stepped.sp at tt, so it was not kept.
 
 ## Recovery from +2 dBm without a limit
 
