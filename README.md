@@ -40,47 +40,53 @@ The drawn witlev_flash (doc/witlev_flash_layout.png, rendered by layout/witlev_f
 
 ## Results
 
-The figures below come from one `signoff run signoff/witlev.toml` on commit 6e78117 and `signoff run signoff/witlev_flash.toml` on the same tree, on this machine before landing. The bias, detector and DDA are schematic with estimated wire loads, and witlev_flash is its extracted netlist wherever a bench holds it. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff), with the resistor and capacitor corners of signoff/witlev.limits.toml. In that run offset.sp lost one mismatch sample at ss_cold and its ss_hot corner to the pass that drives VIN from the DDA, which then voided the whole run (doc/failures.md). The bench now takes its map from the DDA's input to VIN near each tap, runs eight rounds, and lets a failure of that pass void only the kick. The offset rows marked as from the clean-clone run come from the .ci/run of commit 8be9d4a, whose other figures equal those of 6e78117. Rows that still miss are listed with their reasons in signoff/pending.
+The figures below come from the .ci/run of commit be5bf34 on a fresh clone with an empty HOME, on this machine: `signoff run signoff/witlev.toml` (SIGNOFF OPEN, every failing row on signoff/pending, 4 of 4 faults caught) and `signoff run signoff/witlev_flash.toml` (SIGNOFF PASS). The bias, detector and DDA are schematic with estimated wire loads, and witlev_flash is its extracted netlist wherever a bench holds it. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff), with the resistor and capacitor corners of signoff/witlev.limits.toml.
 
 | Row | Limit | Worst | Where | tt | Status |
 |---|---|---|---|---|---|
-| Zero-signal output error, nominal devices | at most 8 mV | 4.20 mV | ff_hot | 0.02 mV | met |
-| Buffer input range (least Vds - Vdsat in the DDA) | at least 0 mV | 18.0 mV | ss_cold | | met (ss_hot 19.2 mV) |
+| Zero-signal output error, nominal devices | at most 8 mV | 4.18 mV | ff_hot | 0.69 mV | met |
+| Buffer input range (least Vds - Vdsat in the DDA) | at least 0 mV | 18.1 mV | ss_cold | | met (ss_hot 19.7 mV) |
 | Threshold-crossing error, ramp, extracted flash | at most 2.5 dB | 0.77 dB | ss_hot | 0.12 dB | met |
-| Comparator offset, worst of 30 mismatch samples, extracted | at most 20 mV | 8.86 mV | ss_cold | 2.30 mV nominal | met (clean-clone run) |
+| Comparator offset, worst of 30 mismatch samples, extracted | at most 20 mV | 8.86 mV | ss_cold | 2.30 mV nominal | met |
 | Decision time at 10 mV overdrive, extracted | at most 3 ns | 1.32 ns | ss_cold | | met (ss_hot 1.31 ns) |
-| Settling of a 6 dB step to 90%, extracted flash | at most 25 ns | 19.3 ns | ss_hot | 15.6 ns | met |
-| Supply current, ladder excluded | at most 0.9 mA | 0.67 mA | tt | 0.67 mA | met |
-| Stepped envelope, wrong codes | 0 clocks | 1 | tt | 1 | missed |
-| Stepped envelope, misses | 0 clocks | 3 | ff_hot | 0 | missed |
+| Settling of a 6 dB step to 90%, extracted flash | at most 25 ns | 19.4 ns | ss_hot | 16.1 ns | met |
+| Supply current, ladder excluded | at most 0.9 mA | 0.62 mA | tt | 0.62 mA | met |
+| Model against transistors on threshold crossings | at most 0.5 dB | 0.32 dB | ff_hot | 0.16 dB | met |
+| Stepped envelope, wrong codes | 0 clocks | 0 | tt | 0 | met |
+| Stepped envelope, misses | 0 clocks | 0 | all five | 0 | met |
 | Ramped envelope, misses | 0 clocks | 0 | all five | 0 | met |
-| DDA phase margin with the flash load | at least 60 deg | 67.0 deg | ff_cold | 75.0 deg | met |
-| Bias start-up after the supply ramp | at most 1000 ns | 784 ns | ss_cold | 513 ns | met |
-| Conversion at the threshold 4 power (own row) | within 1.0 dB | -0.22 dB | ss_hot | +0.10 dB | met |
-| Reference loop phase margin (own row) | at least 60 deg | 73.6 deg | ss_hot | 86.5 deg | met |
-| Reference start-up (own row) | at most 1000 ns | 821 ns | ss_cold | 607 ns | met |
-| Ripple at the DDA output (own row) | at most 3 mV | 0.72 mV | ff_hot | 0.17 mV | met |
-| Array kick on the trip points (own row) | at most 1.5 mV | 0.31 mV | ss_hot | 0.17 mV | met (clean-clone run) |
-| Overload recovery, one clock after +2 dBm to -16 dBm (own row) | at most 20 mV | 61.6 mV | ff_hot | 10.6 mV | missed |
-| Limit step, overshoot or late settling (own row) | at most 20 mV | 65.6 mV | ff_hot | 8.0 mV | missed, no limit built |
-| Headroom with OUT at +2 dBm (own row) | at least 0 mV | -153 mV | ss_hot | | missed, no limit built |
-| Zero-signal error, 30 mismatch samples (own row) | at most 15 mV | 76.3 mV | tt | sigma 27.3 mV | missed |
-| Offset sigma (stretch) | at most 3 mV | 3.10 mV | ss_cold | | missed (clean-clone run) |
-| Wrong codes at 1.5 V (stretch) | 0 clocks | 0 | tt | | met |
+| DDA phase margin with the flash load | at least 60 deg | 63.7 deg | ff_cold | 64.5 deg | met |
+| Bias start-up after the supply ramp | at most 1000 ns | 784 ns | ss_cold | 509 ns | met |
+| Logic bench around the model, failed checks | 0 | 0 | tt | 0 | met |
+| Reset test, unknown outputs | 0 | 0 | tt | 0 | met |
+| Routed witlev_mode, worst setup slack, slow and fast with 5% derate | at least 0 ns | 3.51 ns | slow | | met |
+| Routed witlev_mode, worst hold slack | at least 0 ns | 0.100 ns | fast | | met |
+| Routed witlev_mode, routing, antenna and unrouted violations | 0 | 0 | | | met |
+| Conversion at the threshold 4 power (own row) | within 1.0 dB | -0.27 dB | ss_hot | +0.07 dB | met |
+| Reference loop phase margin (own row) | at least 60 deg | 77.5 deg | ss_hot | 88.2 deg | met |
+| Reference start-up (own row) | at most 1000 ns | 801 ns | ss_cold | 603 ns | met |
+| Ripple at the DDA output (own row) | at most 3 mV | 0.15 mV | tt, ff_hot | 0.15 mV | met |
+| Array kick on the trip points (own row) | at most 1.5 mV | 0.35 mV | ss_hot | 0.19 mV | met |
+| Step into the clip, overshoot or late settling (own row) | at most 20 mV | 19.3 mV | ff_hot | 1.2 mV | met, no limit built |
+| Model's settling of a 6 dB step (own row) | at most 25 ns | 23.0 ns | ss_hot | 20.2 ns | met |
+| Overload recovery, one clock after +2 dBm to -16 dBm (own row) | at most 20 mV | 24.5 mV | ss_hot | 17.1 mV | missed (ff_hot 22.6 mV) |
+| Headroom with OUT at +2 dBm (own row) | at least 0 mV | -101 mV | ss_hot | | missed, no limit built (ss_cold -9.0 mV) |
+| Zero-signal error, 30 mismatch samples (own row) | at most 15 mV | 75.1 mV | tt | sigma 27.1 mV | missed |
+| Offset sigma (stretch) | at most 3 mV | 3.10 mV | ss_cold | | missed |
+| Wrong codes at 1.5 V (stretch) | 0 clocks | 1 | tt | | missed |
 | witlev_flash: DRC, LVS, decision time (signoff/witlev_flash.toml) | | SIGNOFF PASS | tt, ss_cold, ss_hot | | met |
-| Model against transistors on threshold crossings (model bench, see below) | at most 0.5 dB | 0.16 dB | all five | 0.16 dB | met |
-| Model's settling of a 6 dB step, fitted time constants (own row) | at most 25 ns | 22.3 ns | ss_hot | 19.6 ns | met |
-| Logic bench, reset test, flow | | | | | not built yet |
 
-The conversion against 592 mV/mW is +0.10 dB at tt, +0.16 dB at ss_cold, -0.22 dB at ss_hot, +0.17 dB at ff_cold and -0.01 dB at ff_hot, against +1.57 to -2.65 dB for the first cut (conversion.sp). The threshold error by corner is 0.12 dB at tt and ss_cold, 0.77 dB at ss_hot, 0.20 dB at ff_cold and 0.15 dB at ff_hot (ramp.sp, worst tap).
+The conversion against 592 mV/mW is +0.07 dB at tt, +0.14 dB at ss_cold, -0.27 dB at ss_hot, +0.15 dB at ff_cold and -0.06 dB at ff_hot (conversion.sp), against +1.57 to -2.65 dB for the first cut. The threshold error by corner is 0.12 dB at tt, 0.19 dB at ss_cold, 0.77 dB at ss_hot, 0.20 dB at ff_cold and 0.28 dB at ff_hot (ramp.sp, worst tap). The DDA's phase margin reads 64.5, 66.6, 68.2, 63.7 and 67.2 deg at the five corners, from loop.sp as it now measures the loop (doc/failures.md, "The loop bench read the margin from OUT/VREFL"); the earlier bench read 67.0 deg at ff_cold for the earlier output stage.
 
 Two rows of the specification are stated on the schematic but run here on the extracted array, which is the stricter case. Their last schematic figures, from the first cut's sign-off run on commit 2ae11aa with the schematic flash, were a worst comparator offset of 12.5 mV at ss_cold (sigma 3.5 mV over 210 comparators) and settling of 20.6 ns at ss_cold.
 
-Above the range the DDA is not limited. At +2 dBm OUT runs to 1.68 V at tt and to 1.85 V at ff_hot, where the output device is in triode and OUT creeps over the four clocks of that level, and the way back takes more than a clock at tt after a step down to -1.82 dBm. These are the missed function rows. Three output limits were built and measured and none was kept (doc/failures.md).
+Above the range the DDA is not limited, and OUT clips where its output device runs out of headroom: 1.63 V at tt and 1.79 V at ff_hot at +2 dBm, 1.41 to 1.43 V on a 1.6 V supply (doc/conversion.png). A small output stage and a short floor diode on the Miller node bring OUT back from the clip within a clock, which meets the stepped rows at every corner. The drop from +2 dBm to -16 dBm is slewed by the 88 uA output sink and is still 22.6 mV (ff_hot) and 24.5 mV (ss_hot) from its level one clock later. The floor diode's leak lowers the -1.82 dBm level by 8 mV at 1.5 V, and one clock of the stretch run at 1.5 V reads code 5 there. Four attempts at this overrange are recorded in doc/failures.md.
 
-Outside the locked corners, one run of each block's shortest bench at four crossed corners (ss, 1.6 V, -20 C with low R and C; ff, 1.6 V, 85 C with typical R and C; ss, 1.6 V, 85 C with high R and C; ff, 1.98 V, -20 C with low R and C) held every row but two: the DDA's headroom at the code 7 level at both hot 1.6 V crossings (-17 mV and -3 mV, OUT up to 1.40 V) and settling at ss, 85 C with high R and C (28.6 ns). Both are listed in signoff/pending.
+The zero-signal error over the mismatch run stays far from the project's 15 mV. The DDA's mirror loads carry most of it (doc/mismatch.md), and three recorded attempts at larger devices show the row out of reach in this first stage within the supply and headroom limits.
 
-`make cpu` on commit 6e78117 times one 100-clock stepped run at tt with the extracted flash: 219 s user and 3 s system on one thread, inside the 5-minute budget (the machine was busy with other runs at the time).
+Outside the locked corners, one run of each block's shortest bench at four crossed corners on commit 6e78117 (ss, 1.6 V, -20 C with low R and C; ff, 1.6 V, 85 C with typical R and C; ss, 1.6 V, 85 C with high R and C; ff, 1.98 V, -20 C with low R and C) held every row but two: the DDA's headroom at the code 7 level at both hot 1.6 V crossings (-17 mV and -3 mV, OUT up to 1.40 V) and settling at ss, 85 C with high R and C (28.6 ns). Both are listed in signoff/pending and were not rerun after the output stage change.
+
+`make cpu` on commit 6e78117 timed one 100-clock stepped run at tt with the extracted flash at 219 s user and 3 s system on one thread, inside the 5-minute budget. It was not rerun after the output stage change. The whole .ci/run of be5bf34 took 31 min 23 s of wall time and 202 min of user time on eight cores.
 
 ## Real-number model
 
@@ -88,16 +94,22 @@ rtl/witlev_model.sv models the path from RFIN to the comparator outputs for Icar
 
 The model bench fits that file at each corner from block simulations through the corner's models and the extracted flash. benches/model_levels.sp holds the core, clock running, at zero signal, at the seven threshold powers and at +2 dBm, and OUT and the taps are read just before the last sampling edge of each level. The conversion is fitted to the seven threshold levels with weights that make its misfit a relative one, since that is what moves a crossing, and the level at +2 dBm gives the limit. benches/model_step.sp steps the core from -10 dBm to -4 dBm with the clock held low, and the two time constants are a least-squares fit to OUT over the 95 ns after the step. Comparator offsets are set to 0 for nominal devices. The bench then runs the model on the ramp of ramp.sp, runs ramp.sp itself on transistors, reads both sets of crossings as the ramp bench reads them and prints the worst difference. It fails when a simulation fails, when the conversion is not monotonic or its fit misses a threshold power by more than 0.5 dB, or when the poles miss the step by more than 10% rms.
 
-The path has more poles than two and a delay of about 3 ns, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (19.6 ns against 15.0 ns for the same step at tt). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock.
+The path has more poles than two and a delay of about 3 ns, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (20.2 ns at tt, against 16.1 ns for the 6 dB steps of settle.sp). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock.
 
-| Figure (`signoff sim` of each bench at one corner, model code of commit 5c14d23, extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (model and model_step benches in the .ci/run of be5bf34, extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| agreement_db (taps that differ) | 0.16 (1, 5, 7) | 0.16 (1) | 0.16 (1, 3, 5) | 0.16 (1, 2, 6) | 0.16 (1, 2, 6) |
-| tau1_ns = tau2_ns | 5.03 | 5.10 | 5.74 | 4.77 | 5.58 |
-| model settle_ns (model_step) | 19.6 | 19.8 | 22.3 | 18.6 | 21.7 |
-| model settle_ns with the smoothing_cap patch | 36.2 | 40.5 | 35.5 | 39.6 | 35.0 |
+| agreement_db (worst tap) | 0.16 (1) | 0.16 (7) | 0.16 (6) | 0.16 (2) | 0.32 (1) |
+| tau1_ns = tau2_ns | 5.19 | 5.27 | 5.93 | 4.90 | 5.77 |
+| model settle_ns (model_step) | 20.2 | 20.5 | 23.0 | 19.1 | 22.4 |
+| model settle_ns with the smoothing_cap patch (fault smoothing_cap_model) | 36.7 | 40.8 | 36.1 | 40.1 | 35.7 |
 
-Each difference of 0.16 dB is one clock of the ramp, and in each the transistors cross one clock later than the model, which fits a small positive trip offset that the model leaves out. The conversion fit missed the threshold powers by at most 0.024 dB at tt. The patched runs are `signoff sim` of model_step in a copy of the project with tests/faults/smoothing_cap.patch applied, not the fault check of `signoff run`.
+A difference of 0.16 dB is one clock of the ramp. The conversion fit missed the threshold powers by at most 0.06 dB (ss_cold). The model leaves out the comparators' small trip offset, and the model's OUT clips at the level that the transistors reach at +2 dBm but does not reproduce their wind-up, so it says nothing about recovery from overrange.
+
+## Mode logic and its flow
+
+tests/logic/witlev_mode_tb.sv drives witlev_mode from the model, fitted at tt, through stepped, ramped, alternating and seeded random envelopes at hold 0, 1 and 15 with all 64 pairs of bnd_mpm and bnd_hpm (bnd_mpm above bnd_hpm too), then at every hold with one pair, forces every one of the 128 thermometer words, flips single bits next to the thermometer's top on a quarter of the random clocks, and lowers hold from 15 to 3 during a count. A reference written from the mode rules (tests/logic/witlev_mode_reference.sv) checks code and mode 1 ns after every edge. The reset test (tests/logic/witlev_mode_reset_tb.sv) asserts reset 83 times, near each edge, inside the synchroniser, as a 0.5 ns glitch and during step-down counts, and counts unknown or high-impedance outputs. In the .ci/run of be5bf34 the bench made 100,640 checks with no failure, the reset test found no unknown output, and the fault no_bubble_fix (the majority bypassed) gave 5,122 failures.
+
+flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130hd at 40 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session and a 5% derate on cells and nets. In the same run the routed block had 3.51 ns of setup slack (slow, therm to code), 0.100 ns of hold slack (fast, on the removal check of the mode registers' reset) and no routing, antenna or unrouted-net violation. It has 110 standard cells in a 2,734 um2 core on a 3,274 um2 die. The flow's own `make lvs` fails as installed and was not run.
 
 ## Testbenches
 
@@ -112,7 +124,7 @@ Each difference of 0.16 dB is one clock of the ramp, and in each the transistors
 | decision | benches/decision.sp | decision time at 10 mV overdrive | 0.5 min |
 | settle | benches/settle.sp | 6 dB settling, ripple, the drop from +2 dBm and the limit step | 4 min |
 | supply | benches/supply.sp | supply current at -4 dBm | 1.5 min |
-| loop | benches/loop.sp | phase margins of the DDA's loop and of its reference loop | under 0.1 min |
+| loop | benches/loop.sp | phase margins of the DDA's loop and of its reference loop, each from T = Zo/Zc - 1 | under 0.1 min |
 | startup | benches/startup.sp | start-up of the bias and of the reference over three supply ramps | under 0.1 min |
 | input_capacitance | benches/input_capacitance.sp | capacitance and parallel resistance at RFIN, 850 MHz | under 0.1 min, no row |
 | ramp_long | benches/ramp_long.sp | the ramp over 1000 clocks (`make ramp-long`) | about 30 min, no row |
@@ -122,7 +134,7 @@ Each difference of 0.16 dB is one clock of the ramp, and in each the transistors
 | logic | the fit of model_params, then tests/logic/logic.tcl: witlev_mode_tb.sv and witlev_mode_reset_tb.sv in Icarus | failed checks against the reference of tests/logic/witlev_mode_reference.sv, and unknown outputs after reset | 2.5 min, tt only |
 | flow | flow/witlev_mode.tcl | worst setup and hold slack of the routed block at its slow and fast corners, routing, antenna and unrouted-net violations | 2 min on two cores, no corners |
 
-The wall times are from the sign-off run on commit 6e78117, with eight cores shared by all of its runs.
+The wall times of the analog benches are from the sign-off run on commit 6e78117, and those of model, model_step, logic and flow from single runs on this machine, with eight cores shared by all runs.
 
 ## Running it
 

@@ -41,43 +41,72 @@ The mode block witlev_mode takes T1..T7 as therm[0..6] and adds these pins:
 | Input capacitance at RFIN | 850 MHz, tt, zero signal, clock held low, without the 50 ohm termination | 192 fF |
 | Parallel input resistance at RFIN | 850 MHz, tt | 2.04 kohm |
 
-From benches/input_capacitance.sp, an AC run of the core at tt on commit 6e78117 (schematic). The termination is the board's, so the PA driver sees 50 ohm in parallel with these.
+From benches/input_capacitance.sp, an AC run of the core at tt (schematic), on commit 6e78117 and again on a2dd203 with the same result (191.8 fF, 2.04 kohm). The termination is the board's, so the PA driver sees 50 ohm in parallel with these.
 
 ## Performance
 
-Figures are from `signoff run signoff/witlev.toml` on commit 6e78117 (bias, detector and DDA schematic, witlev_flash extracted), with the offset figures from the .ci/run of commit 8be9d4a, after the bench's DDA-driven pass was mended (doc/failures.md). Typical is tt, 1.8 V, 27 C; the worst case is taken over tt, ss at 1.6 V and ff at 1.98 V, each at -20 C and 85 C, with the resistor and capacitor corners that the sign-off configuration pairs with them.
+Figures are from the .ci/run of commit be5bf34 on a fresh clone (`signoff run signoff/witlev.toml`, bias, detector and DDA schematic, witlev_flash extracted). Typical is tt, 1.8 V, 27 C; the worst case is taken over tt, ss at 1.6 V and ff at 1.98 V, each at -20 C and 85 C, with the resistor and capacitor corners that the sign-off configuration pairs with them.
 
 | Parameter | Conditions | Typical | Worst | Limit |
 |---|---|---|---|---|
-| Zero-signal error at OUT | nominal devices | 0.02 mV | 4.20 mV (ff_hot) | 8 mV |
-| Zero-signal error at OUT | 30 mismatch samples, tt | sigma 27.3 mV | 76.3 mV | 15 mV (own row, missed) |
-| Conversion, OUT - VREFL | threshold 4 power | 606 mV/mW, +0.10 dB | -0.22 dB (ss_hot) | 1.0 dB either way (own row) |
+| Zero-signal error at OUT | nominal devices | 0.69 mV | 4.18 mV (ff_hot) | 8 mV |
+| Zero-signal error at OUT | 30 mismatch samples, tt | sigma 27.1 mV | 75.1 mV | 15 mV (own row, missed) |
+| Conversion, OUT - VREFL | threshold 4 power | +0.07 dB against 592 mV/mW | -0.27 dB (ss_hot) | 1.0 dB either way (own row) |
 | Threshold-crossing error | 0.16 dB a clock ramp | 0.12 dB | 0.77 dB (ss_hot) | 2.5 dB |
 | Comparator offset, extracted | nominal devices, five corners | 2.30 mV | 2.73 mV (ff_hot) | |
 | Comparator offset, extracted | 30 mismatch samples, ss_cold | sigma 3.10 mV (middle comparator) | 8.86 mV | 20 mV |
 | Decision time, extracted | 10 mV overdrive, ss at 1.6 V | | 1.32 ns (ss_cold) | 3 ns |
-| Settling of OUT to 90% | 6 dB steps | 15.6 ns | 19.3 ns (ss_hot) | 25 ns |
-| Ripple at OUT | all frequencies, peak | 0.17 mV | 0.72 mV (ff_hot) | 3 mV (own row) |
-| DDA phase margin | flash load | 75.0 deg | 67.0 deg (ff_cold) | 60 deg |
-| Reference loop phase margin | | 86.5 deg | 73.6 deg (ss_hot) | 60 deg (own row) |
-| Bias start-up | supply ramps of 10 ns to 100 us | 513 ns | 784 ns (ss_cold) | 1000 ns |
-| Reference start-up | same ramps | 607 ns | 821 ns (ss_cold) | 1000 ns (own row) |
-| Supply current | 1.8 V, 40 MHz, -4 dBm input, ladder excluded | 0.67 mA | | 0.9 mA |
-| Wrong codes, stepped envelope | every clock after reset | 1 | 3 (ss_hot, ff_hot) | 0 at tt |
-| Misses, stepped envelope | clocks 2 to 4 of each level | 0 | 3 (ff_hot) | 0 |
-| OUT one clock after +2 dBm to -16 dBm | | 10.6 mV | 61.6 mV (ff_hot) | 20 mV (own row, missed) |
-| Wrong codes at 1.5 V | stepped envelope, tt | 0 | | 0 (stretch) |
+| Settling of OUT to 90% | 6 dB steps | 16.1 ns | 19.4 ns (ss_hot) | 25 ns |
+| Ripple at OUT | all frequencies, peak | 0.15 mV | 0.15 mV (tt, ff_hot) | 3 mV (own row) |
+| DDA phase margin | flash load | 64.5 deg | 63.7 deg (ff_cold) | 60 deg |
+| Reference loop phase margin | | 88.2 deg | 77.5 deg (ss_hot) | 60 deg (own row) |
+| Bias start-up | supply ramps of 10 ns to 100 us | 509 ns | 784 ns (ss_cold) | 1000 ns |
+| Reference start-up | same ramps | 603 ns | 801 ns (ss_cold) | 1000 ns (own row) |
+| Supply current | 1.8 V, 40 MHz, -4 dBm input, ladder excluded, mode block not included | 0.62 mA | | 0.9 mA |
+| Wrong codes, stepped envelope | every clock after reset, tt | 0 | | 0 |
+| Misses, stepped and ramped envelopes | 100 clocks each, five corners | 0 | 0 | 0 |
+| OUT one clock after +2 dBm to -16 dBm | | 17.1 mV | 24.5 mV (ss_hot) | 20 mV (own row, missed) |
+| Model against transistors, threshold crossings | ramp, five corners | 0.16 dB | 0.32 dB (ff_hot) | 0.5 dB |
+| Wrong codes at 1.5 V | stepped envelope, tt | 1 | | 0 (stretch, missed) |
 
-Above -1.5 dBm plus the 2.5 dB band the output is not limited. At +2 dBm OUT reaches 1.68 V at tt and 1.85 V at ff_hot, and the first clock after a step down from there can read one code high at tt, as the stepped envelope shows.
+Above the range the output is not limited and clips where the output device runs out of headroom, at 1.63 V at tt and about 1.42 V on a 1.6 V supply (Figure 1). It comes back within a clock after a step down from +2 dBm in the stepped runs at every corner, and lies 22.6 mV (ff_hot) and 24.5 mV (ss_hot) from its level one clock after a drop from +2 dBm to -16 dBm.
+
+![Conversion](conversion.png)
+
+Figure 1. OUT at each decision against input power on the 100-clock ramp at the five corners, with the taps at tt in grey (ramp.sp in the .ci/run of be5bf34, extracted flash; drawn by scripts/datasheet_plots.py, `make plots`).
+
+![Threshold error](threshold_error.png)
+
+Figure 2. Crossing power against the nominal threshold, by threshold and corner, from the same ramp runs.
+
+![Stepped codes](stepped_codes.png)
+
+Figure 3. Code and mode on each clock of the stepped run at tt (stepped.sp in the same run), with the code of the input power in grey, hold 2, MPM from code 3 and HPM from code 6.
+
+![Offset histogram](offset_histogram.png)
+
+Figure 4. Input offset of every comparator over the 30 mismatch samples at ss_cold, extracted array with a stiff input (offset.sp in the same run).
+
+## Mode block
+
+| Parameter | Conditions | Value |
+|---|---|---|
+| Worst setup slack | routed, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, 5% derate, 40 MHz | 3.51 ns (slow) |
+| Worst hold slack | same | 0.100 ns (fast) |
+| Routing, antenna and unrouted-net violations | | 0 |
+| Standard cells | sky130_fd_sc_hd, fillers and taps excluded | 110 |
+| Power | OpenSTA's report of the routed block at the slow corner, its default switching activity | 70.5 uW, about 44 uA at 1.6 V (estimate) |
+
+The power is the flow's estimate, not a simulation, and the supply current row above does not include the mode block. Its cells were not simulated at transistor level beside the core.
 
 ## Area
 
 | Block | Area | Source |
 |---|---|---|
-| witlev_flash | 20,371 um2 | `signoff run signoff/witlev_flash.toml` on commit 6e78117 |
+| witlev_flash | 20,371 um2 | `signoff run signoff/witlev_flash.toml` in the .ci/run of be5bf34 |
+| witlev_mode | 3,274 um2 die, 2,734 um2 core | the flow bench in the same run |
 | witlev_bias, witlev_det, witlev_dda | not drawn | |
-| witlev_mode | not routed yet | |
 
 ![witlev_flash as drawn](witlev_flash_layout.png)
 
-The layout picture is rendered from build/layout/witlev_flash.gds by layout/witlev_flash_png.py (`make layout-png`).
+Figure 5. witlev_flash as drawn, rendered from build/layout/witlev_flash.gds by layout/witlev_flash_png.py (`make layout-png`).
