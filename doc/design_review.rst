@@ -116,15 +116,15 @@ After the first whole-path runs the plan was changed in its conversion, overrang
    * - 15
      - A limiter that senses OUT through one device has an exponential knee, so 41 mV below its level it still draws a large part of its current and moves threshold 7 by up to 1.5 dB.
      - serious
-     - The plan placed a limit as high as 1.6 V allows, driven by a gain of 5 or more. Three built limiters failed (doc/failures.md): one acting on the first stage oscillated, and the clamps on OUT either moved threshold 7 at hot corners or recovered slowly. No limit is built. A diode from OUT to the Miller node keeps that node from winding up.
+     - The plan placed a limit as high as 1.6 V allows, driven by a gain of 5 or more. Three built limiters failed (doc/failures.md): one acting on the first stage oscillated, and the clamps on OUT either moved threshold 7 at hot corners or recovered slowly. No limit is built. OUT clips where the output device runs out of headroom, and a smaller output stage with a short, wide diode from OUT to the Miller node brings it back within a clock, so threshold 7 is not moved by any limiter.
      - ramp.sp at ss_cold and ss_hot (threshold 7); own rows limiter and limit_headroom
-     - rows yes, both unmet
+     - rows yes; limiter met, limit_headroom unmet
    * - 16
      - After a drop from +2 dBm to -16 dBm the smoothing node still holds the +2 dBm level, so OUT needs 3.8 time constants where a 6 dB step needs 2.3, and a slow pole reads code 1 where code 0 is due.
      - serious
      - The drop is judged at every corner, in settle.sp and in stepped.sp. The slowest pole is kept under about 4.4 ns where the DDA allows it.
      - settle.sp (own row overload_recovery, at most 20 mV); stepped.sp at the five corners (function_stepped)
-     - yes, both unmet at the hot corners
+     - yes; function_stepped met at every corner, overload_recovery unmet at ss_hot and ff_hot
    * - 17
      - The DDA's crossover goes as gm_B over the Miller capacitor and so follows beta, faster at ff_cold and slower at ss_hot, which the settling and supply budgets did not take as worst.
      - moderate
