@@ -95,8 +95,6 @@ def _bus(record, time, instants, supply_at, stem, width):
 
 def read_clocks(record):
     time = record.time
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{record.path.name}: time runs backwards")
     supply = record.vector("v(vdd)")
     times = clock_times(time, record.vector("v(clk)"), record.vector("v(rst_n)"), supply)
 

@@ -37,8 +37,6 @@ class Levels:
 def read_levels(record):
     """OUT, VREFL and the taps just before the last rising edge of each envelope level."""
     time = record.time
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{record.path.name}: time runs backwards")
     env = record.vector("v(env)")
     supply = float(np.median(record.vector("v(vdd)")))
     rises, _ = crossings(time, record.vector("v(clk)"), supply)
@@ -179,8 +177,6 @@ def fit_two_poles(time, response):
 def step_response(record):
     """Time from the one 6 dB step and OUT's move there, as a fraction of the whole move."""
     time = record.time
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{record.path.name}: time runs backwards")
     env = record.vector("v(env)")
     out = record.vector("v(xcore.out)")
     steps = find_steps(time, env)

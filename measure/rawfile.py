@@ -30,7 +30,10 @@ class Record:
     def time(self):
         if self.names[0].lower() != "time":
             raise MeasureError(f"{self.path.name}: first vector is {self.names[0]}, not time")
-        return self.data[:, 0]
+        time = self.data[:, 0]
+        if np.any(np.diff(time) < 0):
+            raise MeasureError(f"{self.path.name}: time runs backwards")
+        return time
 
 
 def _next_line(blob, position):

@@ -130,8 +130,6 @@ def measure(record, options=None):
     if carrier <= 0:
         raise MeasureError(f"carrier frequency {carrier} Hz is not positive")
     time = record.time
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{record.path.name}: time runs backwards")
     env = record.vector("v(env)")
     out = record.vector("v(xcore.out)")
 

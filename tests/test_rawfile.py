@@ -141,3 +141,9 @@ def test_non_finite_value(tmp_path):
     columns["v(a)"][2] = np.nan
     with pytest.raises(MeasureError, match=r"non-finite values in v\(a\)"):
         read_raw(write_raw(tmp_path / "nan.raw", columns))
+
+
+def test_time_running_backwards(tmp_path):
+    record = read_raw(write_raw(tmp_path / "back.raw", {"time": [0.0, 2e-9, 1e-9], "v(a)": [0.0, 1.0, 2.0]}))
+    with pytest.raises(MeasureError, match="time runs backwards"):
+        record.time
