@@ -149,6 +149,8 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 
 ## Recovery from +2 dBm without a limit
 
+Figures here are from scratch `signoff sim` runs of the benches named, and of a scratch deck of the core with the clock held low, on commit 34633dd with each variant (schematic with the extracted flash). The kept version is commit 1648a1f.
+
 - Symptom: after the step from +2 dBm to -1.82 dBm, OUT was 29 mV above its level at the next decision at tt and read code 7 (stepped.sp). A scratch transient of the core with the clock held low showed y, the Miller node, 90 mV below its level while OUT clipped at 1.68 V, and OUT still at 1.67 V 5 ns after the step.
 - Cause: the output device's gate, about 0.7 pF, is most of y's capacitance, and the first stage winds y back with only the loop's error current. Doubling the output stage at the loads' density made it worse, 99 mV at the decision in that scratch run against 33 mV, and left the crossover at ff_cold where it was (34.7 MHz), because the gate grew with the transconductance. An output device at L = 0.5 crossed over at 42 MHz at ff_cold with 85 degrees, but y no longer sat at x and the zero-signal error read 68 mV at ff_hot. An NMOS sink driven from y through 0.29 pF and biased through 100 kohm fell faster at first but left a slow tail, 39 mV at the decision and 31 mV one clock after the drop to -16 dBm. A smaller Miller capacitor took the margin at ff_cold under 60 degrees before the crossover had risen by 10%.
 - Fix: the output stage at two thirds of its size (88 uA at the same density) and a short, wide floor diode (36/0.15 against 12/0.5), which holds y nearer its level while OUT clips. At 1.5 V the -1.82 dBm level came out 12 mV lower at tt, 8 mV of it from this diode's leak, and one clock of the stretch run reads code 5 (stepped.sp at 1.5 V). A 12/0.15 diode removed that, but OUT came back 20.1 mV from its level after the drop to -16 dBm at tt and the limiter figure read 29.9 mV at ff_hot (settle.sp), so it was not kept. At half size the step back from +2 dBm passed with more room, but the 66 uA sink slewed the drop to -16 dBm, y overshot its level and OUT undershot, so overload_recovery read 21.6 mV at tt (settle.sp).
@@ -211,7 +213,7 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 
 - Symptom: with the feedback pair's gate area made four times larger, loop.sp printed a phase margin of 390 deg at ff_cold, and with the loads' area made four times larger it printed 426 to 435 deg. Both read as met. At the landed sizes it printed 67.0 deg at 59 MHz at ff_cold.
 - Cause: the bench took T from OUT/VREFL = T/(1 + T), which holds only while VREFL reaches OUT through the feedback pair's difference alone. A pole at fb, from the larger gate behind the divider, lets VREFL through the other gate first, so OUT/VREFL rose above 1 between 1 and 50 MHz and the phase came out a turn high. Nothing folded the margin into one turn.
-- Fix: a test current into fb sees Zc with the loop closed and Zo with OUT held at its operating point, and T = Zo/Zc - 1, as the reference loop is measured. The margin is taken from the phase at 1 kHz and folded into -180 to 180 deg. At the landed sizes the bench now reads 64.8 deg at 26 MHz at tt and 63.8 deg at 35 MHz at ff_cold (schematic with the extracted flash). A second method, T = A beta with A from the feedback pair's two gates and beta from a current into OUT, gave 69.1 deg at tt and 64.5 deg at ff_cold; it counts every other path from VREFL to OUT as loop gain, so it was not kept.
+- Fix: a test current into fb sees Zc with the loop closed and Zo with OUT held at its operating point, and T = Zo/Zc - 1, as the reference loop is measured. The margin is taken from the phase at 1 kHz and folded into -180 to 180 deg. At the landed sizes the bench now reads 64.8 deg at 26 MHz at tt and 63.8 deg at 35 MHz at ff_cold (`signoff sim` of loop.sp on commit 2c21e3b, schematic with the extracted flash). A second method, T = A beta with A from the feedback pair's two gates and beta from a current into OUT, gave 69.1 deg at tt and 64.5 deg at ff_cold; it counts every other path from VREFL to OUT as loop gain, so it was not kept.
 
 ## Zero-signal mismatch: three attempts
 
@@ -220,6 +222,7 @@ The rest group of doc/mismatch.md is nearly all the DDA's mirror loads, so the t
 - Attempt 1, the detector with six 5/2 units a side instead of three, at the same current density, with loads of half the resistance and a 5 pF coupling capacitor. The detector group fell from 8.9 to 4.6 mV sigma (9.5 mV worst). Start-up went to 1678 ns at ss_cold, because the gate capacitors charge from the 5 uA of IB, and a local mirror that copies IB four times brought it to 458 ns. The conversion held within 0.27 dB at the five corners, settling at ss_hot stayed at 19.0 ns and the input range at 18.0 mV. The cost is 0.18 mA of supply current (0.844 mA at tt against the 0.9 mA limit) and 401 fF at RFIN instead of 192 fF. Nine units gave 0.964 mA, over the limit, and no lower sigma. The conversion and the 0.28 V drop that sets the DDA's input level fix the current of each unit, so the detector's area can only grow with supply current.
 - Attempt 2, the loads with four times the gate area at the same W/L (120/2 instead of 60/1). The loads fell from 22.5 to 10.9 mV sigma (27.4 mV worst). With the output device scaled alike the Miller node carried four times the gate capacitance, the phase margin fell to 34 deg at ff_cold and settling at ss_hot to 51 ns. With the output device kept at L = 1 (100/1, a fifth denser than the loads, so that y sits at x) and the compensation at 9.8k and 0.18 pF, every row held, but settling at ss_hot went from 19.3 to 22.6 ns, the input range at ss_cold from 18.0 to 15.8 mV and overload recovery at ss_hot from 48 to 104 mV.
 - Attempt 3, the feedback pair with four times the gate area (24/4) and the signal pair's degeneration resistors twice as wide at the same value. The feedback group fell from 10.8 to 5.3 mV sigma and the signal group from 10.5 to 7.1 mV. With the 3.6k divider units the larger gate put a pole at fb and settling at ss_hot went to 26.4 ns, over the limit. With 1.2k units it came back to 23.6 ns, but the lower divider loads OUT at +2 dBm, and overload recovery went from 10.6 to 23.4 mV at tt, from 48 to 85 mV at ss_hot and from 62 to 134 mV at ff_hot, so it fails at tt where it had passed.
+- The figures of these attempts come from scratch `signoff sim` runs of the benches named (schematic with the extracted flash) and from scripts/mismatch_groups.tcl, on commit 8710bc9 with each attempt's change in a copy of the tree, none of them committed here.
 - Where this leaves the row: out of reach in this architecture within the specification's supply and headroom, as doc/mismatch.md works out. It stays in signoff/pending with its best figure and the breakdown.
 
 ## Reset test raced the clock
@@ -237,7 +240,7 @@ The rest group of doc/mismatch.md is nearly all the DDA's mirror loads, so the t
 
 - Symptom: two real poles fitted to the 6 dB step at tt missed the transistor step by 5.3% rms, over the first bound of 5%.
 - Cause: the path has a delay of about 3 ns and more than two poles. The fit lands on two equal poles of 5.0 ns, which settle in 19.6 ns where the transistors take 15.0 ns.
-- Fix: the bound is 10% rms, and the model's settling is kept as its own row. The crossings on the ramp hardly depend on it.
+- Fix: the bound is 10% rms, and the model's settling is kept as its own row. The crossings on the ramp hardly depend on it. A first fit window of 100 ns also ran past the end of the record, because the step lands a little after its nominal time, and it is now 95 ns.
 
 ## The model started from 0 dBm
 
