@@ -64,7 +64,7 @@ XMT2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=85.3 L=4 nf=10 ad=12.37 as=14.84 p
 XMT3 OUT g1 VSS VSS sky130_fd_pr__nfet_01v8 W=17.3 L=2 nf=13 ad=2.32 as=3.09 pd=19.45 ps=25.93 $ two thirds of the feedback pair's tail
 
 * Miller compensation
-XRZ y z VSS sky130_fd_pr__res_high_po W=1 L=40 $ 13k: its zero takes phase back from the output pole at ff_cold
+XRZ y z VSS sky130_fd_pr__res_high_po W=1 L=60 $ 20k: zero near 60 MHz; 64 deg at ff_cold and less ringing back from the clip than 13k or 26k
 XCC z OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF: crossover 18 MHz at ss_hot to 32 MHz at ff_cold
 
 * divider, k = 1/8

@@ -32,8 +32,8 @@ XCDD ndet VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF: 1.1 ns with the loa
 XCDR nrep VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * smoothing
-XRSD ndet DET VSS sky130_fd_pr__res_high_po W=1 L=45 $ 15k: 1.8 ns with XCSD and the amplifier gate
-XRSR nrep REP VSS sky130_fd_pr__res_high_po W=1 L=45
+XRSD ndet DET VSS sky130_fd_pr__res_high_po W=1 L=15 $ 5k: 0.6 ns with XCSD and the amplifier gate; at 15k the drop from +2 dBm came back late
+XRSR nrep REP VSS sky130_fd_pr__res_high_po W=1 L=15
 XCSD DET VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 50 fF
 XCSR REP VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
