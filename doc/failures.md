@@ -145,7 +145,7 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 - Attempt 1, a first-stage limiter as planned. A preamplifier (gain about 11) comparing a divider tap with VREFH drove a steering pair whose current went into y. With the DDA alone at tt and a step into overload, OUT oscillated between 1.35 V and 1.63 V with a period near 10 ns (scratch transient). Cause: a limiter that acts on the first stage adds its transconductance to k gm_B ahead of the Miller integrator. Holding OUT within 40 mV against the 15 to 31 uA that +2 dBm leaves over asks for 0.6 mS, 13 to 20 times k gm_B, which puts the loop's crossover far above the output pole. With the gain cut until it was stable (preamplifier gain 2, degenerated steering pair) the limit no longer held, and OUT reached 1.75 V at tt.
 - Attempt 2, a clamp on OUT with a floor on y. A PMOS follower from OUT, its gate one Vsg below VREFH through a replica, and an NMOS follower that kept y from falling far below a replica of x. The limit sat at 1.34 V to 1.49 V over the corners, the clamp conducted from 1.2 V at hot corners (the replica was one narrow finger against 10-wide fingers in the clamp), and recovery from overload took 23 to 56 ns because the floor still let y fall 0.3 to 0.4 V. A floor that leaks no current into y in normal operation must sit about 200 mV or more below y, because y moves by up to 70 mV near the top of the range at 1.6 V.
 - Attempt 3, the clamp on OUT with its current beyond a dead zone mirrored back into the first stage. With the DDA alone the limit held at 1.36 V to 1.44 V with recovery in 7 to 17 ns, but with enough mirror gain to hold 1.40 V the loop rang by 20 to 40 mV at ff_cold. In the whole path (stepped, ramp and settle at the five corners) the limit fell to 1.34 V at the hot corners, so threshold 7 read 2.29 dB off at ff_hot, settling grew to 37 ns at ss_hot and ripple to 7.8 mV at ff_hot, and OUT was still 35 to 115 mV high one clock after the drop from +2 dBm.
-- Where this leaves the limit: none is built. A fourth attempt, in the next entry, made the way back from the clip fast enough without a limit, which meets function_typical, function_stepped and the limiter row. limit_headroom and overload_recovery at the hot corners stay open with their figures in signoff/pending. A diode from OUT to y (an lvt NMOS, 4/0.5) cut the DDA's own recovery from 24 ns to 17 ns at tt, but it drew current at 1.39 V at ss_hot and did not remove the wrong codes after the drop in stepped.sp at tt, so it was not kept.
+- Where this leaves the limit: none is built. A fourth attempt, in the next entry, made the way back from the clip fast enough without a limit, which meets function_typical, function_stepped and the limiter row. limit_headroom stays open with its figure in signoff/pending. overload_recovery at the hot corners was met later by the entry "The drop from +2 dBm came back late at the hot corners". A diode from OUT to y (an lvt NMOS, 4/0.5) cut the DDA's own recovery from 24 ns to 17 ns at tt, but it drew current at 1.39 V at ss_hot and did not remove the wrong codes after the drop in stepped.sp at tt, so it was not kept.
 
 ## Recovery from +2 dBm without a limit
 
@@ -154,6 +154,15 @@ Figures here are from scratch `signoff sim` runs of the benches named, and of a 
 - Symptom: after the step from +2 dBm to -1.82 dBm, OUT was 29 mV above its level at the next decision at tt and read code 7 (stepped.sp). A scratch transient of the core with the clock held low showed y, the Miller node, 90 mV below its level while OUT clipped at 1.68 V, and OUT still at 1.67 V 5 ns after the step.
 - Cause: the output device's gate, about 0.7 pF, is most of y's capacitance, and the first stage winds y back with only the loop's error current. Doubling the output stage at the loads' density made it worse, 99 mV at the decision in that scratch run against 33 mV, and left the crossover at ff_cold where it was (34.7 MHz), because the gate grew with the transconductance. An output device at L = 0.5 crossed over at 42 MHz at ff_cold with 85 degrees, but y no longer sat at x and the zero-signal error read 68 mV at ff_hot. An NMOS sink driven from y through 0.29 pF and biased through 100 kohm fell faster at first but left a slow tail, 39 mV at the decision and 31 mV one clock after the drop to -16 dBm. A smaller Miller capacitor took the margin at ff_cold under 60 degrees before the crossover had risen by 10%.
 - Fix: the output stage at two thirds of its size (88 uA at the same density) and a short, wide floor diode (36/0.15 against 12/0.5), which holds y nearer its level while OUT clips. At 1.5 V the -1.82 dBm level came out 12 mV lower at tt, 8 mV of it from this diode's leak, and one clock of the stretch run reads code 5 (stepped.sp at 1.5 V). A 12/0.15 diode removed that, but OUT came back 20.1 mV from its level after the drop to -16 dBm at tt and the limiter figure read 29.9 mV at ff_hot (settle.sp), so it was not kept. At half size the step back from +2 dBm passed with more room, but the 66 uA sink slewed the drop to -16 dBm, y overshot its level and OUT undershot, so overload_recovery read 21.6 mV at tt (settle.sp).
+
+## The drop from +2 dBm came back late at the hot corners
+
+Figures here are from a scratch deck of the core (the settle bench's drop from +2 dBm to -16 dBm after a step into +2 dBm, clock held low, nodes of the detector and the DDA saved) at the five corners on commit 63e1872, with each variant applied to the netlist, and from the loop and settle benches run by `signoff sim` at single corners (schematic with the extracted flash).
+
+- Symptom: one clock after the drop, OUT was 24.5 mV (ss_hot) and 22.6 mV (ff_hot) above its level, against 20 mV (settle.sp, .ci/run of be5bf34). At tt it was 17.1 mV below.
+- Cause: two parts of about equal weight. REP - DET took about 9 ns to fall from 0.15 V to 12 mV at ss_hot, through the 15 kohm smoothing resistors and the amplifier's input gates, so the loop started late. The loop then came in with an overshoot of about 20 mV at every corner, which is what tt read: there OUT had crossed its level before the decision.
+- Tried: smoothing resistors at 5 kohm alone gave -4.8 mV at ff_hot and -0.7 mV at ss_hot, but -31.4 mV at tt, because the sharper step made the overshoot larger (7.5 kohm: -30.7 mV at tt). A 26 kohm nulling resistor with them gave 7.5 mV at tt and 11.7 mV at ss_hot, but the loop crossed over at 41.7 MHz at ff_cold with 59.5 degrees (loop.sp), and the drop read 36.8 mV at ff_cold.
+- Fix: smoothing resistors at 5 kohm and the nulling resistor at 20 kohm (from 13 kohm). The zero then sits near 60 MHz and takes back more phase than the wider crossover costs. The margin is 64.5 degrees at ff_cold (36.2 MHz) and 67.3 to 70.3 degrees at the other corners (loop.sp), against 63.7 degrees before. The drop reads -11.4 mV at tt, 4.0 at ss_cold, 5.7 at ss_hot, 13.8 at ff_cold and 6.8 at ff_hot (scratch deck). settle.sp at ss_hot gives 5.5 mV with settling 17.1 ns (from 19.4) and ripple 0.30 mV (from 0.15). At ff_hot it gives 6.0 mV, with the limiter figure 16.5 mV (from 19.3), settling 15.9 ns and ripple 0.33 mV. The fault smoothing_cap (both smoothing capacitors ten times too large) no longer takes settling over its limit: with it, settle.sp at ss_hot read 23.3 ns, which meets the 25 ns row. It read 83.5 mV on the drop from +2 dBm, and model_step at ss_hot gave a model settle_ns of 26.8 ns. The fault is now held to overload_recovery. smoothing_cap_model stays held to model_settling.
 
 ## Detector square law sagged with larger gates
 
