@@ -164,6 +164,12 @@ Figures here are from a scratch deck of the core (the settle bench's drop from +
 - Tried: smoothing resistors at 5 kohm alone gave -4.8 mV at ff_hot and -0.7 mV at ss_hot, but -31.4 mV at tt, because the sharper step made the overshoot larger (7.5 kohm: -30.7 mV at tt). A 26 kohm nulling resistor with them gave 7.5 mV at tt and 11.7 mV at ss_hot, but the loop crossed over at 41.7 MHz at ff_cold with 59.5 degrees (loop.sp), and the drop read 36.8 mV at ff_cold.
 - Fix: smoothing resistors at 5 kohm and the nulling resistor at 20 kohm (from 13 kohm). The zero then sits near 60 MHz and takes back more phase than the wider crossover costs. The margin is 64.5 degrees at ff_cold (36.2 MHz) and 67.3 to 70.3 degrees at the other corners (loop.sp), against 63.7 degrees before. The drop reads -11.4 mV at tt, 4.0 at ss_cold, 5.7 at ss_hot, 13.8 at ff_cold and 6.8 at ff_hot (scratch deck). settle.sp at ss_hot gives 5.5 mV with settling 17.1 ns (from 19.4) and ripple 0.30 mV (from 0.15). At ff_hot it gives 6.0 mV, with the limiter figure 16.5 mV (from 19.3), settling 15.9 ns and ripple 0.33 mV. The fault smoothing_cap (both smoothing capacitors ten times too large) no longer takes settling over its limit: with it, settle.sp at ss_hot read 23.3 ns, which meets the 25 ns row. It read 83.5 mV on the drop from +2 dBm, and model_step at ss_hot gave a model settle_ns of 26.8 ns. The fault is now held to overload_recovery. smoothing_cap_model stays held to model_settling.
 
+## Phase margin at a crossed corner
+
+- Symptom: at ff, 1.98 V, -20 C with low resistors and capacitors, outside the locked corners, loop.sp read 58.0 degrees against 60, at a 38.8 MHz crossover (scratch configuration of the crossed corners, commit cda9b9e). With the earlier 13 kohm nulling resistor it read 56.1 degrees there, so this was missed before the change in the entry above, and the earlier crossed-corner run, on the loop bench that read OUT/VREFL, did not show it.
+- Cause: low R and C move the crossover up towards the output pole, and the nulling zero does not move with it.
+- Tried: a 0.15 pF Miller capacitor (8.5 um square) gave 62.5 degrees there and 67.6 degrees at ff_cold, but it slowed the way back from the clip: the drop from +2 dBm read 35.8 mV at ff_hot, 24.0 mV at ss_hot and 22.2 mV at ff_cold (scratch deck of the entry above). A 23 kohm nulling resistor gave 58.3 degrees. Neither was kept, and the crossed row stays in signoff/pending with its figure.
+
 ## Detector square law sagged with larger gates
 
 - Symptom: with 2.5 times the gate area, a 2.5 pF coupling capacitor and the 2.5 kohm gate resistor kept, the square law read -3.2% at -1.5 dBm against -1.15% before (scratch conversion runs at tt).
