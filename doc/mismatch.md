@@ -58,6 +58,19 @@ A scratch copy of the script with the rest group split further gave the table be
 | output stage and bias mirror (XMP3, XMT2, XMT3, XMN0) | 4 | 0.32 | 0.78 |
 | divider (XRD1 to XRD8) | 8 | 0.00 | 0.02 |
 
+## Output stage at two thirds, nulling resistor 20k, smoothing 5k (commit cda9b9e)
+
+`make mismatch-groups` again after the output stage went to two thirds of its size with the floor diode, and after the nulling and smoothing resistors changed (schematic, tt, 30 samples). Neither resistor carries current at zero signal. The groups moved by under 0.3 mV.
+
+| Group | Devices | Sigma (mV) | Worst (mV) |
+|---|---|---|---|
+| detector | 20 | 8.87 | 18.74 |
+| signal | 5 | 10.42 | 24.71 |
+| feedback | 24 | 10.75 | 28.74 |
+| rest | 131 | 22.53 | 55.35 |
+| all | 180 | 27.13 | 75.08 |
+| root sum of squares | | 28.47 | |
+
 ## What 15 mV asks for
 
 The worst of these 30 samples has been about 2.8 times the sigma, so 15 mV worst asks for about 5.4 mV of sigma, or near 3 mV for each of the four groups. Three attempts, one for each large group, are recorded in doc/failures.md. Each halved its own group (detector 4.6 mV, loads 10.9 mV, feedback pair 5.3 mV, signal pair 7.1 mV), and their root sum of squares is about 14.8 mV, near 41 mV worst. None was kept, because each one took margin from a row that is met and none brings the row within reach.
