@@ -124,7 +124,7 @@ After the first whole-path runs the plan was changed in its conversion, overrang
      - serious
      - The drop is judged at every corner, in settle.sp and in stepped.sp. The slowest pole is kept under about 4.4 ns where the DDA allows it.
      - settle.sp (own row overload_recovery, at most 20 mV); stepped.sp at the five corners (function_stepped)
-     - yes; function_stepped met at every corner, overload_recovery unmet at ss_hot and ff_hot
+     - yes; function_stepped and overload_recovery met at every corner (overload_recovery 13.8 mV worst, ff_cold, .ci/run of 5223698), after the smoothing resistors went to 5 kohm and the nulling resistor to 20 kohm
    * - 17
      - The DDA's crossover goes as gm_B over the Miller capacitor and so follows beta, faster at ff_cold and slower at ss_hot, which the settling and supply budgets did not take as worst.
      - moderate

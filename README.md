@@ -40,7 +40,7 @@ The drawn witlev_flash (doc/witlev_flash_layout.png, rendered by layout/witlev_f
 
 ## Results
 
-The figures below come from the .ci/run of commit be5bf34 on a fresh clone with an empty HOME, on this machine: `signoff run signoff/witlev.toml` (SIGNOFF OPEN, every failing row on signoff/pending, 4 of 4 faults caught) and `signoff run signoff/witlev_flash.toml` (SIGNOFF PASS). The bias, detector and DDA are schematic with estimated wire loads, and witlev_flash is its extracted netlist wherever a bench holds it. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff), with the resistor and capacitor corners of signoff/witlev.limits.toml.
+The figures below come from the .ci/run of commit 5223698 on a fresh clone with an empty HOME, on this machine: `signoff run signoff/witlev.toml` (SIGNOFF OPEN, every failing row on signoff/pending, 4 of 4 faults caught) and `signoff run signoff/witlev_flash.toml` (SIGNOFF PASS). The bias, detector and DDA are schematic with estimated wire loads, and witlev_flash is its extracted netlist wherever a bench holds it. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff), with the resistor and capacitor corners of signoff/witlev.limits.toml.
 
 | Row | Limit | Worst | Where | tt | Status |
 |---|---|---|---|---|---|
@@ -49,44 +49,49 @@ The figures below come from the .ci/run of commit be5bf34 on a fresh clone with 
 | Threshold-crossing error, ramp, extracted flash | at most 2.5 dB | 0.77 dB | ss_hot | 0.12 dB | met |
 | Comparator offset, worst of 30 mismatch samples, extracted | at most 20 mV | 8.86 mV | ss_cold | 2.30 mV nominal | met |
 | Decision time at 10 mV overdrive, extracted | at most 3 ns | 1.32 ns | ss_cold | | met (ss_hot 1.31 ns) |
-| Settling of a 6 dB step to 90%, extracted flash | at most 25 ns | 19.4 ns | ss_hot | 16.1 ns | met |
+| Settling of a 6 dB step to 90%, extracted flash | at most 25 ns | 17.1 ns | ss_hot | 13.2 ns | met |
 | Supply current, ladder excluded | at most 0.9 mA | 0.62 mA | tt | 0.62 mA | met |
-| Model against transistors on threshold crossings | at most 0.5 dB | 0.32 dB | ff_hot | 0.16 dB | met |
+| Model against transistors on threshold crossings | at most 0.5 dB | 0.32 dB | ff_cold, ff_hot | 0.16 dB | met |
 | Stepped envelope, wrong codes | 0 clocks | 0 | tt | 0 | met |
 | Stepped envelope, misses | 0 clocks | 0 | all five | 0 | met |
 | Ramped envelope, misses | 0 clocks | 0 | all five | 0 | met |
-| DDA phase margin with the flash load | at least 60 deg | 63.7 deg | ff_cold | 64.5 deg | met |
-| Bias start-up after the supply ramp | at most 1000 ns | 784 ns | ss_cold | 509 ns | met |
+| DDA phase margin with the flash load | at least 60 deg | 63.1 deg | ff_cold | 66.9 deg | met |
+| Bias start-up after the supply ramp | at most 1000 ns | 785 ns | ss_cold | 510 ns | met |
 | Logic bench around the model, failed checks | 0 | 0 | tt | 0 | met |
 | Reset test, unknown outputs | 0 | 0 | tt | 0 | met |
 | Routed witlev_mode, worst setup slack, slow and fast with 5% derate | at least 0 ns | 3.51 ns | slow | | met |
 | Routed witlev_mode, worst hold slack | at least 0 ns | 0.100 ns | fast | | met |
 | Routed witlev_mode, routing, antenna and unrouted violations | 0 | 0 | | | met |
-| Conversion at the threshold 4 power (own row) | within 1.0 dB | -0.27 dB | ss_hot | +0.07 dB | met |
+| Conversion at the threshold 4 power (own row) | within 1.0 dB | -0.28 dB | ss_hot | +0.07 dB | met |
 | Reference loop phase margin (own row) | at least 60 deg | 77.5 deg | ss_hot | 88.2 deg | met |
-| Reference start-up (own row) | at most 1000 ns | 801 ns | ss_cold | 603 ns | met |
-| Ripple at the DDA output (own row) | at most 3 mV | 0.15 mV | tt, ff_hot | 0.15 mV | met |
-| Array kick on the trip points (own row) | at most 1.5 mV | 0.35 mV | ss_hot | 0.19 mV | met |
-| Step into the clip, overshoot or late settling (own row) | at most 20 mV | 19.3 mV | ff_hot | 1.2 mV | met, no limit built |
-| Model's settling of a 6 dB step (own row) | at most 25 ns | 23.0 ns | ss_hot | 20.2 ns | met |
-| Overload recovery, one clock after +2 dBm to -16 dBm (own row) | at most 20 mV | 24.5 mV | ss_hot | 17.1 mV | missed (ff_hot 22.6 mV) |
-| Headroom with OUT at +2 dBm (own row) | at least 0 mV | -101 mV | ss_hot | | missed, no limit built (ss_cold -9.0 mV) |
+| Reference start-up (own row) | at most 1000 ns | 799 ns | ss_cold | 603 ns | met |
+| Ripple at the DDA output (own row) | at most 3 mV | 0.33 mV | ff_hot | 0.32 mV | met |
+| Array kick on the trip points (own row) | at most 1.5 mV | 0.43 mV | ff_cold | 0.15 mV | met |
+| Step into the clip, overshoot or late settling (own row) | at most 20 mV | 16.5 mV | ff_hot | 1.0 mV | met, no limit built |
+| Model's settling of a 6 dB step (own row) | at most 25 ns | 19.9 ns | ss_hot | 16.6 ns | met |
+| Overload recovery, one clock after +2 dBm to -16 dBm (own row) | at most 20 mV | 13.8 mV | ff_cold | 11.4 mV | met (ss_hot 5.5 mV, ff_hot 6.0 mV) |
+| Headroom with OUT at +2 dBm (own row) | at least 0 mV | -100 mV | ss_hot | | missed, no limit built (ss_cold -9.0 mV) |
 | Zero-signal error, 30 mismatch samples (own row) | at most 15 mV | 75.1 mV | tt | sigma 27.1 mV | missed |
 | Offset sigma (stretch) | at most 3 mV | 3.10 mV | ss_cold | | missed |
 | Wrong codes at 1.5 V (stretch) | 0 clocks | 1 | tt | | missed |
 | witlev_flash: DRC, LVS, decision time (signoff/witlev_flash.toml) | | SIGNOFF PASS | tt, ss_cold, ss_hot | | met |
 
-The conversion against 592 mV/mW is +0.07 dB at tt, +0.14 dB at ss_cold, -0.27 dB at ss_hot, +0.15 dB at ff_cold and -0.06 dB at ff_hot (conversion.sp), against +1.57 to -2.65 dB for the first cut. The threshold error by corner is 0.12 dB at tt, 0.19 dB at ss_cold, 0.77 dB at ss_hot, 0.20 dB at ff_cold and 0.28 dB at ff_hot (ramp.sp, worst tap). The DDA's phase margin reads 64.5, 66.6, 68.2, 63.7 and 67.2 deg at the five corners, from loop.sp as it now measures the loop (doc/failures.md, "The loop bench read the margin from OUT/VREFL"); the earlier bench read 67.0 deg at ff_cold for the earlier output stage.
+The conversion against 592 mV/mW is +0.07 dB at tt, +0.14 dB at ss_cold, -0.28 dB at ss_hot, +0.15 dB at ff_cold and -0.07 dB at ff_hot (conversion.sp), against +1.57 to -2.65 dB for the first cut. The threshold error by corner is 0.12 dB at tt, 0.19 dB at ss_cold, 0.77 dB at ss_hot, 0.20 dB at ff_cold and 0.28 dB at ff_hot (ramp.sp, worst tap). The DDA's phase margin reads 66.9, 67.2, 70.3, 63.1 and 69.4 deg at the five corners, from loop.sp as it now measures the loop (doc/failures.md, "The loop bench read the margin from OUT/VREFL"); with the earlier 13 kohm nulling resistor it read 64.5, 66.6, 68.2, 63.7 and 67.2 deg (.ci/run of be5bf34).
 
 Two rows of the specification are stated on the schematic but run here on the extracted array, which is the stricter case. Their last schematic figures, from the first cut's sign-off run on commit 2ae11aa with the schematic flash, were a worst comparator offset of 12.5 mV at ss_cold (sigma 3.5 mV over 210 comparators) and settling of 20.6 ns at ss_cold.
 
-Above the range the DDA is not limited, and OUT clips where its output device runs out of headroom: 1.63 V at tt and 1.79 V at ff_hot at +2 dBm, 1.41 to 1.43 V on a 1.6 V supply (doc/conversion.png). A small output stage and a short floor diode on the Miller node bring OUT back from the clip within a clock, which meets the stepped rows at every corner. The drop from +2 dBm to -16 dBm is slewed by the 88 uA output sink and is still 22.6 mV (ff_hot) and 24.5 mV (ss_hot) from its level one clock later. The floor diode's leak lowers the -1.82 dBm level by 8 mV at 1.5 V, and one clock of the stretch run at 1.5 V reads code 5 there. Four attempts at this overrange are recorded in doc/failures.md.
+Above the range the DDA is not limited, and OUT clips where its output device runs out of headroom: 1.63 V at tt and 1.79 V at ff_hot at +2 dBm, 1.41 to 1.43 V on a 1.6 V supply (doc/conversion.png). A small output stage and a short floor diode on the Miller node bring OUT back from the clip within a clock, which meets the stepped rows at every corner. After the drop from +2 dBm to -16 dBm OUT lies within 13.8 mV (ff_cold) of its level one clock later. That needed the detector's smoothing resistors at 5 kohm, so that the loop starts sooner, and a 20 kohm nulling resistor, so that it comes in with less overshoot (doc/failures.md, "The drop from +2 dBm came back late at the hot corners"). The floor diode's leak lowers the -1.82 dBm level by 8 mV at 1.5 V, and one clock of the stretch run at 1.5 V reads code 5 there. Four attempts at this overrange are recorded in doc/failures.md.
 
 The zero-signal error over the mismatch run stays far from the project's 15 mV. The DDA's mirror loads carry most of it (doc/mismatch.md), and three recorded attempts at larger devices show the row out of reach in this first stage within the supply and headroom limits.
 
-Outside the locked corners, one run of each block's shortest bench at four crossed corners on commit 6e78117 (ss, 1.6 V, -20 C with low R and C; ff, 1.6 V, 85 C with typical R and C; ss, 1.6 V, 85 C with high R and C; ff, 1.98 V, -20 C with low R and C) held every row but two: the DDA's headroom at the code 7 level at both hot 1.6 V crossings (-17 mV and -3 mV, OUT up to 1.40 V) and settling at ss, 85 C with high R and C (28.6 ns). Both are listed in signoff/pending and were not rerun after the output stage change.
+Outside the locked corners, the shortest benches of the DDA's path (zero, conversion, headroom, loop and settle) were run once at four crossed corners on commit cda9b9e, whose circuits are those of 5223698: ss, 1.6 V, -20 C with low R and C; ff, 1.6 V, 85 C with typical R and C; ss, 1.6 V, 85 C with high R and C; ff, 1.98 V, -20 C with low R and C. All of this is schematic with the extracted flash. Their rows held, with these exceptions, which are listed in signoff/pending:
+- The drop from +2 dBm read 42.1 mV (ff, 1.6 V, 85 C) and 75.1 mV (ss, 85 C, high R and C). OUT clips at 1.45 to 1.46 V there, and no limit is built.
+- The DDA's phase margin read 58.0 deg at ff, -20 C with low R and C. It was 56.1 deg there with the earlier nulling resistor.
+- The headroom at +2 dBm read -172 mV and -116 mV at the two hot crossings.
 
-`make cpu` on commit 6e78117 timed one 100-clock stepped run at tt with the extracted flash at 219 s user and 3 s system on one thread, inside the 5-minute budget. It was not rerun after the output stage change. The whole .ci/run of be5bf34 took 31 min 23 s of wall time and 202 min of user time on eight cores.
+The buffer input range held at all four (2.8 mV or more), settling reached 24.1 ns at ss, 85 C with high R and C, and the conversion stayed within -0.39 to +0.73 dB. The comparator benches and start-up were last run at those corners on commit 6e78117, where they held. The flash and the bias have not changed since.
+
+`make cpu` on commit cda9b9e timed one 100-clock stepped run at tt with the extracted flash at 115 s user and 1.3 s system on one thread, inside the 5-minute budget (219 s on commit 6e78117, before the output stage change). The whole .ci/run of 5223698 took 32 min 10 s of wall time and 209 min of user time on eight cores.
 
 ## Real-number model
 
@@ -94,20 +99,20 @@ rtl/witlev_model.sv models the path from RFIN to the comparator outputs for Icar
 
 The model bench fits that file at each corner from block simulations through the corner's models and the extracted flash. benches/model_levels.sp holds the core, clock running, at zero signal, at the seven threshold powers and at +2 dBm, and OUT and the taps are read just before the last sampling edge of each level. The conversion is fitted to the seven threshold levels with weights that make its misfit a relative one, since that is what moves a crossing, and the level at +2 dBm gives the limit. benches/model_step.sp steps the core from -10 dBm to -4 dBm with the clock held low, and the two time constants are a least-squares fit to OUT over the 95 ns after the step. Comparator offsets are set to 0 for nominal devices. The bench then runs the model on the ramp of ramp.sp, runs ramp.sp itself on transistors, reads both sets of crossings as the ramp bench reads them and prints the worst difference. It fails when a simulation fails, when the conversion is not monotonic or its fit misses a threshold power by more than 0.5 dB, or when the poles miss the step by more than 10% rms.
 
-The path has more poles than two and a delay of about 3 ns, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (20.2 ns at tt, against 16.1 ns for the 6 dB steps of settle.sp). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock.
+The path has more poles than two and a delay, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (16.6 ns at tt, against 13.2 ns for the 6 dB steps of settle.sp). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock.
 
-| Figure (model and model_step benches in the .ci/run of be5bf34, extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (model and model_step benches in the .ci/run of 5223698, extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| agreement_db (worst tap) | 0.16 (1) | 0.16 (7) | 0.16 (6) | 0.16 (2) | 0.32 (1) |
-| tau1_ns = tau2_ns | 5.19 | 5.27 | 5.93 | 4.90 | 5.77 |
-| model settle_ns (model_step) | 20.2 | 20.5 | 23.0 | 19.1 | 22.4 |
-| model settle_ns with the smoothing_cap patch (fault smoothing_cap_model) | 36.7 | 40.8 | 36.1 | 40.1 | 35.7 |
+| agreement_db (worst tap) | 0.16 (7) | 0.16 (7) | 0.16 (6) | 0.32 (1) | 0.32 (1) |
+| tau1_ns = tau2_ns | 4.28 | 4.16 | 5.13 | 3.85 | 4.98 |
+| model settle_ns (model_step) | 16.6 | 16.2 | 19.9 | 15.0 | 19.4 |
+| model settle_ns with the smoothing_cap patch (fault smoothing_cap_model) | 25.2 | 26.8 | 26.8 | 25.8 | 26.3 |
 
-A difference of 0.16 dB is one clock of the ramp. The conversion fit missed the threshold powers by at most 0.06 dB (ss_cold). The model leaves out the comparators' small trip offset, and the model's OUT clips at the level that the transistors reach at +2 dBm but does not reproduce their wind-up, so it says nothing about recovery from overrange.
+A difference of 0.16 dB is one clock of the ramp. The conversion fit missed the threshold powers by at most 0.06 dB (ss_cold). With the 5 kohm smoothing resistors the smoothing_cap patch slows the model's step less than it did with 15 kohm (35.7 to 40.8 ns in the .ci/run of be5bf34), and it now clears the 25 ns row by 0.2 to 1.8 ns. The model leaves out the comparators' small trip offset, and the model's OUT clips at the level that the transistors reach at +2 dBm but does not reproduce their wind-up, so it says nothing about recovery from overrange.
 
 ## Mode logic and its flow
 
-tests/logic/witlev_mode_tb.sv drives witlev_mode from the model, fitted at tt, through stepped, ramped, alternating and seeded random envelopes at hold 0, 1 and 15 with all 64 pairs of bnd_mpm and bnd_hpm (bnd_mpm above bnd_hpm too), then at every hold with one pair, forces every one of the 128 thermometer words, flips single bits next to the thermometer's top on a quarter of the random clocks, and lowers hold from 15 to 3 during a count. A reference written from the mode rules (tests/logic/witlev_mode_reference.sv) checks code and mode 1 ns after every edge. The reset test (tests/logic/witlev_mode_reset_tb.sv) asserts reset 83 times, near each edge, inside the synchroniser, as a 0.5 ns glitch and during step-down counts, and counts unknown or high-impedance outputs. In the .ci/run of be5bf34 the bench made 100,640 checks with no failure, the reset test found no unknown output, and the fault no_bubble_fix (the majority bypassed) gave 5,122 failures.
+tests/logic/witlev_mode_tb.sv drives witlev_mode from the model, fitted at tt, through stepped, ramped, alternating and seeded random envelopes at hold 0, 1 and 15 with all 64 pairs of bnd_mpm and bnd_hpm (bnd_mpm above bnd_hpm too), then at every hold with one pair, forces every one of the 128 thermometer words, flips single bits next to the thermometer's top on a quarter of the random clocks, and lowers hold from 15 to 3 during a count. A reference written from the mode rules (tests/logic/witlev_mode_reference.sv) checks code and mode 1 ns after every edge. The reset test (tests/logic/witlev_mode_reset_tb.sv) asserts reset 83 times, near each edge, inside the synchroniser, as a 0.5 ns glitch and during step-down counts, and counts unknown or high-impedance outputs. In the .ci/run of 5223698 the bench made 100,638 checks with no failure, the reset test found no unknown output, and the fault no_bubble_fix (the majority bypassed) gave 5,112 failures. The .ci/run of be5bf34, with the earlier detector and DDA, gave 100,640 checks and 5,122 failures.
 
 flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130hd at 40 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session and a 5% derate on cells and nets. In the same run the routed block had 3.51 ns of setup slack (slow, therm to code), 0.100 ns of hold slack (fast, on the removal check of the mode registers' reset) and no routing, antenna or unrouted-net violation. It has 110 standard cells in a 2,734 um2 core on a 3,274 um2 die. The flow's own `make lvs` fails as installed and was not run.
 

@@ -45,35 +45,35 @@ From benches/input_capacitance.sp, an AC run of the core at tt (schematic), on c
 
 ## Performance
 
-Figures are from the .ci/run of commit be5bf34 on a fresh clone (`signoff run signoff/witlev.toml`, bias, detector and DDA schematic, witlev_flash extracted). Typical is tt, 1.8 V, 27 C; the worst case is taken over tt, ss at 1.6 V and ff at 1.98 V, each at -20 C and 85 C, with the resistor and capacitor corners that the sign-off configuration pairs with them.
+Figures are from the .ci/run of commit 5223698 on a fresh clone (`signoff run signoff/witlev.toml`, bias, detector and DDA schematic, witlev_flash extracted). Typical is tt, 1.8 V, 27 C; the worst case is taken over tt, ss at 1.6 V and ff at 1.98 V, each at -20 C and 85 C, with the resistor and capacitor corners that the sign-off configuration pairs with them.
 
 | Parameter | Conditions | Typical | Worst | Limit |
 |---|---|---|---|---|
 | Zero-signal error at OUT | nominal devices | 0.69 mV | 4.18 mV (ff_hot) | 8 mV |
 | Zero-signal error at OUT | 30 mismatch samples, tt | sigma 27.1 mV | 75.1 mV | 15 mV (own row, missed) |
-| Conversion, OUT - VREFL | threshold 4 power | +0.07 dB against 592 mV/mW | -0.27 dB (ss_hot) | 1.0 dB either way (own row) |
+| Conversion, OUT - VREFL | threshold 4 power | +0.07 dB against 592 mV/mW | -0.28 dB (ss_hot) | 1.0 dB either way (own row) |
 | Threshold-crossing error | 0.16 dB a clock ramp | 0.12 dB | 0.77 dB (ss_hot) | 2.5 dB |
 | Comparator offset, extracted | nominal devices, five corners | 2.30 mV | 2.73 mV (ff_hot) | |
 | Comparator offset, extracted | 30 mismatch samples, ss_cold | sigma 3.10 mV (middle comparator) | 8.86 mV | 20 mV |
 | Decision time, extracted | 10 mV overdrive, ss at 1.6 V | | 1.32 ns (ss_cold) | 3 ns |
-| Settling of OUT to 90% | 6 dB steps | 16.1 ns | 19.4 ns (ss_hot) | 25 ns |
-| Ripple at OUT | all frequencies, peak | 0.15 mV | 0.15 mV (tt, ff_hot) | 3 mV (own row) |
-| DDA phase margin | flash load | 64.5 deg | 63.7 deg (ff_cold) | 60 deg |
+| Settling of OUT to 90% | 6 dB steps | 13.2 ns | 17.1 ns (ss_hot) | 25 ns |
+| Ripple at OUT | all frequencies, peak | 0.32 mV | 0.33 mV (ff_hot) | 3 mV (own row) |
+| DDA phase margin | flash load | 66.9 deg | 63.1 deg (ff_cold) | 60 deg |
 | Reference loop phase margin | | 88.2 deg | 77.5 deg (ss_hot) | 60 deg (own row) |
-| Bias start-up | supply ramps of 10 ns to 100 us | 509 ns | 784 ns (ss_cold) | 1000 ns |
-| Reference start-up | same ramps | 603 ns | 801 ns (ss_cold) | 1000 ns (own row) |
+| Bias start-up | supply ramps of 10 ns to 100 us | 510 ns | 785 ns (ss_cold) | 1000 ns |
+| Reference start-up | same ramps | 603 ns | 799 ns (ss_cold) | 1000 ns (own row) |
 | Supply current | 1.8 V, 40 MHz, -4 dBm input, ladder excluded, mode block not included | 0.62 mA | | 0.9 mA |
 | Wrong codes, stepped envelope | every clock after reset, tt | 0 | | 0 |
 | Misses, stepped and ramped envelopes | 100 clocks each, five corners | 0 | 0 | 0 |
-| OUT one clock after +2 dBm to -16 dBm | | 17.1 mV | 24.5 mV (ss_hot) | 20 mV (own row, missed) |
-| Model against transistors, threshold crossings | ramp, five corners | 0.16 dB | 0.32 dB (ff_hot) | 0.5 dB |
+| OUT one clock after +2 dBm to -16 dBm | | 11.4 mV | 13.8 mV (ff_cold) | 20 mV (own row) |
+| Model against transistors, threshold crossings | ramp, five corners | 0.16 dB | 0.32 dB (ff_cold, ff_hot) | 0.5 dB |
 | Wrong codes at 1.5 V | stepped envelope, tt | 1 | | 0 (stretch, missed) |
 
-Above the range the output is not limited and clips where the output device runs out of headroom, at 1.63 V at tt and about 1.42 V on a 1.6 V supply (Figure 1). It comes back within a clock after a step down from +2 dBm in the stepped runs at every corner, and lies 22.6 mV (ff_hot) and 24.5 mV (ss_hot) from its level one clock after a drop from +2 dBm to -16 dBm.
+Above the range the output is not limited and clips where the output device runs out of headroom, at 1.63 V at tt and about 1.42 V on a 1.6 V supply (Figure 1). It comes back within a clock after a step down from +2 dBm in the stepped runs at every corner, and lies within 13.8 mV (ff_cold) of its level one clock after a drop from +2 dBm to -16 dBm. Outside the locked corners, at 1.6 V and 85 C with fast devices or with slow devices and high resistors, that drop read 42 mV and 75 mV (scratch runs listed in signoff/pending).
 
 ![Conversion](conversion.png)
 
-Figure 1. OUT at each decision against input power on the 100-clock ramp at the five corners, with the taps at tt in grey (ramp.sp in the .ci/run of be5bf34, extracted flash; drawn by scripts/datasheet_plots.py, `make plots`).
+Figure 1. OUT at each decision against input power on the 100-clock ramp at the five corners, with the taps at tt in grey (ramp.sp in the .ci/run of 5223698, extracted flash; drawn by scripts/datasheet_plots.py, `make plots`).
 
 ![Threshold error](threshold_error.png)
 
@@ -103,7 +103,7 @@ The power is the flow's estimate, not a simulation, and the supply current row a
 
 | Block | Area | Source |
 |---|---|---|
-| witlev_flash | 20,371 um2 | `signoff run signoff/witlev_flash.toml` in the .ci/run of be5bf34 |
+| witlev_flash | 20,371 um2 | `signoff run signoff/witlev_flash.toml` in the .ci/run of 5223698 |
 | witlev_mode | 3,274 um2 die, 2,734 um2 core | the flow bench in the same run |
 | witlev_bias, witlev_det, witlev_dda | not drawn | |
 

@@ -162,7 +162,7 @@ Figures here are from a scratch deck of the core (the settle bench's drop from +
 - Symptom: one clock after the drop, OUT was 24.5 mV (ss_hot) and 22.6 mV (ff_hot) above its level, against 20 mV (settle.sp, .ci/run of be5bf34). At tt it was 17.1 mV below.
 - Cause: two parts of about equal weight. REP - DET took about 9 ns to fall from 0.15 V to 12 mV at ss_hot, through the 15 kohm smoothing resistors and the amplifier's input gates, so the loop started late. The loop then came in with an overshoot of about 20 mV at every corner, which is what tt read: there OUT had crossed its level before the decision.
 - Tried: smoothing resistors at 5 kohm alone gave -4.8 mV at ff_hot and -0.7 mV at ss_hot, but -31.4 mV at tt, because the sharper step made the overshoot larger (7.5 kohm: -30.7 mV at tt). A 26 kohm nulling resistor with them gave 7.5 mV at tt and 11.7 mV at ss_hot, but the loop crossed over at 41.7 MHz at ff_cold with 59.5 degrees (loop.sp), and the drop read 36.8 mV at ff_cold.
-- Fix: smoothing resistors at 5 kohm and the nulling resistor at 20 kohm (from 13 kohm). The zero then sits near 60 MHz and takes back more phase than the wider crossover costs. The margin is 64.5 degrees at ff_cold (36.2 MHz) and 67.3 to 70.3 degrees at the other corners (loop.sp), against 63.7 degrees before. The drop reads -11.4 mV at tt, 4.0 at ss_cold, 5.7 at ss_hot, 13.8 at ff_cold and 6.8 at ff_hot (scratch deck). settle.sp at ss_hot gives 5.5 mV with settling 17.1 ns (from 19.4) and ripple 0.30 mV (from 0.15). At ff_hot it gives 6.0 mV, with the limiter figure 16.5 mV (from 19.3), settling 15.9 ns and ripple 0.33 mV. The fault smoothing_cap (both smoothing capacitors ten times too large) no longer takes settling over its limit: with it, settle.sp at ss_hot read 23.3 ns, which meets the 25 ns row. It read 83.5 mV on the drop from +2 dBm, and model_step at ss_hot gave a model settle_ns of 26.8 ns. The fault is now held to overload_recovery. smoothing_cap_model stays held to model_settling.
+- Fix: smoothing resistors at 5 kohm and the nulling resistor at 20 kohm (from 13 kohm). The zero then sits near 60 MHz and takes back more phase than the wider crossover costs. The margin is 64.5 degrees at ff_cold (36.2 MHz) and 67.3 to 70.3 degrees at the other corners (loop.sp), against 63.7 degrees before. The drop reads -11.4 mV at tt, 4.0 at ss_cold, 5.7 at ss_hot, 13.8 at ff_cold and 6.8 at ff_hot (scratch deck). settle.sp at ss_hot gives 5.5 mV with settling 17.1 ns (from 19.4) and ripple 0.30 mV (from 0.15). At ff_hot it gives 6.0 mV, with the limiter figure 16.5 mV (from 19.3), settling 15.9 ns and ripple 0.33 mV. The fault smoothing_cap (both smoothing capacitors ten times too large) no longer takes settling over its limit: with it, settle.sp at ss_hot read 23.3 ns, which meets the 25 ns row. It read 83.5 mV on the drop from +2 dBm, and model_step at ss_hot gave a model settle_ns of 26.8 ns. The fault is now held to overload_recovery. smoothing_cap_model stays held to model_settling. In the .ci/run of 5223698 the row read 11.4, 4.1, 5.5, 13.8 and 6.0 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot). With smoothing_cap it read 74 to 103 mV, and with smoothing_cap_model the model's settling read 25.2 to 26.8 ns.
 
 ## Phase margin at a crossed corner
 
