@@ -65,7 +65,7 @@ XMT3 OUT g1 VSS VSS sky130_fd_pr__nfet_01v8 W=17.3 L=2 nf=13 ad=2.32 as=3.09 pd=
 
 * Miller compensation
 XRZ y z VSS sky130_fd_pr__res_high_po W=1 L=60 $ 20k: zero near 60 MHz; 64 deg at ff_cold and less ringing back from the clip than 13k or 26k
-XCC z OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF: crossover 18 MHz at ss_hot to 32 MHz at ff_cold
+XCC z OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF: crossover 18 MHz at ss_hot to 36 MHz at ff_cold; 0.15 pF slowed the way back from the clip
 
 * divider, k = 1/8
 * The feedback pair sees at most 60 mV at tap 7; 3.3k units keep the pole at fb far out.
