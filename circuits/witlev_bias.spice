@@ -26,10 +26,13 @@ XM1D a2 a2 a VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.
 XM2C pg a2 d2 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * PMOS mirror
-* lvt 8/2 mains: Vsg near 0.75 V at ss -20 C, fits 1.6 V
-XM3 s3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 s4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 16/2 cascodes: half the mains' density, so the mains keep 0.15 to 0.2 V
+* lvt 4/4 mains: Vsg near 0.89 V at ss -20 C, fits 1.6 V
+* Long, so that they run in moderate inversion and their ratio error moves the
+* PTAT current little. At 8/2 they were the largest share of the conversion
+* spread over mismatch, through the PTAT share of the DDA's reference.
+XM3 s3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 s4 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 16/2 cascodes: the mains keep 30 mV over Vdsat at 1.6 V, ss, -20 C
 XM3C a2 pc s3 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM4C pg pc s4 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -37,7 +40,7 @@ XM4C pg pc s4 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=3
 * pc sits a main's Vsg plus the drop on R2 below VDD. R2 is 2.1 times R1,
 * so the drop is a PTAT voltage near 0.2 V at 27 C.
 * same unit as the mains, so pc follows their Vsg
-XM6 n6 n6 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM6 n6 n6 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR2 n6 pc VSS sky130_fd_pr__res_high_po W=1 L=178
 * copy of M1
 XM7 pc a VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -46,14 +49,14 @@ XM7 pc a VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48
 * Ratios are built from separate unit instances. With m the copies share one
 * mismatch draw, and a wider device falls in another model bin, which moved
 * the outputs by 1 to 3 percent.
-XM8U1 s8 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM8U2 s8 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM8U1 s8 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM8U2 s8 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascodes scale with their mains
 XM8C IB_DET pc s8 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM9U1 s9 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM9U2 s9 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM9U3 s9 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM9U4 s9 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM9U1 s9 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9U2 s9 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9U3 s9 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9U4 s9 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascodes scale with their mains
 XM9C IB_DDA pc s9 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 

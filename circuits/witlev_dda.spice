@@ -39,17 +39,20 @@ XOPS vb pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=1
 
 * loop amplifier, holds g1 - g2 at va - vb
 * Both pairs see about 100 mV and run compressed, so the share above was set
-* by simulation rather than from va - vb alone.
+* by simulation rather than from va - vb alone. Its offset moves V0 and with it
+* the gain, about 0.09 dB a millivolt at ss_hot, so the pairs and loads are
+* sized for matching. Larger pairs put their gate capacitance on g1 and g2,
+* inside the loop, and cost it phase margin at ss_hot.
 XOPT od pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XOTD od od VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8 ad=9.28 as=10.44 pd=73.3 ps=82.5 $ wide: the tails keep 0.1 V or more at ss_hot
 XOTA ota od VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8 ad=9.28 as=10.44 pd=73.3 ps=82.5
 XOTB otb od VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8 ad=9.28 as=10.44 pd=73.3 ps=82.5
-XOQ1 om g1 ota VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: inputs at 0.6 to 0.8 V
-XOQ2 pg g2 ota VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOQ3 pg va otb VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOQ4 om vb otb VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOL1 om om VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as XOP1, so om sits at pg
-XOL2 pg om VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOQ1 om g1 ota VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt: inputs at 0.6 to 0.8 V; 16 um2 against the offset
+XOQ2 pg g2 ota VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOQ3 pg va otb VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOQ4 om vb otb VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOL1 om om VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 um2 against the offset
+XOL2 pg om VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XOC pg VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF: crossover 1 to 3 MHz, 70 degrees or more
 
 * mirror load
