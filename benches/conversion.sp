@@ -22,9 +22,11 @@ foreach amplitude 0 0.20101
   alterparam amp = $amplitude
   reset
   save v(xcore.out)
-  tran 25p 200n 0 25p
+  * The path settles within 50 ns of the carrier's start, and the mean over one
+  * whole clock period takes out the comparators' kick.
+  tran 50p 75n 0 50p
   let level = -1
-  meas tran level avg v(xcore.out) from=150n to=200n
+  meas tran level avg v(xcore.out) from=50n to=75n
   if level < 0
     echo "Error: no OUT level at amplitude $amplitude"
     quit 1
