@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 11
      - The clock after each step is not judged, which is where a slow recovery gives a wrong code.
      - moderate
-     - code_errors judges every clock after reset, the first after a step included; only the misses figure leaves it out.
+     - code_errors and the code and mode misses judge every clock after reset, the first after a step included. Only the settle miss, OUT within 20 mV of its level, leaves that clock out.
      - stepped.sp at tt (row function_typical); tests/test_stepped.py
      - yes
    * - 12

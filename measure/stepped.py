@@ -28,20 +28,22 @@ def measure(record, options=None):
     first = first_after_step(clocks.env, clocks.env_previous)
     settled = settled_values(clocks.out, first)
     code_miss, mode_miss, judged = tap_and_mode_misses(clocks)
-    settle_miss = np.abs(clocks.out - settled) > SETTLE_LIMIT
 
-    # the first clock after a step may still be settling
-    counted = ~first
-    if not np.any(counted):
+    # OUT may still be settling on the first clock after a step, so only the
+    # settle miss skips it; its code and mode are judged like every other clock
+    settle_judged = ~first
+    if not np.any(settle_judged):
         raise MeasureError("every judged clock is the first after a step")
+    settle_miss = (np.abs(clocks.out - settled) > SETTLE_LIMIT) & settle_judged
     miss = code_miss | settle_miss | mode_miss
     figures.update({
-        "misses": int(np.sum(miss & counted)),
-        "misses_judged": int(np.sum(counted)),
-        "misses_skipped": int(np.sum(first)),
-        "miss_code": int(np.sum(code_miss & counted)),
-        "miss_settle": int(np.sum(settle_miss & counted)),
-        "miss_mode": int(np.sum(mode_miss & counted)),
+        "misses": int(np.sum(miss)),
+        "misses_judged": len(clocks),
+        "miss_code": int(np.sum(code_miss)),
+        "miss_settle": int(np.sum(settle_miss)),
+        "miss_mode": int(np.sum(mode_miss)),
+        "settle_judged": int(np.sum(settle_judged)),
+        "settle_skipped": int(np.sum(first)),
     })
-    figures.update(comparator_counts(judged[counted]))
+    figures.update(comparator_counts(judged))
     return figures, []

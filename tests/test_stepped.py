@@ -88,29 +88,35 @@ def out_of(power):
 # Stepped record, clocks 1 to 28. "near" is a level 0.5% above threshold 4.
 # Faults: clock 7 (first after a step) and clock 16 read wrong codes, clock 12
 # is 25 mV off its settled value, clock 19 shows MPM for LPM.
+# First clocks after a step: 4, 7, 11, 15, 18, 21, 24 and 26.
 LEVELS = [0] * 3 + [3] * 3 + [7] * 4 + [0] * 4 + [5] * 3 + [2] * 3 + ["near"] * 3 + [1] * 2 + [6] * 3
 MODES = [2, 2, 0, 1, 1, 1, 2, 2, 2, 2, 2, 0, 0, 0, 1, 1, 1, 1, 0, 0, 1, 1, 1, 1, 0, 2, 2, 2]
 EXPECTED = {
     "code_errors": 2, "code_judged": 24, "code_skipped": 3,
     "code0_clocks": 6, "code1_clocks": 2, "code2_clocks": 3, "code3_clocks": 3,
     "code4_clocks": 0, "code5_clocks": 3, "code6_clocks": 3, "code7_clocks": 4,
-    "misses": 3, "misses_judged": 19, "misses_skipped": 8,
-    "miss_code": 1, "miss_settle": 1, "miss_mode": 1,
-    "t1_judged": 19, "t2_judged": 19, "t3_judged": 19, "t4_judged": 17,
-    "t5_judged": 19, "t6_judged": 19, "t7_judged": 19,
-    "t1_skipped": 0, "t2_skipped": 0, "t3_skipped": 0, "t4_skipped": 2,
+    "misses": 4, "misses_judged": 27,
+    "miss_code": 2, "miss_settle": 1, "miss_mode": 1,
+    "settle_judged": 19, "settle_skipped": 8,
+    "t1_judged": 27, "t2_judged": 27, "t3_judged": 27, "t4_judged": 24,
+    "t5_judged": 27, "t6_judged": 27, "t7_judged": 27,
+    "t1_skipped": 0, "t2_skipped": 0, "t3_skipped": 0, "t4_skipped": 3,
     "t5_skipped": 0, "t6_skipped": 0, "t7_skipped": 0,
 }
+CODE_FAULTS = {7: 6, 16: 4}
+OUT_FAULTS = {12: -0.025}
 
 
-def stepped_record(tmp_path, ascii=False, inverted=False, env_scale=1.0, mode_faults=(19,)):
+def stepped_record(tmp_path, ascii=False, inverted=False, env_scale=1.0, mode_faults=(19,),
+                   code_faults=CODE_FAULTS, out_faults=OUT_FAULTS):
     power = np.array([THRESHOLDS_MW[3] * 1.005 if level == "near" else level_power(level)
                       for level in LEVELS])
     codes = [4 if level == "near" else level for level in LEVELS]
     out = out_of(power)
-    codes[7 - 1] = 6
-    codes[16 - 1] = 4
-    out[12 - 1] -= 0.025
+    for clock, code in code_faults.items():
+        codes[clock - 1] = code
+    for clock, offset in out_faults.items():
+        out[clock - 1] += offset
     modes = list(MODES)
     for clock in mode_faults:
         modes[clock - 1] = 1 if modes[clock - 1] != 1 else 0
@@ -127,8 +133,10 @@ def test_stepped_counts(tmp_path, ascii):
 
 
 def test_two_kinds_on_one_clock_count_once(tmp_path):
+    # clock 12 is off in OUT and in mode
     figures, _ = stepped.measure(stepped_record(tmp_path, mode_faults=(12, 19)))
-    assert figures["misses"] == 3
+    assert figures["misses"] == 4
+    assert figures["miss_code"] == 2
     assert figures["miss_mode"] == 2
     assert figures["miss_settle"] == 1
 
@@ -136,7 +144,35 @@ def test_two_kinds_on_one_clock_count_once(tmp_path):
 def test_clean_modes(tmp_path):
     figures, _ = stepped.measure(stepped_record(tmp_path, mode_faults=()))
     assert figures["miss_mode"] == 0
-    assert figures["misses"] == 2
+    assert figures["misses"] == 3
+
+
+def test_clean_record_has_no_miss(tmp_path):
+    figures, _ = stepped.measure(stepped_record(tmp_path, mode_faults=(), code_faults={},
+                                                out_faults={}))
+    assert figures["code_errors"] == 0
+    assert figures["misses"] == 0
+
+
+def test_wrong_code_on_first_clock_after_drop_counts(tmp_path):
+    # clock 11 is the first after the drop from +2 dBm; OUT has settled there
+    figures, _ = stepped.measure(stepped_record(tmp_path, mode_faults=(), code_faults={11: 1},
+                                                out_faults={}))
+    assert figures["code_errors"] == 1
+    assert figures["misses"] == 1
+    assert figures["miss_code"] == 1
+    assert figures["miss_settle"] == 0
+
+
+@pytest.mark.parametrize("clock, settle_misses", [(11, 0), (12, 1)])
+def test_settle_miss_skips_only_the_first_clock(tmp_path, clock, settle_misses):
+    # OUT 75 mV above the -16 dBm level lies between taps 1 and 2, and the code follows it
+    figures, _ = stepped.measure(stepped_record(tmp_path, mode_faults=(), code_faults={clock: 1},
+                                                out_faults={clock: 0.075}))
+    assert figures["code_errors"] == 1
+    assert figures["miss_code"] == 0
+    assert figures["miss_settle"] == settle_misses
+    assert figures["misses"] == settle_misses
 
 
 def test_inverted_clock_changes_the_answer(tmp_path):
