@@ -1,7 +1,6 @@
 Witlev settling of 6 dB input steps
 * whole core with the clock held low, so the flash loads OUT as it does between decisions
-* and its kicks stay out of the figure; out settles after steps of -16/-10/-4 dBm and -7.5/-1.5 dBm,
-* then recovers from +2 dBm after a drop to -16 dBm
+* and its kicks stay out of the figure; out settles after steps of -16/-10/-4 dBm and -7.5/-1.5 dBm
 
 .include circuits/witlev_core.spice
 
@@ -15,6 +14,8 @@ rclk clk 0 50
 xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 witlev_core
 
 * envelope: peak volts at a matched load, 10*env^2 mW, held 100 ns a level
+* The last hold, at +2 dBm, stays for the ripple, which at ff_cold is largest
+* there. overload.sp judges the step into it and the drop from it.
 venv env 0 pwl(
 + 0 0.05012
 + 111.1n 0.05012 111.3n 0.1
@@ -27,8 +28,7 @@ venv env 0 pwl(
 + 811.1n 0.26607 811.3n 0.13335
 + 911.1n 0.13335 911.3n 0.26607
 + 1011.1n 0.26607 1011.3n 0.39811
-+ 1111.1n 0.39811 1111.3n 0.05012
-+ 1211.1n 0.05012)
++ 1111.2n 0.39811)
 bsource src 0 v = 2*v(env)*sin(2*3.141592653589793*850e6*time)
 rsource src rfin 50
 rterm rfin 0 50
@@ -37,41 +37,7 @@ rterm rfin 0 50
 .control
 set num_threads=1
 save v(env) v(xcore.out)
-tran 20p 1211n 0 20p
+tran 20p 1111.2n 0 20p
 write settle.raw v(env) v(xcore.out)
-
-* step into the limit at 1011.2 ns: the peak of OUT past its level at the end of the +2 dBm hold,
-* or OUT one clock after the step against that level, whichever is larger
-let peak = -1
-let limit_level = -1
-let limit_clock = -1
-meas tran peak max v(xcore.out) from=1011.2n to=1111n
-meas tran limit_level avg v(xcore.out) from=1099.9n to=1111n
-meas tran limit_clock avg v(xcore.out) from=1034.61n to=1035.79n
-if peak < 0 | limit_level < 0 | limit_clock < 0
-  echo "Error: limit step not measured"
-  quit 1
-end
-let limit_overshoot_mv = 1000 * (peak - limit_level)
-let limit_late_mv = 1000 * abs(limit_clock - limit_level)
-if limit_late_mv > limit_overshoot_mv
-  let limit_overshoot_mv = limit_late_mv
-end
-let limit_level_v = limit_level
-echo "limit_level_v = $&limit_level_v"
-echo "limit_overshoot_mv = $&limit_overshoot_mv"
-
-* overload: OUT one clock after the drop from +2 dBm against its level at the end of the hold,
-* each averaged over one carrier period
-let recovered = -1
-let settled = -1
-meas tran recovered avg v(xcore.out) from=1134.61n to=1135.79n
-meas tran settled avg v(xcore.out) from=1199.9n to=1211n
-if recovered < 0 | settled < 0
-  echo "Error: overload recovery not measured"
-  quit 1
-end
-let overload_recovery_mv = 1000 * abs(recovered - settled)
-echo "overload_recovery_mv = $&overload_recovery_mv"
 .endc
 .end
