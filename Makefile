@@ -4,7 +4,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-STEPPED_TT = build/signoff/witlev.sim.stepped/spec/stepped/tt
+LAYOUT_GDS = build/layout/witlev_flash.gds
+RUN_OUT = build/run
+STEPPED_TT = $(RUN_OUT)/spec/stepped/tt
 
 .PHONY: all deps layout layout-png flow run test pytest signoff cpu ramp-long mismatch-groups model-params plots clean
 
@@ -14,12 +16,17 @@ all: build/witlev_mode.vvp
 deps:
 	$(PYTHON) -m pip install --quiet numpy pytest
 
+# a GDS left by a failed Magic run must not count as drawn
+.DELETE_ON_ERROR:
+
 # witlev_flash drawn by its Magic script, into build/layout
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/witlev_flash.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/witlev_flash.tcl > build/layout/magic.log 2>&1 < /dev/null
-	test -s build/layout/witlev_flash.gds
+	test -s $@
 
 # picture of the drawn flash, committed as doc/witlev_flash_layout.png
 layout-png: layout
@@ -33,10 +40,11 @@ build/witlev_mode.vvp: rtl/witlev_mode.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# whole circuit at typical, with the code and mode of every clock
+# whole circuit at typical, with the code and mode of every clock; the
+# benches simulate the extracted flash, so the layout is drawn first
 # signoff sim exits non-zero when a row is missed; the table is printed either way
-run: deps all
-	$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt; status=$$?; \
+run: deps all $(LAYOUT_GDS)
+	$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt --out $(RUN_OUT); status=$$?; \
 	$(PYTHON) -m measure codes $(STEPPED_TT)/stepped.raw && exit $$status
 
 pytest: deps
@@ -49,12 +57,12 @@ test: deps all pytest signoff
 
 # CPU time of one 100-clock whole-circuit run on one thread: the deck that
 # signoff wrote for the stepped run at tt, run again alone
-cpu: all
-	-$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt > /dev/null
+cpu: all $(LAYOUT_GDS)
+	-$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt --out $(RUN_OUT) > /dev/null
 	cd $(STEPPED_TT) && HOME=$$PWD/../../../spice /usr/bin/time -f "cpu_seconds = %U user + %S system" ngspice -b run.sp > cpu.log
 
 # 1000-clock ramp at ss_hot, recorded in doc/ramp_long.md
-ramp-long: all
+ramp-long: all $(LAYOUT_GDS)
 	$(SIGNOFF) sim signoff/witlev.toml ramp_long --corner ss_hot
 
 # zero-signal error with mismatch on one group of devices at a time, 30 samples
