@@ -1,6 +1,6 @@
 Witlev step into the clip and recovery from +2 dBm
-* whole core with the clock held low, as in settle.sp: -1.5 dBm, then +2 dBm
-* for 100 ns, then a drop to -16 dBm
+* whole core with the clock held low, as in settle.sp: -7.5 dBm, a 6 dB step to
+* -1.5 dBm, then +2 dBm for 100 ns, then a drop to -16 dBm
 
 .include circuits/witlev_core.spice
 
@@ -14,13 +14,15 @@ rclk clk 0 50
 xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 witlev_core
 
 * envelope: peak volts at a matched load, 10*env^2 mW, held 100 ns a level
-* The first hold is 111 ns, so the core settles from the operating point,
-* which has no carrier, before the step into +2 dBm.
+* The 6 dB step into -1.5 dBm comes first, as in settle.sp, because it leaves
+* a slow tail of about 1 mV under the step into +2 dBm. A start at -1.5 dBm
+* read the limit step up to 0.7 mV lower.
 venv env 0 pwl(
-+ 0 0.26607
-+ 111.1n 0.26607 111.3n 0.39811
-+ 211.1n 0.39811 211.3n 0.05012
-+ 311.2n 0.05012)
++ 0 0.13335
++ 111.1n 0.13335 111.3n 0.26607
++ 211.1n 0.26607 211.3n 0.39811
++ 311.1n 0.39811 311.3n 0.05012
++ 411.2n 0.05012)
 bsource src 0 v = 2*v(env)*sin(2*3.141592653589793*850e6*time)
 rsource src rfin 50
 rterm rfin 0 50
@@ -29,17 +31,17 @@ rterm rfin 0 50
 .control
 set num_threads=1
 save v(env) v(xcore.out)
-tran 20p 311n 0 20p
+tran 20p 411n 0 20p
 write overload.raw v(env) v(xcore.out)
 
-* step into the clip at 111.2 ns: the peak of OUT past its level at the end of the +2 dBm hold,
+* step into the clip at 211.2 ns: the peak of OUT past its level at the end of the +2 dBm hold,
 * or OUT one clock after the step against that level, whichever is larger
 let peak = -1
 let limit_level = -1
 let limit_clock = -1
-meas tran peak max v(xcore.out) from=111.2n to=211n
-meas tran limit_level avg v(xcore.out) from=199.9n to=211n
-meas tran limit_clock avg v(xcore.out) from=134.61n to=135.79n
+meas tran peak max v(xcore.out) from=211.2n to=311n
+meas tran limit_level avg v(xcore.out) from=299.9n to=311n
+meas tran limit_clock avg v(xcore.out) from=234.61n to=235.79n
 if peak < 0 | limit_level < 0 | limit_clock < 0
   echo "Error: limit step not measured"
   quit 1
@@ -53,12 +55,12 @@ let limit_level_v = limit_level
 echo "limit_level_v = $&limit_level_v"
 echo "limit_overshoot_mv = $&limit_overshoot_mv"
 
-* recovery: OUT one clock after the drop at 211.2 ns against its level at the end
+* recovery: OUT one clock after the drop at 311.2 ns against its level at the end
 * of the hold, each averaged over one carrier period
 let recovered = -1
 let settled = -1
-meas tran recovered avg v(xcore.out) from=234.61n to=235.79n
-meas tran settled avg v(xcore.out) from=299.9n to=311n
+meas tran recovered avg v(xcore.out) from=334.61n to=335.79n
+meas tran settled avg v(xcore.out) from=399.9n to=411n
 if recovered < 0 | settled < 0
   echo "Error: overload recovery not measured"
   quit 1
