@@ -122,8 +122,8 @@ After the first whole-path runs the plan was changed in its conversion, overrang
    * - 16
      - After a drop from +2 dBm to -16 dBm the smoothing node still holds the +2 dBm level, so OUT needs 3.8 time constants where a 6 dB step needs 2.3, and a slow pole reads code 1 where code 0 is due.
      - serious
-     - The drop is judged at every corner, in settle.sp and in stepped.sp. The slowest pole is kept under about 4.4 ns where the DDA allows it.
-     - settle.sp (own row overload_recovery, at most 20 mV); stepped.sp at the five corners (function_stepped)
+     - The drop is judged at every corner, in overload.sp and in stepped.sp. The slowest pole is kept under about 4.4 ns where the DDA allows it.
+     - overload.sp (own row overload_recovery, at most 20 mV); stepped.sp at the five corners (function_stepped)
      - yes; function_stepped and overload_recovery met at every corner (overload_recovery 13.8 mV worst, ff_cold, .ci/run of 5223698), after the smoothing resistors went to 5 kohm and the nulling resistor to 20 kohm
    * - 17
      - The DDA's crossover goes as gm_B over the Miller capacitor and so follows beta, faster at ff_cold and slower at ss_hot, which the settling and supply budgets did not take as worst.

@@ -82,6 +82,31 @@ Two rows of the specification are stated on the schematic but run here on the ex
 
 Above the range the DDA is not limited, and OUT clips where its output device runs out of headroom: 1.63 V at tt and 1.79 V at ff_hot at +2 dBm, 1.41 to 1.43 V on a 1.6 V supply (doc/conversion.png). A small output stage and a short floor diode on the Miller node bring OUT back from the clip within a clock, which meets the stepped rows at every corner. After the drop from +2 dBm to -16 dBm OUT lies within 13.8 mV (ff_cold) of its level one clock later. That needed the detector's smoothing resistors at 5 kohm, so that the loop starts sooner, and a 20 kohm nulling resistor, so that it comes in with less overshoot (doc/failures.md, "The drop from +2 dBm came back late at the hot corners"). The floor diode's leak lowers the -1.82 dBm level by 8 mV at 1.5 V, and one clock of the stretch run at 1.5 V reads code 5 there. Four attempts at this overrange are recorded in doc/failures.md.
 
+The stepped, settle and startup benches changed after that run and overload.sp was added. They were run alone with `signoff sim` at single corners (schematic with the extracted flash), and no whole .ci/run has been made on them yet.
+
+The stepped bench now judges the code and the mode on the first clock after each step as well, and only the check that OUT lies within 20 mV of its level leaves that clock out. On commit 8e3e092 it read no miss at ss_hot and ff_hot, and `make run` on commit a596a2e read none at tt. The first clock after the drop from +2 dBm to -1.82 dBm (clock 34) is the closest case. There OUT lies 13 mV above its level at tt, 17 mV at ss_hot and 35 mV at ff_hot. At ff_hot that is 12 mV above tap 7, so the code reads 7 where the input power gives 6. The code agrees with OUT against the taps, so the clock is no miss, but it counts as a wrong code (code_errors 1 at ff_hot, a figure that the specification holds at tt only). The one wrong code at ss_hot is on the first clock after the step from -8.22 dBm to -1.82 dBm (clock 82), where OUT lies 3 mV above tap 6 and inside the band where comparisons are not judged. After the drops to -16 dBm (clocks 70 and 94) OUT lies within 16 mV of its level at all three corners.
+
+The step into the clip and the drop from +2 dBm moved from settle.sp into a 411 ns deck of their own, overload.sp, so that the smoothing_cap fault reruns only that. It keeps the sequence around those events, -7.5 dBm, the 6 dB step to -1.5 dBm, 100 ns at +2 dBm and the drop to -16 dBm. settle.sp keeps the 6 dB steps and still ends with the +2 dBm hold, because at ff_cold the ripple is largest there. Against the earlier settle.sp, run on commit f4b0d7c, the figures agree within 0.4 mV, and settle.sp reads the same settling and ripple as before (13.2 ns and 0.317 mV at tt, 11.46 ns and 0.295 mV at ff_cold). With the smoothing_cap patch applied, overload.sp reads 74.3 mV at tt.
+
+| Figure (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| overload_recovery_mv, overload.sp on e7a060b | 11.47 | 4.05 | 5.57 | 13.77 | 6.15 |
+| overload_recovery_mv, earlier settle.sp on f4b0d7c | 11.43 | | | 13.79 | |
+| limit_overshoot_mv, overload.sp on e7a060b | 0.93 | 0.36 | 0.27 | 8.89 | 16.2 |
+| limit_overshoot_mv, earlier settle.sp on f4b0d7c | 1.03 | | | 9.23 | |
+
+The start-up bench feeds VREFL through 10 ohm and runs each supply ramp three ways, with VREFL at 0.9 V from the start, ramped from 0 V together with the supply, and rising 1 us after the supply has arrived. While VREFL is at 0 V the DDA's constant-overdrive reference sees va - vb below zero and carries no current. In the late case it is therefore timed from VREFL's arrival (the figures named from_vrefl). VREFL's arrival also kicks IB_DDA (2.3% at tt), long after the bias has settled, so there the bias is timed from the ramp up to VREFL's rise and, separately, from VREFL's arrival back into its 2% band. On commit 42ca222 every case held at all five corners:
+
+| Start-up (ns), slowest of the three ramps | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| bias, VREFL from the start | 514 | 785 | 528 | 580 | 484 |
+| bias, VREFL with the supply | 510 | 778 | 530 | 585 | 485 |
+| bias, VREFL late, from the ramp | 515 | 787 | 532 | 581 | 484 |
+| bias, VREFL late, back in band from its arrival | 84 | 123 | 32 | 100 | 0 |
+| reference, VREFL from the start | 602 | 799 | 498 | 748 | 547 |
+| reference, VREFL with the supply | 600 | 798 | 496 | 744 | 545 |
+| reference, VREFL late, from its arrival | 415 | 558 | 271 | 543 | 289 |
+
 The zero-signal error over the mismatch run stays far from the project's 15 mV. The DDA's mirror loads carry most of it (doc/mismatch.md), and three recorded attempts at larger devices show the row out of reach in this first stage within the supply and headroom limits.
 
 Outside the locked corners, the shortest benches of the DDA's path (zero, conversion, headroom, loop and settle) were run once at four crossed corners on commit cda9b9e, whose circuits are those of 5223698: ss, 1.6 V, -20 C with low R and C; ff, 1.6 V, 85 C with typical R and C; ss, 1.6 V, 85 C with high R and C; ff, 1.98 V, -20 C with low R and C. All of this is schematic with the extracted flash. Their rows held, with these exceptions, which are listed in signoff/pending:
@@ -91,7 +116,7 @@ Outside the locked corners, the shortest benches of the DDA's path (zero, conver
 
 The buffer input range held at all four (2.8 mV or more), settling reached 24.1 ns at ss, 85 C with high R and C, and the conversion stayed within -0.39 to +0.73 dB. The comparator benches and start-up were last run at those corners on commit 6e78117, where they held. The flash and the bias have not changed since.
 
-`make cpu` on commit cda9b9e timed one 100-clock stepped run at tt with the extracted flash at 115 s user and 1.3 s system on one thread, inside the 5-minute budget (219 s on commit 6e78117, before the output stage change). The whole .ci/run of 5223698 took 32 min 10 s of wall time and 209 min of user time on eight cores.
+`make cpu` on commit cda9b9e timed one 100-clock stepped run at tt with the extracted flash at 115 s user and 1.3 s system on one thread, inside the 5-minute budget (219 s on commit 6e78117, before the output stage change). The whole .ci/run of 5223698 took 32 min 10 s of wall time and 209 min of user time on eight cores. .ci/run now also runs `make run` first, which in a fresh clone of a596a2e drew the flash and ran the stepped bench at tt and at 1.5 V in 8 min of wall time on two cores of a loaded machine.
 
 ## Real-number model
 
@@ -127,10 +152,11 @@ flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130
 | stepped | benches/stepped.sp | wrong codes and misses over 100 stepped clocks | 3 min |
 | offset | benches/offset.sp | comparator trip points, stiff and from the DDA | 3 min |
 | decision | benches/decision.sp | decision time at 10 mV overdrive | 0.5 min |
-| settle | benches/settle.sp | 6 dB settling, ripple, the drop from +2 dBm and the limit step | 4 min |
+| settle | benches/settle.sp | 6 dB settling, and ripple at the end of every level up to +2 dBm | 9 min |
+| overload | benches/overload.sp | OUT past its level after the step from -1.5 dBm into the clip at +2 dBm, and OUT one clock after the drop from +2 dBm to -16 dBm | 3 min |
 | supply | benches/supply.sp | supply current at -4 dBm | 1.5 min |
 | loop | benches/loop.sp | phase margins of the DDA's loop and of its reference loop, each from T = Zo/Zc - 1 | under 0.1 min |
-| startup | benches/startup.sp | start-up of the bias and of the reference over three supply ramps | under 0.1 min |
+| startup | benches/startup.sp | start-up of the bias and of the reference over three supply ramps, with VREFL there from the start, ramped with the supply, or arriving 1 us late | 0.8 min |
 | input_capacitance | benches/input_capacitance.sp | capacitance and parallel resistance at RFIN, 850 MHz | under 0.1 min, no row |
 | ramp_long | benches/ramp_long.sp | the ramp over 1000 clocks (`make ramp-long`) | about 30 min, no row |
 | model | `python3 -m measure model`: model_levels.sp, model_step.sp, the model in Icarus (benches/model_ramp.sv) and ramp.sp | model and transistor crossings on the ramp, their worst difference | 2.5 min on two cores |
@@ -139,7 +165,7 @@ flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130
 | logic | the fit of model_params, then tests/logic/logic.tcl: witlev_mode_tb.sv and witlev_mode_reset_tb.sv in Icarus | failed checks against the reference of tests/logic/witlev_mode_reference.sv, and unknown outputs after reset | 2.5 min, tt only |
 | flow | flow/witlev_mode.tcl | worst setup and hold slack of the routed block at its slow and fast corners, routing, antenna and unrouted-net violations | 2 min on two cores, no corners |
 
-The wall times of the analog benches are from the sign-off run on commit 6e78117, and those of model, model_step, logic and flow from single runs on this machine, with eight cores shared by all runs.
+The wall times of the analog benches are from the sign-off run on commit 6e78117, and those of model, model_step, logic and flow from single runs on this machine, with eight cores shared by all runs. Those of settle, overload and startup are from single runs on commits bf38957, e7a060b and 42ca222 on a machine loaded by other runs, where the earlier settle deck, which also held the drop from +2 dBm, took 10 min.
 
 ## Running it
 
@@ -153,7 +179,7 @@ Build everything, run the measurement tests and run `signoff run` on each config
 
     make test
 
-Both commands install the two Python packages first. Other targets: `make layout` draws witlev_flash into build/layout, `make layout-png` renders doc/witlev_flash_layout.png, `make mismatch-groups` breaks the zero-signal mismatch down by device group (doc/mismatch.md), `make cpu` times one 100-clock whole-circuit run on one thread, `make ramp-long` runs a 1000-clock ramp at ss_hot (doc/ramp_long.md, a record of the first cut), `make model-params` fits the model at tt and writes build/model/tt.params, `make flow` takes witlev_mode through the OpenROAD flow into build/flow, and `make plots RUN=folder` draws the datasheet's plots from the records of a sign-off run.
+Both commands install the two Python packages first, and `make run` draws witlev_flash first when build/layout has no GDS and keeps its run in build/run. Other targets: `make layout` draws witlev_flash into build/layout when the GDS is missing or older than its script, `make layout-png` renders doc/witlev_flash_layout.png, `make mismatch-groups` breaks the zero-signal mismatch down by device group (doc/mismatch.md), `make cpu` times one 100-clock whole-circuit run on one thread, `make ramp-long` runs a 1000-clock ramp at ss_hot (doc/ramp_long.md, a record of the first cut), `make model-params` fits the model at tt and writes build/model/tt.params, `make flow` takes witlev_mode through the OpenROAD flow into build/flow, and `make plots RUN=folder` draws the datasheet's plots from the records of a sign-off run.
 
 ## Layout of the repository
 
