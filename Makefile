@@ -8,7 +8,7 @@ LAYOUT_GDS = build/layout/witlev_flash.gds
 RUN_OUT = build/run
 STEPPED_TT = $(RUN_OUT)/spec/stepped/tt
 
-.PHONY: all deps layout layout-png flow run test pytest signoff cpu ramp-long mismatch-groups model-params plots clean
+.PHONY: all deps layout layout-png flow run test pytest signoff cpu ramp-long mismatch-groups mismatch-conversion model-params plots clean
 
 all: build/witlev_mode.vvp
 
@@ -69,6 +69,11 @@ ramp-long: all $(LAYOUT_GDS)
 # at tt for each group, one group after another
 mismatch-groups: layout
 	tclsh scripts/mismatch_groups.tcl
+
+# conversion at ss_hot with mismatch on one group of devices at a time, the
+# same way, recorded in doc/mismatch.md
+mismatch-conversion: layout
+	tclsh scripts/mismatch_groups.tcl conversion
 
 # parameter file of the real-number model, fitted from the block simulations at tt
 model-params: layout

@@ -1,12 +1,31 @@
 #!/usr/bin/env tclsh
-# Zero-signal error at OUT with mismatch on one group of devices at a time
+# A mismatch figure with mismatch on one group of devices at a time
 
-# A device takes the first group whose subcircuit:instance pattern it matches.
-set groups {
-    detector {witlev_det:*}
-    signal   {witlev_dda:XMA* witlev_dda:XMTA* witlev_dda:XRA* witlev_dda:XRSA*}
-    feedback {witlev_dda:XMB* witlev_dda:XMTB* witlev_dda:XRSB* witlev_dda:XO*}
-    rest     {*:*}
+# Each study names its bench, corner, printed figure and groups. A device
+# takes the first group whose subcircuit:instance pattern it matches.
+set studies {
+    zero {
+        bench zero corner tt figure signed_error_mv unit mV
+        groups {
+            detector {witlev_det:*}
+            signal   {witlev_dda:XMA* witlev_dda:XMTA* witlev_dda:XRA* witlev_dda:XRSA*}
+            feedback {witlev_dda:XMB* witlev_dda:XMTB* witlev_dda:XRSB* witlev_dda:XO*}
+            rest     {*:*}
+        }
+    }
+    conversion {
+        bench conversion corner ss_hot figure conversion_db unit dB
+        groups {
+            detector  {witlev_det:*}
+            bias      {witlev_bias:*}
+            signal    {witlev_dda:XMA* witlev_dda:XMTA* witlev_dda:XRA*}
+            feedback  {witlev_dda:XMB* witlev_dda:XMTB*}
+            reference {witlev_dda:XO1 witlev_dda:XO2 witlev_dda:XOP1 witlev_dda:XOP2}
+            share     {witlev_dda:XOR* witlev_dda:XOMP witlev_dda:XOPD witlev_dda:XOPS}
+            amplifier {witlev_dda:XOQ* witlev_dda:XOL* witlev_dda:XOT* witlev_dda:XOPT}
+            rest      {*:*}
+        }
+    }
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -60,8 +79,8 @@ proc quiet_others {folder keep} {
 }
 
 proc run_group {group} {
-    global root signoff samples
-    set folder [file join $root build mismatch $group]
+    global root signoff samples study
+    set folder [file join $root build mismatch [dict get $study name] $group]
     file delete -force $folder
     file mkdir $folder
     foreach item {circuits benches measure rtl signoff layout Makefile} {
@@ -76,23 +95,26 @@ proc run_group {group} {
     }
 
     # signoff exits 1 when the row is missed, so each sample's figure is checked instead
+    set bench [dict get $study bench]
+    set corner [dict get $study corner]
+    set figure [dict get $study figure]
     cd $folder
-    set status [catch {exec {*}$signoff sim signoff/witlev.toml zero --corner tt --out build/zero >& zero.log}]
+    set status [catch {exec {*}$signoff sim signoff/witlev.toml $bench --corner $corner --out build/$bench >& $bench.log}]
     cd $root
-    set errors {}
+    set values {}
     for {set sample 1} {$sample <= $samples} {incr sample} {
-        set log [file join $folder build zero spec zero tt_sample_$sample run.log]
+        set log [file join $folder build $bench spec $bench ${corner}_sample_$sample run.log]
         if {[catch {open $log} handle]} {
-            error "$group: no log for sample $sample (see $folder/zero.log)"
+            error "$group: no log for sample $sample (see $folder/$bench.log)"
         }
         set text [read $handle]
         close $handle
-        if {![regexp -line {^signed_error_mv = (\S+)$} $text -> value] || ![string is double -strict $value]} {
-            error "$group: no signed_error_mv in $log"
+        if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "$group: no $figure in $log"
         }
-        lappend errors $value
+        lappend values $value
     }
-    return [list $devices $errors]
+    return [list $devices $values]
 }
 
 proc sigma {values} {
@@ -112,9 +134,19 @@ proc worst {values} {
     return $largest
 }
 
-# Groups to run: the arguments, else every group and the run with all of them
+# Study first (zero unless named), then the groups to run, else every group
+# and the run with all of them
+set arguments $argv
+set name zero
+if {[llength $arguments] && [dict exists $studies [lindex $arguments 0]]} {
+    set name [lindex $arguments 0]
+    set arguments [lrange $arguments 1 end]
+}
+set study [dict get $studies $name]
+dict set study name $name
+set groups [dict get $study groups]
 set names [dict keys $groups]
-set chosen [expr {$argc ? $argv : [concat $names all]}]
+set chosen [expr {[llength $arguments] ? $arguments : [concat $names all]}]
 foreach group $chosen {
     if {$group ni $names && $group ne "all"} {
         puts stderr "unknown group $group"
@@ -127,27 +159,28 @@ set dirty [expr {[exec git -C $root status --porcelain -- circuits] ne "" ? " wi
 set rows {}
 set squares 0.0
 foreach group $chosen {
-    puts "$group: $samples samples at tt"
+    puts "$group: $samples samples at [dict get $study corner]"
     if {[catch {run_group $group} result]} {
         puts stderr $result
         exit 1
     }
-    lassign $result devices errors
-    set spread [sigma $errors]
-    lappend rows [format "| %s | %d | %.2f | %.2f |" $group $devices $spread [worst $errors]]
+    lassign $result devices values
+    set spread [sigma $values]
+    lappend rows [format "| %s | %d | %.3f | %.3f |" $group $devices $spread [worst $values]]
     if {$group ne "all"} {
         set squares [expr {$squares + $spread ** 2}]
     }
 }
 
+set unit [dict get $study unit]
 set table [list \
-    "Zero-signal error at OUT, schematic, tt, $samples samples, commit $commit$dirty" "" \
-    "| Group | Devices with mismatch | Sigma (mV) | Worst (mV) |" \
+    "[dict get $study figure] of the [dict get $study bench] bench, schematic, [dict get $study corner], $samples samples, commit $commit$dirty" "" \
+    "| Group | Devices with mismatch | Sigma ($unit) | Worst ($unit) |" \
     "|---|---|---|---|" {*}$rows]
 if {[llength [lsearch -all -inline -not $chosen all]] > 1} {
-    lappend table [format "| root sum of squares of the groups | | %.2f | |" [expr {sqrt($squares)}]]
+    lappend table [format "| root sum of squares of the groups | | %.3f | |" [expr {sqrt($squares)}]]
 }
-set handle [open [file join $root build mismatch table.md] w]
+set handle [open [file join $root build mismatch $name table.md] w]
 puts $handle [join $table \n]
 close $handle
 puts [join $table \n]
