@@ -31,11 +31,11 @@ XOP2 g2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=
 * The share falls with temperature. A rising one left the
 * conversion 2 dB apart from -20 C to 85 C.
 XOR1 REF va VSS sky130_fd_pr__res_high_po W=1 L=84 $ puts va near 0.75 V, beside the gates of XO1 and XO2
-XOR2 va vb VSS sky130_fd_pr__res_high_po W=1 L=60 $ about 100 mV of V0/2 at 27 C
+XOR2 va vb VSS sky130_fd_pr__res_high_po W=1 L=54 $ about 100 mV of V0/2 at 27 C
 XOR3 vb VSS VSS sky130_fd_pr__res_high_po W=1 L=160
 XOMP pd IB VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 7.5 uA PTAT/R
 XOPD pd pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XOPS vb pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ into vb: the share set from conversion.sp at -20 C and 85 C
+XOPS vb pd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=7 L=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ into vb: the share set from conversion.sp at -20 C and 85 C; a smaller share also carries less of the bias mismatch
 
 * loop amplifier, holds g1 - g2 at va - vb
 * Both pairs see about 100 mV and run compressed, so the share above was set

@@ -30,6 +30,7 @@ set studies {
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
+set cores [expr {[info exists env(JOBS)] ? [list -j $env(JOBS)] : {}}]
 set samples 30
 
 proc group_of {subcircuit instance} {
@@ -79,7 +80,7 @@ proc quiet_others {folder keep} {
 }
 
 proc run_group {group} {
-    global root signoff samples study
+    global root signoff samples study cores
     set folder [file join $root build mismatch [dict get $study name] $group]
     file delete -force $folder
     file mkdir $folder
@@ -99,7 +100,7 @@ proc run_group {group} {
     set corner [dict get $study corner]
     set figure [dict get $study figure]
     cd $folder
-    set status [catch {exec {*}$signoff sim signoff/witlev.toml $bench --corner $corner --out build/$bench >& $bench.log}]
+    set status [catch {exec {*}$signoff sim signoff/witlev.toml $bench --corner $corner {*}$cores --out build/$bench >& $bench.log}]
     cd $root
     set values {}
     for {set sample 1} {$sample <= $samples} {incr sample} {

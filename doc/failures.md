@@ -240,6 +240,16 @@ The rest group of doc/mismatch.md is nearly all the DDA's mirror loads, so the t
 - The figures of these attempts come from scratch `signoff sim` runs of the benches named (schematic with the extracted flash) and from scripts/mismatch_groups.tcl, on commit 8710bc9 with each attempt's change in a copy of the tree, none of them committed here.
 - Where this leaves the row: out of reach in this architecture within the specification's supply and headroom, as doc/mismatch.md works out. It stays in signoff/pending with its best figure and the breakdown.
 
+## Conversion spread over mismatch at ss_hot
+
+Figures marked DC come from a scratch operating-point deck of the bias, the detector and the DDA at ss_hot (no RF, INN offset from DET by a bench source to put OUT 240 mV above VREFL), run over the 30 fixed-seed samples with mismatch on one group of devices at a time (the mult=1e12 method of doc/mismatch.md). Over the same 30 draws its gain tracked conversion.sp with a correlation of 0.986 and its zero level matched conversion.sp's to the microvolt, so it was used to rank the groups and the variants. Conversion figures are in power dB (10 log of the mV/mW ratio).
+
+- Symptom: conversion.sp over the 30 samples at ss_hot read -1.10 to +0.43 dB, sigma 0.41 dB, outside the ±1.0 dB of the row conversion_mismatch (schematic with the extracted flash, commit f4b0d7c).
+- Cause: the gain follows V0, about 0.09 dB for each millivolt of V0/2 at ss_hot, because the feedback pair and the reference run in moderate inversion. By the DC deck, the loop amplifier's pairs (XOQ, lvt 4/1) gave 0.34 dB of sigma (3.9 mV on g2 - g1), its loads (XOL, 4/2) 0.17 dB, and the bias block 0.17 dB. The bias share came almost all from the ratio of the beta multiplier's mirror (XM3 and XM4, 8/2 in weak to moderate inversion), which moves the PTAT/R current by about 3% and with it the PTAT share of V0/2 (about 90 mV of it at ss_hot). Every other group was under 0.07 dB.
+- Attempt 1, loop amplifier pairs 16/4 and loads 8/4, the share mirror at 16/8, and XOR2 at 63 squares to bring the gain back: DC sigma 0.34 dB (from 0.43 dB by the same deck), and the bias block became the largest group (0.27 dB). The larger gates on g1 and g2 took the reference loop's margin to 64.7 degrees at ss_hot (from 77.5) and its start-up to 940 ns at ff_cold (loop.sp and startup.sp, scratch runs). Not kept.
+- Attempt 2, as attempt 1 with pairs 8/2, and every pg mirror unit of the bias block at 16/4 in place of 8/2: DC sigma 0.31 dB, and a conversion over the corners predicted by the DC deck at +0.02 to +0.19 dB. Four times the gate area on pg slowed the bias to 880 ns and the reference to 1000.2 ns at ff_cold, over its 1000 ns row. Not kept. XM3 and XM4 alone at 16/4 shifted the output ratios by process, 9% up at ss_cold and 12% down at ff_hot, because the outputs stayed at L = 2.
+- Fix: loop amplifier pairs 8/2 and loads 8/4, and every pg mirror unit of the bias block at 4/4, the same gate area as 8/2 but longer, so that it runs in moderate inversion with a smaller gm/I. DC sigma 0.31 dB at ss_hot. conversion.sp over the 30 samples now reads -0.55 to +0.57 dB at ss_hot (sigma 0.30 dB, nominal +0.02 dB) and -0.32 to +0.59 dB at ss_cold (sigma 0.21 dB, nominal +0.08 dB), against -1.10 to +0.43 dB (sigma 0.41 dB) and a worst of +0.89 dB (sigma 0.35 dB) before. The reference margin reads 68.9 degrees at ss_hot, the bias start-up 610 ns and the reference start-up 868 ns at ss_cold, and the input range 14.2 mV at ss_cold (from 18.1 mV). All of these are scratch `signoff sim` runs on commit 1be39f4, schematic with the extracted flash.
+
 ## Reset test raced the clock
 
 - Symptom: the first reset test reported 336 failures on the mode block as it stands.
