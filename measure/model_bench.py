@@ -10,11 +10,14 @@ import numpy as np
 
 from . import MeasureError
 from .function import COMPARATORS, read_clocks
-from .model_fit import (conversion_parameters, crossings_dbm, format_parameters, agreement,
-                        read_levels, read_model_edges, settling_time, time_constants)
+from .model_fit import (agreement, amplifier_parameters, check_composition, crossings_dbm,
+                        detector_parameters, format_parameters, read_amplifier, read_detector,
+                        read_flash, read_model_edges, settling_time, time_constants)
 from .rawfile import read_raw
 
-LEVELS_DECK = "benches/model_levels.sp"
+DETECTOR_DECK = "benches/model_detector.sp"
+AMPLIFIER_DECK = "benches/model_dda.sp"
+FLASH_DECK = "benches/model_flash.sp"
 STEP_DECK = "benches/model_step.sp"
 RAMP_DECK = "benches/ramp.sp"
 MODEL_SOURCES = ["rtl/witlev_model.sv", "benches/model_ramp.sv"]
@@ -53,14 +56,16 @@ class Bench:
             if not path.is_file():
                 raise MeasureError(f"{path} not found")
 
-    def compose(self, deck):
-        """The deck with its includes written out, after signoff's header and netlist."""
+    def compose(self, deck, parameters=None):
+        """The deck with its includes written out, after signoff's header, netlist and any parameters."""
         path = self.root / deck
         if not path.is_file():
             raise MeasureError(f"{deck} not found")
         lines = path.read_text().splitlines()
         body = self._inline(lines[1:], set())
-        return "\n".join([lines[0], f".include {self.header}", f".include {self.netlist}"] + body) + "\n"
+        settings = [f".param {name}={value:.9g}" for name, value in (parameters or {}).items()]
+        return "\n".join([lines[0], f".include {self.header}", f".include {self.netlist}"]
+                         + settings + body) + "\n"
 
     def _inline(self, lines, seen):
         result = []
@@ -81,32 +86,43 @@ class Bench:
 
 
 class Simulation:
-    """One ngspice run in its own folder, started at once."""
+    """One ngspice run in its own folder, started at once.
 
-    def __init__(self, bench, deck, raw):
+    A run that writes a raw file holds one tran, and its record must reach
+    the tran's stop time. A run without one prints its figures to its log.
+    """
+
+    def __init__(self, bench, deck, raw=None, parameters=None):
         self.name = Path(deck).stem
         self.folder = bench.folder / self.name
         self.folder.mkdir(parents=True, exist_ok=True)
-        text = bench.compose(deck)
-        stops = re.findall(r"^\s*tran\s+\S+\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
-        if len(stops) != 1:
-            raise MeasureError(f"{deck} must hold one tran")
-        self.stop = spice_number(stops[0])
-        self.raw = self.folder / raw
-        if self.raw.exists():
-            self.raw.unlink()
+        text = bench.compose(deck, parameters)
+        self.stop = None
+        self.raw = None
+        if raw is not None:
+            stops = re.findall(r"^\s*tran\s+\S+\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+            if len(stops) != 1:
+                raise MeasureError(f"{deck} must hold one tran")
+            self.stop = spice_number(stops[0])
+            self.raw = self.folder / raw
+            if self.raw.exists():
+                self.raw.unlink()
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         (self.folder / "run.sp").write_text(text)
-        self.log = open(self.folder / "run.log", "w")
+        self.log_path = self.folder / "run.log"
+        self.log = open(self.log_path, "w")
         self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder,
                                         stdout=self.log, stderr=subprocess.STDOUT)
 
     def finish(self):
+        """The record, or the log's text for a run without one."""
         code = self.process.wait()
         self.log.close()
-        where = f"{self.name} (see {self.folder / 'run.log'})"
+        where = f"{self.name} (see {self.log_path})"
         if code != 0:
             raise MeasureError(f"ngspice exited with {code} in {where}")
+        if self.raw is None:
+            return self.log_path.read_text(errors="replace")
         record = read_raw(self.raw)
         if record.time[-1] < self.stop * (1 - 1e-6):
             raise MeasureError(f"{where} stopped at {record.time[-1] * 1e9:.2f} ns "
@@ -121,33 +137,59 @@ class Simulation:
             self.log.close()
 
 
-def fit_parameters(bench):
-    """Runs the level and step decks and fits every parameter of the model."""
-    levels_run = Simulation(bench, LEVELS_DECK, "model_levels.raw")
+def finish_run(simulation):
     try:
-        levels = read_levels(levels_run.finish())
+        return simulation.finish()
     finally:
-        levels_run.stop_now()
-    parameters, conversion_error = conversion_parameters(levels)
-    step_run = Simulation(bench, STEP_DECK, "model_step.raw")
+        simulation.stop_now()
+
+
+def run_deck(bench, deck, raw=None, parameters=None):
+    return finish_run(Simulation(bench, deck, raw, parameters))
+
+
+def fit_parameters(bench, side_by_side):
+    """Runs the block decks and the step, and fits every parameter of the model.
+
+    The DDA's deck needs the detector's levels, so those two run in turn.
+    With side_by_side the flash and the step run beside them.
+    """
+    started = []
     try:
-        tau1, tau2, misfit, move = time_constants(step_run.finish())
+        if side_by_side:
+            flash_run = Simulation(bench, FLASH_DECK)
+            started.append(flash_run)
+        detector, drive, detector_misfit = detector_parameters(
+            read_detector(run_deck(bench, DETECTOR_DECK, "model_detector.raw")))
+        amplifier, amplifier_notes, amplifier_misfit = amplifier_parameters(
+            read_amplifier(run_deck(bench, AMPLIFIER_DECK, "model_dda.raw", drive)))
+        if side_by_side:
+            step_run = Simulation(bench, STEP_DECK, "model_step.raw")
+            started.append(step_run)
+            flash = read_flash(finish_run(flash_run))
+            step_record = finish_run(step_run)
+        else:
+            flash = read_flash(run_deck(bench, FLASH_DECK))
+            step_record = run_deck(bench, STEP_DECK, "model_step.raw")
+        tau1, tau2, misfit, move = time_constants(step_record)
     finally:
-        step_run.stop_now()
-    parameters["tau1_ns"] = tau1 * 1e9
-    parameters["tau2_ns"] = tau2 * 1e9
-    for comparator in range(1, COMPARATORS + 1):
-        parameters[f"offset{comparator}_v"] = 0.0
-    notes = {"conversion_fit_db": conversion_error, "step_misfit_pct": 100 * misfit,
-             "step_move_mv": 1e3 * move}
+        for simulation in started:
+            simulation.stop_now()
+
+    parameters = {**detector, **amplifier, **flash, "tau1_ns": tau1 * 1e9, "tau2_ns": tau2 * 1e9}
+    check_composition(parameters, amplifier_notes["dda_top_v"])
+    notes = {"detector_fit_db": detector_misfit, "dda_fit_mv": 1e3 * amplifier_misfit,
+             "dda_common_v": drive["common"], "dda_drive_mv": 1e3 * drive["drive"],
+             "dda_top_v": amplifier_notes["dda_top_v"],
+             "step_misfit_pct": 100 * misfit, "step_move_mv": 1e3 * move}
     return parameters, notes
 
 
 def write_parameters(bench, parameters):
     header = [
         f"Generated by python3 -m measure model at corner {bench.corner}; do not edit",
-        f"from {LEVELS_DECK} and {STEP_DECK} with the bench's header and netlist",
-        "Comparator offsets are 0: nominal devices, whose trip offset is left out",
+        f"from {DETECTOR_DECK}, {AMPLIFIER_DECK}, {FLASH_DECK} and {STEP_DECK}",
+        "with the bench's header and netlist, nominal devices",
     ]
     path = bench.folder / "model.params"
     path.write_text(format_parameters(parameters, header))
@@ -190,9 +232,9 @@ def model(arguments):
             raise MeasureError(f"{MODE_BLOCK} is missing; make builds it")
         ramp_run = Simulation(bench, RAMP_DECK, "ramp.raw")
     try:
-        parameters, notes = fit_parameters(bench)
+        parameters, notes = fit_parameters(bench, side_by_side=ramp_run is None)
         path = write_parameters(bench, parameters)
-        show({f"fit_{name}": parameters[name] for name in parameters if not name.startswith("offset")})
+        show({f"fit_{name}": parameters[name] for name in parameters})
         show(notes)
         if fit_only:
             return
@@ -216,11 +258,7 @@ def model_step(arguments):
     if arguments:
         raise MeasureError(f"unknown arguments {' '.join(arguments)}")
     bench = Bench()
-    step_run = Simulation(bench, STEP_DECK, "model_step.raw")
-    try:
-        tau1, tau2, misfit, move = time_constants(step_run.finish())
-    finally:
-        step_run.stop_now()
+    tau1, tau2, misfit, move = time_constants(run_deck(bench, STEP_DECK, "model_step.raw"))
     show({"tau1_ns": tau1 * 1e9, "tau2_ns": tau2 * 1e9, "step_misfit_pct": 100 * misfit,
           "step_move_mv": 1e3 * move, "settle_ns": settling_time(tau1, tau2) * 1e9})
 

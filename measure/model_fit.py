@@ -1,127 +1,294 @@
 """Parameters of the real-number model from block simulations, and its crossings."""
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import MeasureError
-from .clocking import crossings
+from .clocking import crossings as clock_crossings
 from .function import COMPARATORS, power_mw
 from .ramp import crossing
 from .settle import CARRIER_HZ, find_steps
 
-PARAMETERS = (["vrefl", "zero_v", "slope_v_mw", "curve_per_mw", "tau1_ns", "tau2_ns", "limit_v"]
+PARAMETERS = (["vrefl", "det_zero_v", "det_slope_v_mw", "det_curve_per_mw",
+               "dda_offset_v", "dda_gain", "dda_curve_per_v", "knee_v", "limit_v", "tau1_ns", "tau2_ns"]
               + [f"tap{i}_v" for i in range(1, COMPARATORS + 1)]
               + [f"offset{i}_v" for i in range(1, COMPARATORS + 1)])
 
-READ_GAP = 0.1e-9             # levels are read this long before a rising edge
-READ_LENGTH = 2 / CARRIER_HZ  # over two carrier periods
-CONVERSION_LIMIT_DB = 0.5     # worst fit error at a threshold power
-STEP_WINDOW = 95e-9           # fitted span after the step
+DETECTOR_READ = 8 / CARRIER_HZ  # mean over whole carrier periods
+READ_GAP = 0.1e-9               # reads end this long before a step or a rising edge
+DETECTOR_LEVELS = 9             # powers above zero
+DETECTOR_FIT_DB = 0.2           # worst misfit of the detector at its own powers
+EDGE_READ = 2.4e-9              # DDA output read over this span before a rising edge
+DDA_LEVELS = 9                  # zero, seven up to past tap 7 and the limit drive
+KNEE_STEPS = 400                # knee positions tried between zero and the top level
+DDA_JUMP = 2e-3                 # a change of INP - INN this large starts a new level
+DDA_FIT_V = 2e-3                # worst misfit of the DDA's transfer
+STEP_WINDOW = 95e-9             # fitted span after the step
 STEP_GRID = 0.05e-9
-STEP_RESIDUAL = 0.10          # rms misfit, of the step's size
+STEP_RESIDUAL = 0.10            # rms misfit, of the step's size
 TAU_RANGE = (0.05e-9, 200e-9)
-RAMP_RESET_NS = 122.1         # reset release in ramp.sp
+RAMP_RESET_NS = 122.1           # reset release in ramp.sp
 
 
-# levels
+# detector
 
 @dataclass
-class Levels:
-    power: np.ndarray   # mW, one a level, rising
-    out: np.ndarray     # V
-    vrefl: np.ndarray
-    taps: np.ndarray    # level x comparator
+class DetectorLevels:
+    power: np.ndarray       # mW, zero first, rising
+    difference: np.ndarray  # REP - DET, V
+    replica: np.ndarray     # REP, V
 
 
-def read_levels(record):
-    """OUT, VREFL and the taps just before the last rising edge of each envelope level."""
+def read_detector(record):
+    """REP - DET and REP over the last whole carrier periods of each envelope level."""
     time = record.time
     env = record.vector("v(env)")
-    supply = float(np.median(record.vector("v(vdd)")))
-    rises, _ = crossings(time, record.vector("v(clk)"), supply)
+    replica = record.vector("v(rep)")
+    difference = replica - record.vector("v(det)")
     steps = find_steps(time, env)
-    starts = [time[0]] + [step.time for step in steps]
     ends = [step.time for step in steps] + [time[-1]]
-
-    names = ["v(env)", "v(xcore.out)", "v(vrefl)"] + [
-        f"v(xcore.xflash.tap{i})" for i in range(1, COMPARATORS + 1)]
-    columns = [record.vector(name) for name in names]
     reads = []
-    for start, end in zip(starts, ends):
-        edges = rises[(rises > start + READ_LENGTH + READ_GAP) & (rises < end)]
-        if edges.size == 0:
-            raise MeasureError(
-                f"level from {start * 1e9:.1f} to {end * 1e9:.1f} ns has no rising clock edge")
-        stop = edges[-1] - READ_GAP
-        inside = (time >= stop - READ_LENGTH) & (time <= stop)
-        if np.sum(inside) < 4:
-            raise MeasureError(f"too few points before the edge at {edges[-1] * 1e9:.2f} ns")
-        reads.append([float(np.mean(column[inside])) for column in columns])
+    for end in ends:
+        stop = end - READ_GAP
+        inside = (time >= stop - DETECTOR_READ) & (time <= stop)
+        if stop - DETECTOR_READ < time[0] or np.sum(inside) < 16:
+            raise MeasureError(f"level ending at {end * 1e9:.1f} ns is too short to read")
+        reads.append([float(np.mean(column[inside])) for column in (env, difference, replica)])
     reads = np.array(reads)
-    return Levels(power=power_mw(reads[:, 0]), out=reads[:, 1], vrefl=reads[:, 2], taps=reads[:, 3:])
+    return DetectorLevels(power=power_mw(reads[:, 0]), difference=reads[:, 1], replica=reads[:, 2])
 
 
-def fit_conversion(power, out_above_zero):
-    """Slope and curvature of out_above_zero = slope * P * (1 + curve * P), weighted for dB.
+def fit_conversion(power, rise):
+    """Slope and curvature of rise = slope * P * (1 + curve * P), weighted for dB.
 
     Dividing by P makes it a straight line in P whose misfit is the relative
     error, which is what moves a crossing.
     """
     power = np.asarray(power, dtype=float)
-    rise = np.asarray(out_above_zero, dtype=float)
+    rise = np.asarray(rise, dtype=float)
     if power.size < 3 or np.any(power <= 0):
         raise MeasureError("the conversion needs three or more levels above zero power")
+    if np.any(rise <= 0):
+        raise MeasureError("REP - DET does not rise above its zero-signal level at every power")
     slope, product = np.polynomial.polynomial.polyfit(power, rise / power, 1)
     if not slope > 0:
         raise MeasureError(f"conversion slope {slope * 1e3:.1f} mV/mW is not positive")
     curve = product / slope
     if np.any(1 + 2 * curve * power < 0):
         raise MeasureError(f"fitted conversion (curvature {curve:.3f}/mW) turns down inside the range")
-    model = slope * power * (1 + curve * power)
-    if np.any(rise <= 0):
-        raise MeasureError("OUT at a threshold power is not above its zero-signal level")
-    error_db = 10 * np.log10(model / rise)
-    return slope, curve, error_db
+    error_db = 10 * np.log10(slope * power * (1 + curve * power) / rise)
+    return float(slope), float(curve), error_db
 
 
-def conversion_parameters(levels):
-    """Every parameter but the time constants and offsets, from the levels of one run.
+def detector_parameters(levels):
+    """Zero, slope and curvature of REP - DET, and the levels the DDA bench needs.
 
-    The lowest level is zero power, the next seven are the threshold powers and
-    the highest sets the output limit.
+    The top level (+2 dBm) lies beyond the DDA's limit, so it sets the DDA's
+    largest drive and stays out of the fit.
     """
-    count = COMPARATORS + 2
+    count = DETECTOR_LEVELS + 1
     if levels.power.size != count:
-        raise MeasureError(f"{levels.power.size} envelope levels found, {count} expected")
+        raise MeasureError(f"{levels.power.size} detector levels found, {count} expected")
     if levels.power[0] > 1e-9:
-        raise MeasureError(f"first level is {levels.power[0]:.3g} mW, not zero")
+        raise MeasureError(f"first detector level is {levels.power[0]:.3g} mW, not zero")
     if np.any(np.diff(levels.power) <= 0):
-        raise MeasureError("envelope levels do not rise")
-    if np.any(np.diff(levels.out) <= 0):
-        worst = int(np.argmin(np.diff(levels.out)))
-        raise MeasureError(f"conversion is not monotonic: OUT falls from {levels.out[worst]:.4f} V "
-                           f"at {levels.power[worst]:.3f} mW to {levels.out[worst + 1]:.4f} V")
-    vrefl = float(levels.vrefl[0])
-    zero = float(levels.out[0] - vrefl)
-    thresholds = slice(1, COMPARATORS + 1)
-    slope, curve, error_db = fit_conversion(levels.power[thresholds], levels.out[thresholds] - vrefl - zero)
+        raise MeasureError("detector levels do not rise")
+    if np.any(np.diff(levels.difference) <= 0):
+        worst = int(np.argmin(np.diff(levels.difference)))
+        raise MeasureError(f"detector is not monotonic: REP - DET falls after {levels.power[worst]:.3f} mW")
+    zero = float(levels.difference[0])
+    fitted = slice(1, count - 1)
+    slope, curve, error_db = fit_conversion(levels.power[fitted], levels.difference[fitted] - zero)
     worst = float(np.max(np.abs(error_db)))
-    if worst > CONVERSION_LIMIT_DB:
-        raise MeasureError(f"conversion fit misses a threshold power by {worst:.2f} dB")
+    if worst > DETECTOR_FIT_DB:
+        raise MeasureError(f"detector fit misses one of its powers by {worst:.3f} dB")
+    parameters = {"det_zero_v": zero, "det_slope_v_mw": slope, "det_curve_per_mw": curve}
+    drive = {"common": float(levels.replica[0]), "drive": float(levels.difference[-1])}
+    return parameters, drive, worst
 
-    taps = np.array([levels.taps[comparator + 1, comparator] for comparator in range(COMPARATORS)])
+
+# difference amplifier
+
+@dataclass
+class AmplifierLevels:
+    difference: np.ndarray  # INP - INN, V, rising
+    out: np.ndarray         # OUT - VREFL, V
+    vrefl: float
+
+
+def read_amplifier(record):
+    """INP - INN and OUT - VREFL before the last rising edge of each held drive."""
+    time = record.time
+    supply = float(np.median(record.vector("v(vdd)")))
+    rises, _ = clock_crossings(time, record.vector("v(clk)"), supply)
+    difference = record.vector("v(inp)") - record.vector("v(inn)")
+    out = record.vector("v(out)")
+    vrefl = record.vector("v(vrefl)")
+    reads = []
+    for edge in rises:
+        inside = (time >= edge - READ_GAP - EDGE_READ) & (time <= edge - READ_GAP)
+        if np.sum(inside) < 3:
+            raise MeasureError(f"too few points before the edge at {edge * 1e9:.2f} ns")
+        reads.append([float(np.mean(column[inside])) for column in (difference, out, vrefl)])
+    if len(reads) < 2:
+        raise MeasureError(f"{len(reads)} rising clock edges in the DDA record")
+    reads = np.array(reads)
+
+    # a level is a run of reads at one drive; its last read is the settled one
+    last = np.r_[np.abs(np.diff(reads[:, 0])) > DDA_JUMP, True]
+    first = np.r_[True, last[:-1]]
+    if np.any(first & last):
+        index = int(np.nonzero(first & last)[0][0])
+        raise MeasureError(f"the drive near {reads[index, 0] * 1e3:.1f} mV is held for one clock only")
+    settled = reads[last]
+    return AmplifierLevels(difference=settled[:, 0], out=settled[:, 1] - settled[:, 2],
+                           vrefl=float(settled[0, 2]))
+
+
+def soft_limit(out, knee, limit):
+    """OUT as the DDA's output stage runs out of headroom: unchanged up to the knee,
+    then bending into the limit with a continuous slope."""
+    out = np.asarray(out, dtype=float)
+    if knee >= limit:
+        return np.minimum(out, limit)
+    width = limit - knee
+    return np.where(out <= knee, out, knee + width * np.tanh((out - knee) / width))
+
+
+def unlimited(out, knee, limit):
+    """The inverse of soft_limit below the limit."""
+    out = np.array(out, dtype=float)
+    if knee >= limit:
+        return out
+    width = limit - knee
+    above = out > knee
+    out[above] = knee + width * np.arctanh((out[above] - knee) / width)
+    return out
+
+
+def fit_amplifier(difference, out, limit):
+    """Offset, gain, curvature and knee of out = soft_limit(offset + gain d (1 + curve d)).
+
+    For each knee tried, the levels are carried back through the soft limit and
+    the rest is a linear least-squares fit. The knee that leaves the least rms
+    misfit wins, and with no gain from a knee the limit stays hard.
+    """
+    best = None
+    tops = np.max(out)
+    for knee in np.r_[limit, np.linspace(0, tops, KNEE_STEPS + 1)[1:]]:
+        if knee < limit and tops >= knee + 0.999 * (limit - knee):
+            continue
+        offset, gain, square = np.polynomial.polynomial.polyfit(difference, unlimited(out, knee, limit), 2)
+        model = soft_limit(offset + gain * difference + square * difference ** 2, knee, limit)
+        misfit = model - out
+        rms = float(np.sqrt(np.mean(misfit ** 2)))
+        if best is None or rms < best[0] - 1e-7:
+            best = (rms, knee, offset, gain, square, float(np.max(np.abs(misfit))))
+    _, knee, offset, gain, square, worst = best
+    return float(offset), float(gain), float(square / gain), float(knee), worst
+
+
+def amplifier_parameters(levels):
+    """Offset, gain, curvature, knee and limit of OUT - VREFL against INP - INN.
+
+    The top level is the detector's drive at +2 dBm, where OUT sits at its limit.
+    """
+    if levels.difference.size != DDA_LEVELS:
+        raise MeasureError(f"{levels.difference.size} DDA levels found, {DDA_LEVELS} expected")
+    if abs(levels.difference[0]) > 1e-3:
+        raise MeasureError(f"first DDA level has {levels.difference[0] * 1e3:.2f} mV of drive, not zero")
+    if np.any(np.diff(levels.difference) <= 0):
+        raise MeasureError("DDA drive levels do not rise")
+    if np.any(np.diff(levels.out) <= 0):
+        worst = int(np.argmax(np.diff(levels.out) <= 0))
+        raise MeasureError(f"DDA is not monotonic: OUT falls after {levels.difference[worst] * 1e3:.1f} mV")
+    fitted = slice(0, DDA_LEVELS - 1)
+    limit = float(levels.out[-1])
+    offset, gain, curve, knee, worst = fit_amplifier(levels.difference[fitted], levels.out[fitted], limit)
+    if not gain > 0:
+        raise MeasureError(f"DDA gain {gain:.3f} is not positive")
+    if worst > DDA_FIT_V:
+        raise MeasureError(f"DDA fit misses one of its levels by {worst * 1e3:.2f} mV")
+    parameters = {"vrefl": levels.vrefl, "dda_offset_v": offset, "dda_gain": gain,
+                  "dda_curve_per_v": curve, "knee_v": levels.vrefl + knee,
+                  "limit_v": levels.vrefl + limit}
+    notes = {"dda_top_v": float(levels.vrefl + levels.out[fitted][-1])}
+    return parameters, notes, worst
+
+
+# flash
+
+FLASH_LINE = re.compile(r"^\s*((?:tap|offset)[1-7]_v)\s*=\s*(\S+)\s*$")
+
+
+def read_flash(text):
+    """Taps and trip offsets printed by the flash deck, one "name = value" a line."""
+    values = {}
+    for line in text.splitlines():
+        match = FLASH_LINE.match(line)
+        if not match:
+            continue
+        name, number = match.groups()
+        try:
+            value = float(number)
+        except ValueError:
+            raise MeasureError(f"flash line does not parse: {line.strip()!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"flash figure {name} is not finite")
+        if name in values and values[name] != value:
+            raise MeasureError(f"flash figure {name} printed twice with different values")
+        values[name] = value
+    names = [f"{kind}{i}_v" for kind in ("tap", "offset") for i in range(1, COMPARATORS + 1)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError("flash figures missing: " + " ".join(missing))
+    taps = np.array([values[f"tap{i}_v"] for i in range(1, COMPARATORS + 1)])
     if np.any(np.diff(taps) <= 0):
         raise MeasureError("taps do not rise from tap 1 to tap 7")
-    limit = float(levels.out[-1])
-    if limit <= taps[-1]:
-        raise MeasureError(f"highest OUT {limit:.3f} V does not reach tap 7 at {taps[-1]:.3f} V")
+    return {name: values[name] for name in names}
 
-    parameters = {"vrefl": vrefl, "zero_v": zero, "slope_v_mw": float(slope),
-                  "curve_per_mw": float(curve), "limit_v": limit}
-    for comparator in range(COMPARATORS):
-        parameters[f"tap{comparator + 1}_v"] = float(taps[comparator])
-    return parameters, worst
+
+# the composed path
+
+def detector_difference(parameters, power):
+    power = np.asarray(power, dtype=float)
+    return parameters["det_zero_v"] + parameters["det_slope_v_mw"] * power * (
+        1 + parameters["det_curve_per_mw"] * power)
+
+
+def amplifier_out(parameters, difference):
+    difference = np.asarray(difference, dtype=float)
+    out = parameters["vrefl"] + parameters["dda_offset_v"] + parameters["dda_gain"] * difference * (
+        1 + parameters["dda_curve_per_v"] * difference)
+    return soft_limit(out, parameters["knee_v"], parameters["limit_v"])
+
+
+def path_out(parameters, power):
+    """OUT of the composed blocks at a steady power in mW."""
+    return amplifier_out(parameters, detector_difference(parameters, power))
+
+
+def check_composition(parameters, amplifier_top):
+    """The blocks must join: the limit and the DDA's fit reach past tap 7, and OUT rises up to it."""
+    trip1 = parameters["tap1_v"] + parameters["offset1_v"]
+    trip7 = parameters["tap7_v"] + parameters["offset7_v"]
+    if parameters["limit_v"] <= trip7:
+        raise MeasureError(f"OUT's limit {parameters['limit_v']:.3f} V does not reach tap 7's trip "
+                           f"at {trip7:.3f} V")
+    if amplifier_top <= trip7:
+        raise MeasureError(f"the DDA's fitted range ends at {amplifier_top:.3f} V, below tap 7's trip "
+                           f"at {trip7:.3f} V")
+    power = np.linspace(0, 2.0, 401)
+    out = path_out(parameters, power)
+    if out[0] >= trip1:
+        raise MeasureError(f"OUT at zero signal, {out[0]:.4f} V, lies above tap 1's trip")
+    reach = np.nonzero(out > trip7)[0]
+    if reach.size == 0:
+        raise MeasureError("the composed OUT does not reach tap 7's trip below 2 mW")
+    if np.any(np.diff(out[:reach[0] + 1]) <= 0):
+        raise MeasureError("the composed OUT is not monotonic below tap 7's trip")
 
 
 # time constants
@@ -303,4 +470,3 @@ def agreement(model, transistor):
     difference = np.abs(model - transistor)
     worst = int(np.argmax(difference))
     return float(difference[worst]), worst
-

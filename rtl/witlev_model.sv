@@ -1,11 +1,12 @@
 `timescale 1ns/1ps
 
 // Real-number model of the Witlev path from RFIN to the comparator outputs.
-// The input power is turned into OUT by the static conversion of the DDA,
-// passed through two real poles integrated with a fixed step, and clipped at
-// the output limit. Each comparator decides on the rising clock edge against
-// its tap plus its own offset. Every number comes from the parameter file,
-// which the model bench fits from block simulations at one corner.
+// The detector turns the input power into REP - DET, two real poles smooth
+// it, and the DDA turns it into OUT, which bends from a knee into the limit
+// of its output stage. Each comparator decides on the rising clock edge
+// against its tap plus its trip offset. Every number comes from the
+// parameter file, which the model bench fits from simulations of each block
+// alone at one corner.
 module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     input  real        power_dbm,
     input  logic       clk,
@@ -15,57 +16,72 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
 
     localparam real STEP_NS = 0.05;
     localparam int  TAPS = 7;
+    localparam int  SCALARS = 11;
 
-    // parameters of the path
-    real vrefl;
-    real zero_v;
-    real slope_v_mw;
-    real curve_per_mw;
+    // detector: REP - DET
+    real det_zero_v;
+    real det_slope_v_mw;
+    real det_curve_per_mw;
+
+    // smoothing of the path
     real tau1_ns;
     real tau2_ns;
+
+    // DDA: OUT against VREFL
+    real vrefl;
+    real dda_offset_v;
+    real dda_gain;
+    real dda_curve_per_v;
+    real knee_v;
     real limit_v;
+
+    // flash
     real tap_v [TAPS];
     real offset_v [TAPS];
 
     // parameter file
     string path;
-    bit [2*TAPS+6:0] found = '0;
+    bit [SCALARS+2*TAPS-1:0] found = '0;
     bit loaded = 0;
+    string scalar_names [SCALARS] = '{"det_zero_v", "det_slope_v_mw", "det_curve_per_mw",
+                                      "tau1_ns", "tau2_ns", "vrefl", "dda_offset_v",
+                                      "dda_gain", "dda_curve_per_v", "knee_v", "limit_v"};
 
     function automatic void take(input string name, input real value);
-        bit known = 1;
-        if (name == "vrefl") begin vrefl = value; found[0] = 1; end
-        else if (name == "zero_v") begin zero_v = value; found[1] = 1; end
-        else if (name == "slope_v_mw") begin slope_v_mw = value; found[2] = 1; end
-        else if (name == "curve_per_mw") begin curve_per_mw = value; found[3] = 1; end
-        else if (name == "tau1_ns") begin tau1_ns = value; found[4] = 1; end
-        else if (name == "tau2_ns") begin tau2_ns = value; found[5] = 1; end
-        else if (name == "limit_v") begin limit_v = value; found[6] = 1; end
-        else known = 0;
-        for (int i = 1; i <= TAPS; i++) begin
-            if (name == $sformatf("tap%0d_v", i)) begin
-                tap_v[i-1] = value;
-                found[6+i] = 1;
-                known = 1;
-            end
-            if (name == $sformatf("offset%0d_v", i)) begin
-                offset_v[i-1] = value;
-                found[6+TAPS+i] = 1;
-                known = 1;
-            end
+        int index = -1;
+        for (int i = 0; i < SCALARS; i++)
+            if (name == scalar_names[i]) index = i;
+        for (int i = 0; i < TAPS; i++) begin
+            if (name == $sformatf("tap%0d_v", i + 1)) index = SCALARS + i;
+            if (name == $sformatf("offset%0d_v", i + 1)) index = SCALARS + TAPS + i;
         end
-        if (!known) $fatal(1, "witlev_model: %s: unknown parameter %s", path, name);
+        case (index)
+            -1: $fatal(1, "witlev_model: %s: unknown parameter %s", path, name);
+            0: det_zero_v = value;
+            1: det_slope_v_mw = value;
+            2: det_curve_per_mw = value;
+            3: tau1_ns = value;
+            4: tau2_ns = value;
+            5: vrefl = value;
+            6: dda_offset_v = value;
+            7: dda_gain = value;
+            8: dda_curve_per_v = value;
+            9: knee_v = value;
+            10: limit_v = value;
+            default:
+                if (index < SCALARS + TAPS) tap_v[index - SCALARS] = value;
+                else offset_v[index - SCALARS - TAPS] = value;
+        endcase
+        found[index] = 1;
     endfunction
 
     function automatic string missing_names();
-        string names[7] = '{"vrefl", "zero_v", "slope_v_mw", "curve_per_mw",
-                            "tau1_ns", "tau2_ns", "limit_v"};
         string list = "";
-        for (int i = 0; i < 7; i++)
-            if (!found[i]) list = {list, " ", names[i]};
-        for (int i = 1; i <= TAPS; i++) begin
-            if (!found[6+i]) list = {list, $sformatf(" tap%0d_v", i)};
-            if (!found[6+TAPS+i]) list = {list, $sformatf(" offset%0d_v", i)};
+        for (int i = 0; i < SCALARS; i++)
+            if (!found[i]) list = {list, " ", scalar_names[i]};
+        for (int i = 0; i < TAPS; i++) begin
+            if (!found[SCALARS + i]) list = {list, $sformatf(" tap%0d_v", i + 1)};
+            if (!found[SCALARS + TAPS + i]) list = {list, $sformatf(" offset%0d_v", i + 1)};
         end
         return list;
     endfunction
@@ -103,6 +119,8 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
             $fatal(1, "witlev_model: %s lacks%s", path, missing_names());
         if (tau1_ns <= 0.0 || tau2_ns <= 0.0)
             $fatal(1, "witlev_model: %s: time constants must be positive", path);
+        if (knee_v > limit_v)
+            $fatal(1, "witlev_model: %s: the knee lies above the limit", path);
         loaded = 1;
     end
 
@@ -119,14 +137,25 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
         return 1;
     endfunction
 
-    // static conversion, P in mW
-    function automatic real conversion(input real dbm);
+    // detector, P in mW
+    function automatic real detector(input real dbm);
         real power_mw;
         power_mw = 10.0 ** (dbm / 10.0);
-        return vrefl + zero_v + slope_v_mw * power_mw * (1.0 + curve_per_mw * power_mw);
+        return det_zero_v + det_slope_v_mw * power_mw * (1.0 + det_curve_per_mw * power_mw);
     endfunction
 
-    // two real poles
+    // DDA, bending from its knee into its limit
+    function automatic real amplifier(input real difference_v);
+        real out;
+        real width;
+        out = vrefl + dda_offset_v + dda_gain * difference_v * (1.0 + dda_curve_per_v * difference_v);
+        if (out <= knee_v) return out;
+        if (knee_v == limit_v) return limit_v;
+        width = limit_v - knee_v;
+        return knee_v + width * $tanh((out - knee_v) / width);
+    endfunction
+
+    // two real poles between them
     real target;
     real first;
     real second;
@@ -140,13 +169,13 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
         #0;
         decay1 = $exp(-STEP_NS / tau1_ns);
         decay2 = $exp(-STEP_NS / tau2_ns);
-        target = conversion(power_dbm);
+        target = detector(power_dbm);
         first = target;
         second = target;
         forever begin
-            out_v = (second > limit_v) ? limit_v : second;
+            out_v = amplifier(second);
             #(STEP_NS);
-            target = conversion(power_dbm);
+            target = detector(power_dbm);
             first = target + (first - target) * decay1;
             second = first + (second - first) * decay2;
         end

@@ -1,0 +1,70 @@
+Witlev difference amplifier transfer for the model
+* witlev_dda with its bias, loaded by witlev_flash with the clock running;
+* INP and INN come from bench sources through the detector's output network,
+* at the detector's zero-signal level (common) and below it by fractions of
+* the drive that +2 dBm gives at the detector (drive), two clocks a level
+
+xbias vdd 0 ib_det ib_dda witlev_bias
+xdda vdd 0 inp inn vrefl out ib_dda witlev_dda
+xflash vdd 0 out vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 witlev_flash
+
+* the detector's gate bias copy loads IB_DET
+xdetbias ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* supply, references and clock as in the core
+vsupply vdd 0 {vdd}
+vrefh_src vrefh_s 0 1.38
+rrefh vrefh_s vrefh 10
+vrefl_src vrefl_s 0 0.90
+rrefl vrefl_s vrefl 10
+vclk clk_s 0 pulse(0 {vdd} 10n 150p 150p 12.35n 25n)
+rclk clk_s clk 50
+
+* INP held at the replica's level
+vinp inp_s 0 {common}
+xrlp inp_s np 0 sky130_fd_pr__res_high_po W=6 L=84.4 $ the detector's load
+xcdp np 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xrsp np inp 0 sky130_fd_pr__res_high_po W=1 L=15 $ and its smoothing
+xcsp inp 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+* INN stepped 1 ns after rising edges 2, 4, ... 16
+vinn inn_s 0 pwl(
++ 0 {common}
++ 61.1n {common} 61.3n {common - 0.10*drive}
++ 111.1n {common - 0.10*drive} 111.3n {common - 0.20*drive}
++ 161.1n {common - 0.20*drive} 161.3n {common - 0.30*drive}
++ 211.1n {common - 0.30*drive} 211.3n {common - 0.38*drive}
++ 261.1n {common - 0.38*drive} 261.3n {common - 0.44*drive}
++ 311.1n {common - 0.44*drive} 311.3n {common - 0.50*drive}
++ 361.1n {common - 0.50*drive} 361.3n {common - 0.56*drive}
++ 411.1n {common - 0.56*drive} 411.3n {common - drive}
++ 461n {common - drive})
+xrln inn_s nn 0 sky130_fd_pr__res_high_po W=6 L=84.4
+xcdn nn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xrsn nn inn 0 sky130_fd_pr__res_high_po W=1 L=15
+xcsn inn 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+* wire loads as in the core
+cwinp inp 0 10f
+cwinn inn 0 10f
+cwib1 ib_det 0 10f
+cwib2 ib_dda 0 10f
+cwout out 0 30f
+
+* mode block inputs
+ct1 t1 0 5f
+ct2 t2 0 5f
+ct3 t3 0 5f
+ct4 t4 0 5f
+ct5 t5 0 5f
+ct6 t6 0 5f
+ct7 t7 0 5f
+
+.control
+set num_threads=1
+save v(clk) v(vdd) v(inp) v(inn) v(out) v(vrefl)
+* no carrier here, so the step follows the clock's edges alone
+tran 0.5n 461n
+write model_dda.raw v(clk) v(vdd) v(inp) v(inn) v(out) v(vrefl)
+.endc
+.end
