@@ -87,6 +87,7 @@ while round < rounds
     let edge = 10.075n + 25n * $k
     let before = edge - 1n
     let after = edge + 10n
+    * -1 stays where a measure finds nothing
     let vin_before = -1
     let tap_before = -1
     let decision = -1
@@ -108,7 +109,7 @@ while round < rounds
       let above[$k - 1] = $sample
       let found_above[$k - 1] = 1
     else
-      if $decision < 0.4 * half & $decision >= 0
+      if $decision < 0.4 * half & $decision > -0.5
         let low[$k - 1] = (low[$k - 1] + high[$k - 1]) / 2
         let below[$k - 1] = $sample
         let found_below[$k - 1] = 1
