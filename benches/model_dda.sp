@@ -1,15 +1,13 @@
 Witlev difference amplifier transfer for the model
-* witlev_dda with its bias, loaded by witlev_flash with the clock running;
-* INP and INN come from bench sources through the detector's output network,
-* at the detector's zero-signal level (common) and below it by fractions of
-* the drive that +2 dBm gives at the detector (drive), two clocks a level
+* witlev_dda with its bias, loaded by witlev_flash with the clock running, driven
+* through copies of the detector's output network, two clocks a level
 
 xbias vdd 0 ib_det ib_dda witlev_bias
 xdda vdd 0 inp inn vrefl out ib_dda witlev_dda
 xflash vdd 0 out vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 witlev_flash
 
 * the detector's gate bias copy loads IB_DET
-xdetbias ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdetbias ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMB
 
 * supply, references and clock as in the core
 vsupply vdd 0 {vdd}
@@ -20,14 +18,15 @@ rrefl vrefl_s vrefl 10
 vclk clk_s 0 pulse(0 {vdd} 10n 150p 150p 12.35n 25n)
 rclk clk_s clk 50
 
-* INP held at the replica's level
+* INP held at the detector's zero-signal REP (common, from the detector deck)
 vinp inp_s 0 {common}
-xrlp inp_s np 0 sky130_fd_pr__res_high_po W=6 L=84.4 $ the detector's load
-xcdp np 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xrsp np inp 0 sky130_fd_pr__res_high_po W=1 L=15 $ and its smoothing
-xcsp inp 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xrlp inp_s np 0 sky130_fd_pr__res_high_po W=6 L=84.4 $ as XRLD
+xcdp np 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ as XCDD
+xrsp np inp 0 sky130_fd_pr__res_high_po W=1 L=15 $ as XRSD
+xcsp inp 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ as XCSD
 
-* INN stepped 1 ns after rising edges 2, 4, ... 16
+* INN stepped 1 ns after rising edges 2, 4, ... 16 by fractions of the
+* difference that +2 dBm gives at the detector (drive), up to 0.56, past tap 7
 vinn inn_s 0 pwl(
 + 0 {common}
 + 61.1n {common} 61.3n {common - 0.10*drive}
@@ -39,10 +38,10 @@ vinn inn_s 0 pwl(
 + 361.1n {common - 0.50*drive} 361.3n {common - 0.56*drive}
 + 411.1n {common - 0.56*drive} 411.3n {common - drive}
 + 461n {common - drive})
-xrln inn_s nn 0 sky130_fd_pr__res_high_po W=6 L=84.4
-xcdn nn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xrsn nn inn 0 sky130_fd_pr__res_high_po W=1 L=15
-xcsn inn 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xrln inn_s nn 0 sky130_fd_pr__res_high_po W=6 L=84.4 $ as XRLD
+xcdn nn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ as XCDD
+xrsn nn inn 0 sky130_fd_pr__res_high_po W=1 L=15 $ as XRSD
+xcsn inn 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ as XCSD
 
 * wire loads as in the core
 cwinp inp 0 10f

@@ -17,8 +17,7 @@ cwrep rep 0 10f
 cwib1 ib_det 0 10f
 cwib2 ib_dda 0 10f
 cwout out 0 30f
-* about the flash's seven input networks
-cflash out 0 0.3p
+cflash out 0 0.3p $ about the flash's seven input networks
 
 * envelope: peak volts at a matched load, 10*env^2 mW, 50 ns a level
 * -16, -12, -8.5, -6, -4.5, -3.4, -2.5, -0.5 and +2 dBm

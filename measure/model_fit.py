@@ -148,8 +148,8 @@ def read_amplifier(record):
 
 
 def soft_limit(out, knee, limit):
-    """OUT as the DDA's output stage runs out of headroom: unchanged up to the knee,
-    then bending into the limit with a continuous slope."""
+    """OUT as the output stage runs out of headroom: unchanged up to the knee,
+    then bending into the limit with a continuous slope; hard with no knee."""
     out = np.asarray(out, dtype=float)
     if knee >= limit:
         return np.minimum(out, limit)
@@ -172,13 +172,14 @@ def fit_amplifier(difference, out, limit):
     """Offset, gain, curvature and knee of out = soft_limit(offset + gain d (1 + curve d)).
 
     For each knee tried, the levels are carried back through the soft limit and
-    the rest is a linear least-squares fit. The knee that leaves the least rms
-    misfit wins, and with no gain from a knee the limit stays hard.
+    the rest is a linear least-squares fit. A hard limit is tried first, and a
+    knee is kept only where it leaves less rms misfit.
     """
     best = None
-    tops = np.max(out)
-    for knee in np.r_[limit, np.linspace(0, tops, KNEE_STEPS + 1)[1:]]:
-        if knee < limit and tops >= knee + 0.999 * (limit - knee):
+    top = np.max(out)
+    for knee in np.r_[limit, np.linspace(0, top, KNEE_STEPS + 1)[1:]]:
+        # a level this deep in the bend has no finite way back
+        if knee < limit and top >= knee + 0.999 * (limit - knee):
             continue
         offset, gain, square = np.polynomial.polynomial.polyfit(difference, unlimited(out, knee, limit), 2)
         model = soft_limit(offset + gain * difference + square * difference ** 2, knee, limit)
