@@ -35,7 +35,7 @@ The drawn witlev_flash (doc/witlev_flash_layout.png, rendered by layout/witlev_f
 | Layout script | layout/witlev_flash.tcl, `make layout` | witlev_flash only; DRC clean (KLayout deck and Magic) and LVS matched in `signoff run signoff/witlev_flash.toml` |
 | Extracted netlist | written by `signoff` from build/layout/witlev_flash.gds, capacitance only | witlev_flash; every bench that holds the flash simulates it |
 | RTL | rtl/witlev_mode.sv | the mode block, run in ngspice through d_cosim under Icarus |
-| Real-number model | rtl/witlev_model.sv, parameters from `make model-params` (build/model/tt.params) | conversion, two poles, output limit, seven taps with offsets; fitted at each corner by the model bench |
+| Real-number model | rtl/witlev_model.sv, parameters from `make model-params` (build/model/tt.params) | detector conversion, two poles, DDA transfer with its knee and limit, seven taps with trip offsets; fitted at each corner from block simulations by the model bench |
 | Routed mode block | flow/witlev_mode.tcl with flow/config.mk and flow/witlev_mode.sdc, `make flow` | witlev_mode through the stock OpenROAD flow on sky130hd at 40 MHz, slow and fast corners with a 5% derate; GDS and reports stay in build/flow |
 
 ## Results
@@ -51,7 +51,7 @@ The figures below come from the .ci/run of commit 5223698 on a fresh clone with 
 | Decision time at 10 mV overdrive, extracted | at most 3 ns | 1.32 ns | ss_cold | | met (ss_hot 1.31 ns) |
 | Settling of a 6 dB step to 90%, extracted flash | at most 25 ns | 17.1 ns | ss_hot | 13.2 ns | met |
 | Supply current, ladder excluded | at most 0.9 mA | 0.62 mA | tt | 0.62 mA | met |
-| Model against transistors on threshold crossings | at most 0.5 dB | 0.32 dB | ff_cold, ff_hot | 0.16 dB | met |
+| Model against transistors on threshold crossings | at most 0.5 dB | 0.16 dB | ss_cold, ss_hot, ff_cold, ff_hot | 0.00 dB | met (single model bench runs with the block fit, section "Real-number model"; 0.32 dB at ff_cold and ff_hot with the earlier whole-core fit in the .ci/run) |
 | Stepped envelope, wrong codes | 0 clocks | 0 | tt | 0 | met |
 | Stepped envelope, misses | 0 clocks | 0 | all five | 0 | met |
 | Ramped envelope, misses | 0 clocks | 0 | all five | 0 | met |
@@ -95,24 +95,58 @@ The buffer input range held at all four (2.8 mV or more), settling reached 24.1 
 
 ## Real-number model
 
-rtl/witlev_model.sv models the path from RFIN to the comparator outputs for Icarus. The input power in mW goes through the DDA's static conversion, OUT = VREFL + zero_v + slope P (1 + curve P), then through two real poles integrated in steps of 0.05 ns, and is clipped at the output limit. On each rising clock edge comparator i is set when OUT lies above tap i plus its offset. The model reads every number from a parameter file (`+params=FILE`, one `name value` a line) and stops if one is missing.
+rtl/witlev_model.sv models the path from RFIN to the comparator outputs for Icarus as a chain of its blocks. The detector turns the input power P in mW into d = REP - DET = det_zero + det_slope P (1 + det_curve P). Two real poles, integrated in steps of 0.05 ns, smooth d. The DDA turns it into OUT = VREFL + dda_offset + dda_gain d (1 + dda_curve d), and above a knee OUT bends into the limit of the output stage as knee + (limit - knee) tanh((OUT - knee) / (limit - knee)). With the knee at the limit this is a plain clip. On each rising clock edge comparator i is set when OUT lies above tap i plus its trip offset. The model reads every number from a parameter file (`+params=FILE`, one `name value` a line) and stops if one is missing or unknown.
 
-The model bench fits that file at each corner from block simulations through the corner's models and the extracted flash. benches/model_levels.sp holds the core, clock running, at zero signal, at the seven threshold powers and at +2 dBm, and OUT and the taps are read just before the last sampling edge of each level. The conversion is fitted to the seven threshold levels with weights that make its misfit a relative one, since that is what moves a crossing, and the level at +2 dBm gives the limit. benches/model_step.sp steps the core from -10 dBm to -4 dBm with the clock held low, and the two time constants are a least-squares fit to OUT over the 95 ns after the step. Comparator offsets are set to 0 for nominal devices. The bench then runs the model on the ramp of ramp.sp, runs ramp.sp itself on transistors, reads both sets of crossings as the ramp bench reads them and prints the worst difference. It fails when a simulation fails, when the conversion is not monotonic or its fit misses a threshold power by more than 0.5 dB, or when the poles miss the step by more than 10% rms.
+The model bench fits that file at each corner from simulations of each block alone, through the corner's models, with the extracted flash. Each block is driven by bench sources through a real source impedance and loaded by its next stage.
 
-The path has more poles than two and a delay, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (16.6 ns at tt, against 13.2 ns for the 6 dB steps of settle.sp). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock.
+| Deck | Block, drive and load | Levels | Parameters |
+|---|---|---|---|
+| benches/model_detector.sp | witlev_det with witlev_bias, 850 MHz from 50 ohm into the 50 ohm termination, DET and REP loaded by a biased witlev_dda | zero, then -16, -12, -8.5, -6, -4.5, -3.4, -2.5, -0.5 and +2 dBm, 50 ns each | det_zero_v, det_slope_v_mw, det_curve_per_mw |
+| benches/model_dda.sp | witlev_dda with witlev_bias, loaded by witlev_flash with the clock running, INP and INN from bench sources through copies of the detector's load, smoothing resistor and capacitors, at the detector's zero-signal REP | zero, then 0.10 to 0.56 of the detector's REP - DET at +2 dBm in seven steps, then all of it, two clocks each | vrefl, dda_offset_v, dda_gain, dda_curve_per_v, knee_v, limit_v |
+| benches/model_flash.sp | witlev_flash with the clock running, VIN from a stiff source through 10 ohm | four rounds of bisection, one clock near each tap a round | tap1_v to tap7_v, offset1_v to offset7_v |
+| benches/model_step.sp | the core with the clock held low, one step from -10 dBm to -4 dBm | | tau1_ns, tau2_ns |
 
-| Figure (model and model_step benches in the .ci/run of 5223698, extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+The detector deck runs first, because the DDA deck takes the detector's zero-signal REP and its REP - DET at +2 dBm from it. The DDA, flash and step decks then run one after another beside the transistor ramp, and with `--fit-only` the flash and the step run beside the detector and the DDA instead.
+
+The detector's REP - DET is read over the last eight carrier periods of each level. Its conversion is fitted to the levels from -16 dBm to -0.5 dBm with d/P taken as a straight line in P, so that the misfit is a relative one, which is what moves a crossing. The +2 dBm level lies beyond the DDA's limit, so it only sets the DDA's largest drive. The DDA's OUT - VREFL and INP - INN are read just before the second rising edge of each level. Its knee is searched over 400 positions below its top fitted level. For each, the levels are carried back through the bend, offset, gain and curvature follow by least squares, and the knee that leaves the least rms misfit is kept, but only where it fits better than a plain clip. The limit is OUT at the largest drive. The flash deck brackets each trip point within 8 mV of its tap down to 1 mV, and the offset is the midpoint of VIN - tap, sampled 1 ns before the edges that decided each way.
+
+The bench then runs the model on the ramp of ramp.sp, runs ramp.sp itself on transistors, reads both sets of crossings as the ramp bench reads them and prints the worst difference. No whole-path simulation but the step goes into the fit. The bench fails when a simulation fails, when a block is not monotonic, when the detector's fit misses one of its powers by more than 0.2 dB or the DDA's fit one of its levels by more than 2 mV, when a trip point lies outside its 8 mV window or its bracket does not close, when the blocks do not join (OUT at zero signal above tap 1, or the limit or the top of the DDA's fit short of tap 7), or when the poles miss the step by more than 10% rms.
+
+At the two slow corners on 1.6 V the DDA's gain falls well before OUT clips, as the output device runs out of headroom. In a scratch run of the DDA deck with 6 mV steps at ss_hot, its incremental gain was 6.2 near 1.19 V, 5.3 near 1.29 V and 4.5 near 1.32 V, just above tap 7, with the clip at 1.43 V. A fit with curvature alone, on seven levels up to 0.52 of the drive, missed them by 6.2 mV at ss_hot and 3.7 mV at ss_cold, so the model has the knee. At tt and at the fast corners no knee is found below the top fitted level, and the limit stays a clip.
+
+| Figure (model bench, schematic bias, detector and DDA with the extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| agreement_db (worst tap) | 0.16 (7) | 0.16 (7) | 0.16 (6) | 0.32 (1) | 0.32 (1) |
+| agreement_db (worst tap) | 0.00 | 0.16 (1) | 0.16 (1) | 0.16 (1 and 6) | 0.16 (1) |
+| det_slope_v_mw (mV/mW) | 160.7 | 242.1 | 88.7 | 261.8 | 98.4 |
+| det_curve_per_mw (1/mW) | -0.004 | -0.062 | +0.056 | -0.093 | +0.044 |
+| det_zero_v (mV) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| detector fit, worst misfit (dB) | 0.051 | 0.045 | 0.079 | 0.039 | 0.082 |
+| dda_gain | 3.704 | 2.570 | 6.128 | 2.411 | 5.733 |
+| dda_offset_v (mV) | +1.37 | -0.47 | -1.62 | +3.77 | +3.87 |
+| dda_curve_per_v (1/V) | +0.112 | +0.011 | +0.087 | +0.027 | +0.360 |
+| knee_v (V) | none | 1.231 | 1.203 | none | none |
+| limit_v (V) | 1.629 | 1.411 | 1.425 | 1.750 | 1.790 |
+| DDA fit, worst misfit (mV) | 0.04 | 0.70 | 0.94 | 0.04 | 0.24 |
+| trip offsets 1 to 7 (mV) | 2.5, 1.5 (2 to 6), 0.5 | 1.5, 0.5 (2 to 7) | 1.5 (1 to 6), 0.5 | 2.5, 1.5 (2 to 6), 0.5 | 2.5, 1.5 (2 to 6), 0.5 |
 | tau1_ns = tau2_ns | 4.28 | 4.16 | 5.13 | 3.85 | 4.98 |
-| model settle_ns (model_step) | 16.6 | 16.2 | 19.9 | 15.0 | 19.4 |
+| composed conversion at the threshold 4 power against 592 mV/mW (dB) | +0.05 | +0.11 | -0.26 | +0.13 | -0.07 |
+
+These are single runs of the model bench at each corner (`signoff sim signoff/witlev.toml model --corner C`). ss_cold and ff_hot ran on commit b31adc7, and tt on 84c7b66, which changes only comments. ss_hot and ff_cold ran on d42e3cd, whose flash deck took a low decision a few nanovolts below zero for an undecided one, which did not happen at those two corners. A difference of 0.16 dB is one clock of the ramp. The taps read 0.9596 V (tap 1) to 1.3188 V (tap 7) at every corner, and the offsets are the midpoints of 1 mV brackets (offset.sp, run once at tt with its finer bracket, read 2.30, 1.42 (2 to 5), 1.20 and 0.33 mV). The composed conversion agrees with conversion.sp on the whole core, which read +0.07, +0.14, -0.28, +0.15 and -0.07 dB in the .ci/run of 5223698. The detector's zero reads 0.000 mV because its nominal replica matches the detector.
+
+The path has more poles than two and a delay, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (16.6 ns at tt, against 13.2 ns for the 6 dB steps of settle.sp). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock. benches/model_step.sp and the model_step bench are unchanged, so the model's settling and the fault smoothing_cap_model stand as in the .ci/run of 5223698 (not rerun with the block fit):
+
+| Figure (model_step bench in the .ci/run of 5223698) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| model settle_ns | 16.6 | 16.2 | 19.9 | 15.0 | 19.4 |
 | model settle_ns with the smoothing_cap patch (fault smoothing_cap_model) | 25.2 | 26.8 | 26.8 | 25.8 | 26.3 |
 
-A difference of 0.16 dB is one clock of the ramp. The conversion fit missed the threshold powers by at most 0.06 dB (ss_cold). With the 5 kohm smoothing resistors the smoothing_cap patch slows the model's step less than it did with 15 kohm (35.7 to 40.8 ns in the .ci/run of be5bf34), and it now clears the 25 ns row by 0.2 to 1.8 ns. The model leaves out the comparators' small trip offset, and the model's OUT clips at the level that the transistors reach at +2 dBm but does not reproduce their wind-up, so it says nothing about recovery from overrange.
+With the 5 kohm smoothing resistors the smoothing_cap patch slows the model's step less than it did with 15 kohm (35.7 to 40.8 ns in the .ci/run of be5bf34), and it now clears the 25 ns row by 0.2 to 1.8 ns. The model's OUT bends into the level that the transistors reach at +2 dBm but does not reproduce their wind-up, so it says nothing about recovery from overrange.
+
+On this machine, shared with other runs, the model bench took 6.0 to 8.7 min of wall time and 8.5 to 12.1 min of user time a corner, most of it the transistor ramp, whose ngspice run took 8.0 min at ss_hot. At ss_hot the detector deck took 11 s, the DDA deck 24 s, the flash deck 84 s and the step 93 s. The earlier fit on the whole core took 9.2 min of wall time and 13.8 min of user time at tt in the same conditions.
 
 ## Mode logic and its flow
 
-tests/logic/witlev_mode_tb.sv drives witlev_mode from the model, fitted at tt, through stepped, ramped, alternating and seeded random envelopes at hold 0, 1 and 15 with all 64 pairs of bnd_mpm and bnd_hpm (bnd_mpm above bnd_hpm too), then at every hold with one pair, forces every one of the 128 thermometer words, flips single bits next to the thermometer's top on a quarter of the random clocks, and lowers hold from 15 to 3 during a count. A reference written from the mode rules (tests/logic/witlev_mode_reference.sv) checks code and mode 1 ns after every edge. The reset test (tests/logic/witlev_mode_reset_tb.sv) asserts reset 83 times, near each edge, inside the synchroniser, as a 0.5 ns glitch and during step-down counts, and counts unknown or high-impedance outputs. In the .ci/run of 5223698 the bench made 100,638 checks with no failure, the reset test found no unknown output, and the fault no_bubble_fix (the majority bypassed) gave 5,112 failures. The .ci/run of be5bf34, with the earlier detector and DDA, gave 100,640 checks and 5,122 failures.
+tests/logic/witlev_mode_tb.sv drives witlev_mode from the model, fitted at tt, through stepped, ramped, alternating and seeded random envelopes at hold 0, 1 and 15 with all 64 pairs of bnd_mpm and bnd_hpm (bnd_mpm above bnd_hpm too), then at every hold with one pair, forces every one of the 128 thermometer words, flips single bits next to the thermometer's top on a quarter of the random clocks, and lowers hold from 15 to 3 during a count. A reference written from the mode rules (tests/logic/witlev_mode_reference.sv) checks code and mode 1 ns after every edge. The reset test (tests/logic/witlev_mode_reset_tb.sv) asserts reset 83 times, near each edge, inside the synchroniser, as a 0.5 ns glitch and during step-down counts, and counts unknown or high-impedance outputs. In the .ci/run of 5223698 the bench made 100,638 checks with no failure, the reset test found no unknown output, and the fault no_bubble_fix (the majority bypassed) gave 5,112 failures. The .ci/run of be5bf34, with the earlier detector and DDA, gave 100,640 checks and 5,122 failures. With the model fitted from block simulations, a single run of the logic bench at tt on commit b31adc7 made the same 100,638 checks with no failure, and the reset test found no unknown output (the fault was not rerun).
 
 flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130hd at 40 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session and a 5% derate on cells and nets. In the same run the routed block had 3.51 ns of setup slack (slow, therm to code), 0.100 ns of hold slack (fast, on the removal check of the mode registers' reset) and no routing, antenna or unrouted-net violation. It has 110 standard cells in a 2,734 um2 core on a 3,274 um2 die. The flow's own `make lvs` fails as installed and was not run.
 
@@ -133,10 +167,10 @@ flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130
 | startup | benches/startup.sp | start-up of the bias and of the reference over three supply ramps | under 0.1 min |
 | input_capacitance | benches/input_capacitance.sp | capacitance and parallel resistance at RFIN, 850 MHz | under 0.1 min, no row |
 | ramp_long | benches/ramp_long.sp | the ramp over 1000 clocks (`make ramp-long`) | about 30 min, no row |
-| model | `python3 -m measure model`: model_levels.sp, model_step.sp, the model in Icarus (benches/model_ramp.sv) and ramp.sp | model and transistor crossings on the ramp, their worst difference | 2.5 min on two cores |
+| model | `python3 -m measure model`: model_detector.sp, model_dda.sp, model_flash.sp and model_step.sp beside ramp.sp, then the model in Icarus (benches/model_ramp.sv) | the fitted parameters, model and transistor crossings on the ramp, their worst difference | 6 to 9 min on two cores |
 | model_step | `python3 -m measure model_step`: model_step.sp | the fitted time constants and the model's 90% settling | 0.6 min |
-| model_params | `python3 -m measure model --fit-only` | the parameter file alone (`make model-params`) | 1 min, no row |
-| logic | the fit of model_params, then tests/logic/logic.tcl: witlev_mode_tb.sv and witlev_mode_reset_tb.sv in Icarus | failed checks against the reference of tests/logic/witlev_mode_reference.sv, and unknown outputs after reset | 2.5 min, tt only |
+| model_params | `python3 -m measure model --fit-only` | the parameter file alone (`make model-params`) | 2 min on two cores, no row |
+| logic | the fit of model_params, then tests/logic/logic.tcl: witlev_mode_tb.sv and witlev_mode_reset_tb.sv in Icarus | failed checks against the reference of tests/logic/witlev_mode_reference.sv, and unknown outputs after reset | 5 min, tt only |
 | flow | flow/witlev_mode.tcl | worst setup and hold slack of the routed block at its slow and fast corners, routing, antenna and unrouted-net violations | 2 min on two cores, no corners |
 
 The wall times of the analog benches are from the sign-off run on commit 6e78117, and those of model, model_step, logic and flow from single runs on this machine, with eight cores shared by all runs.
