@@ -1,4 +1,4 @@
-* witlev_flash comparator offsets at the taps
+* witlev_flash comparator trip points at the taps
 
 .param vdd=1.8
 
@@ -24,8 +24,8 @@ rclk clk_source clk 50
 vin vin_source 0 pwl(0 0.9 1n 0.9)
 rin vin_source vin 1
 
-* VIN from the difference amplifier, as in the core, for the second pass
-* Its signal input INN is the driven one; rin and rdda are swapped between passes.
+* VIN from the difference amplifier, as in the core, for the kick pass
+* Its signal input INN is the driven one; rin and rdda are swapped for that pass.
 xbias vdd 0 ib_det ib_dda witlev_bias
 xdet_load ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 vinp dda_inp 0 {vdd-0.28}
@@ -44,6 +44,9 @@ ct5 t5 0 5f
 ct6 t6 0 5f
 ct7 t7 0 5f
 
+* 1 in a mismatch sample, 0 with nominal devices
+.csparam mismatch_sample = {MC_MM_SWITCH}
+
 .save v(vdd) v(vin) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4)
 + v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 
@@ -51,10 +54,10 @@ ct7 t7 0 5f
 set num_threads=1
 option reltol=1e-4
 
-* Each transient gives one clock well below tap 1, then one clock near every
-* tap in turn, and halves all seven trip brackets at once. Eight rounds take
-* a 56 mV bracket to 0.22 mV, which leaves room for the DDA-driven pass to
-* settle short of exact. The offset is the midpoint of VIN minus the
+* Each transient gives one clock beyond the outermost tap, then one clock near
+* every tap in turn, and halves all seven trip brackets at once. Eight rounds
+* take a 56 mV bracket to 0.22 mV, which leaves room for the DDA-driven pass
+* to settle short of exact. The trip point is the midpoint of VIN minus the
 * tap, both sampled 1 ns before the two edges that bracket the flip.
 let window = 28m
 let rounds = 8
@@ -68,24 +71,40 @@ foreach i 1 2 3 4 5 6 7
   let tap[$i - 1] = v(xflash.tap$i)
 end
 let half = v(vdd) / 2
-* A failure in the stiff pass voids the run. A failure in the pass from the DDA
-* only leaves the kick unprinted, so array_kick fails at a nominal corner, while
-* the mismatch samples, which judge no kick, keep their offsets.
-set bad_stiff = 0
-set bad_dda = 0
 
-* One pass per VIN source. A pass names the PWL source that it rewrites
-* and maps wanted VIN onto that source's value.
-let pass_index = 0
-foreach pass stiff dda
+* Passes: stiff VIN from below, stiff VIN from above, VIN from the DDA from
+* below. The last two are systematic and run with nominal devices only, so a
+* mismatch sample judges the offsets of its stiff pass from below alone.
+if mismatch_sample
+  set passes = ( below )
+else
+  set passes = ( below above kick )
+end
+set bad_below = 0
+set bad_above = 0
+set bad_kick = 0
+
+foreach pass $passes
   setplot $store
-  let pass_index = pass_index + 1
-  if pass_index = 1
-    set failure = "Error:"
-    set driver = vin
-    let drive_gain = tap * 0 + 1
-    let drive_offset = tap * 0
+  set failure = "Error:"
+  set driver = vin
+  alter rin resistance = 1
+  alter rdda resistance = 1e9
+  let drive_gain = tap * 0 + 1
+  let drive_offset = tap * 0
+
+  * clock that decides each comparator, and the level before the first
+  strcmp differs $pass above
+  if $differs = 0
+    let edge = 7 - vector(7)
+    let start = tap[6] + 2 * window
   else
+    let edge = vector(7) + 1
+    let start = tap[0] - 2 * window
+  end
+
+  strcmp differs $pass kick
+  if $differs = 0
     set failure = "Kick pass failed:"
     * The map from INN to VIN is taken near each tap from two operating points,
     * twice over, so that the amplifier's own offset, gain and curvature do not
@@ -140,40 +159,47 @@ foreach pass stiff dda
     setplot $store
 
     * VIN levels, each change 3 ns after a rising edge
+    * A level uses the map of the tap that it visits, and the first level that
+    * of the tap decided next.
     let level = vector(clocks) * 0
-    let level[0] = tap[0] - 2 * window
-    let k = 1
+    let map = vector(clocks) * 0
+    let level[0] = start
+    let c = 0
+    while c < 7
+      let k = edge[c]
+      let level[k] = tap[c] + (low[c] + high[c]) / 2
+      let map[k] = c
+      let c = c + 1
+    end
+    let map[0] = map[1]
+    let drive = level * 0
+    let k = 0
     while k < clocks
-      let level[k] = tap[k - 1] + (low[k - 1] + high[k - 1]) / 2
+      let drive[k] = drive_offset[map[k]] + level[k] / drive_gain[map[k]]
       let k = k + 1
     end
-    * level k sits at tap k, and level 0 below tap 1, so both use the map of tap max(k, 1)
     let wave = vector(4 * clocks - 2) * 0
-    let wave[1] = drive_offset[0] + level[0] / drive_gain[0]
+    let wave[1] = drive[0]
     let k = 1
     while k < clocks
       let change = 12.5n + 25n * (k - 1) + 3n
-      let before = k - 2
-      if before < 0
-        let before = 0
-      end
       let wave[4 * k - 2] = change
-      let wave[4 * k - 1] = drive_offset[before] + level[k - 1] / drive_gain[before]
+      let wave[4 * k - 1] = drive[k - 1]
       let wave[4 * k] = change + 1n
-      let wave[4 * k + 1] = drive_offset[k - 1] + level[k] / drive_gain[k - 1]
+      let wave[4 * k + 1] = drive[k]
       let k = k + 1
     end
     alter @{$driver}[pwl] = wave
     let stop = 25n * clocks + 12.5n
     tran 0.5n $&stop 0 0.2n
 
-    * samples 1 ns before edge k and 12 ns after it, on a 0.5 ns grid
+    * samples 1 ns before the deciding edge and 12 ns after it, on a 0.5 ns grid
     linearize v(vin) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4) v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
     set grid = $curplot
     setplot $store
     foreach i 1 2 3 4 5 6 7
-      let before = 23 + 50 * $i
-      let after = 49 + 50 * $i
+      let before = 23 + 50 * edge[$i - 1]
+      let after = 49 + 50 * edge[$i - 1]
       let sample = {$grid}.v(vin)[before] - {$grid}.v(xflash.tap$i)[before]
       let out = {$grid}.v(t$i)[after]
       if out > 1.8 * half
@@ -207,34 +233,55 @@ foreach pass stiff dda
       end
     end
   end
-  let offset_$pass = (sample_low + sample_high) / 2
+  let trip_$pass = (sample_low + sample_high) / 2
 end
 
-if $bad_stiff = 1
+if $bad_below = 1
   quit 1
 end
 
+* offsets from below
 setplot $store
-let offset1_mv = offset_stiff[0] * 1e3
-let offset2_mv = offset_stiff[1] * 1e3
-let offset3_mv = offset_stiff[2] * 1e3
-let offset4_mv = offset_stiff[3] * 1e3
-let offset5_mv = offset_stiff[4] * 1e3
-let offset6_mv = offset_stiff[5] * 1e3
-let offset7_mv = offset_stiff[6] * 1e3
+let offset1_mv = trip_below[0] * 1e3
+let offset2_mv = trip_below[1] * 1e3
+let offset3_mv = trip_below[2] * 1e3
+let offset4_mv = trip_below[3] * 1e3
+let offset5_mv = trip_below[4] * 1e3
+let offset6_mv = trip_below[5] * 1e3
+let offset7_mv = trip_below[6] * 1e3
 let offset_mid_mv = offset4_mv
-let worst_offset_mv = vecmax(abs(offset_stiff)) * 1e3
-let offset_mean_mv = mean(offset_stiff) * 1e3
-let offset_sigma_mv = sqrt(mean((offset_stiff - mean(offset_stiff)) ^ 2) * 7 / 6) * 1e3
+let worst_offset_mv = vecmax(abs(trip_below)) * 1e3
+let offset_mean_mv = mean(trip_below) * 1e3
+let offset_sigma_mv = sqrt(mean((trip_below - mean(trip_below)) ^ 2) * 7 / 6) * 1e3
 
 print worst_offset_mv offset_mid_mv offset_mean_mv offset_sigma_mv
 print offset1_mv offset2_mv offset3_mv offset4_mv offset5_mv offset6_mv offset7_mv
 
+* hysteresis, trip point from below minus from above
+if mismatch_sample = 0 & $bad_above = 0
+  let hysteresis = trip_below - trip_above
+  let hysteresis1_mv = hysteresis[0] * 1e3
+  let hysteresis2_mv = hysteresis[1] * 1e3
+  let hysteresis3_mv = hysteresis[2] * 1e3
+  let hysteresis4_mv = hysteresis[3] * 1e3
+  let hysteresis5_mv = hysteresis[4] * 1e3
+  let hysteresis6_mv = hysteresis[5] * 1e3
+  let hysteresis7_mv = hysteresis[6] * 1e3
+  let hysteresis_mv = vecmax(abs(hysteresis)) * 1e3
+  print hysteresis_mv
+  print hysteresis1_mv hysteresis2_mv hysteresis3_mv hysteresis4_mv hysteresis5_mv hysteresis6_mv hysteresis7_mv
+end
+
 * the array's kick: trip points with VIN from the DDA against the stiff source
-if $bad_dda = 0
-  let kick_mv = vecmax(abs(offset_dda - offset_stiff)) * 1e3
-  let kick_mean_mv = mean(offset_dda - offset_stiff) * 1e3
+if mismatch_sample = 0 & $bad_kick = 0
+  let kick_mv = vecmax(abs(trip_kick - trip_below)) * 1e3
+  let kick_mean_mv = mean(trip_kick - trip_below) * 1e3
   print kick_mv kick_mean_mv
+end
+
+* With nominal devices a failed pass fails the run, after its figures.
+if $bad_above = 1 | $bad_kick = 1
+  quit 1
 end
 .endc
 
