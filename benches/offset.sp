@@ -54,6 +54,9 @@ ct7 t7 0 5f
 set num_threads=1
 option reltol=1e-4
 
+* KLU runs a mismatch sample about a tenth faster here, with the same trip points.
+option klu
+
 * Each transient gives one clock beyond the outermost tap, then one clock near
 * every tap in turn, and halves all seven trip brackets at once. Eight rounds
 * take a 56 mV bracket to 0.22 mV, which leaves room for the DDA-driven pass
