@@ -82,6 +82,8 @@ Two rows of the specification are stated on the schematic but run here on the ex
 
 Above the range the DDA is not limited, and OUT clips where its output device runs out of headroom: 1.63 V at tt and 1.79 V at ff_hot at +2 dBm, 1.41 to 1.43 V on a 1.6 V supply (doc/conversion.png). A small output stage and a short floor diode on the Miller node bring OUT back from the clip within a clock, which meets the stepped rows at every corner. After the drop from +2 dBm to -16 dBm OUT lies within 13.8 mV (ff_cold) of its level one clock later. That needed the detector's smoothing resistors at 5 kohm, so that the loop starts sooner, and a 20 kohm nulling resistor, so that it comes in with less overshoot (doc/failures.md, "The drop from +2 dBm came back late at the hot corners"). The floor diode's leak lowers the -1.82 dBm level by 8 mV at 1.5 V, and one clock of the stretch run at 1.5 V reads code 5 there. Four attempts at this overrange are recorded in doc/failures.md.
 
+The project's row comparator_hysteresis came after the .ci/run of 5223698. It holds the trip point from below minus the trip point from above, worst of the seven comparators with nominal devices, to 2 mV at ss_cold and ss_hot. offset.sp on commit 4e10c71 read 0.02 mV at ss_cold, 0.22 mV at ss_hot and 0.02 mV at ff_cold, where no row holds it. Both trip points are midpoints of 0.22 mV brackets on one grid, so a hysteresis under that step reads near 0 or near 0.22 mV. The same runs read the kick at 0.37, 0.36 and 0.43 mV and the nominal offsets at 1.64, 2.08 and 2.52 mV (ss_cold, ss_hot, ff_cold). At ss_cold the nominal offsets and those of two mismatch samples equal what commit f4b0d7c reads. The kick and the pass from above are systematic, so they run with nominal devices only, and a mismatch sample runs the stiff pass from below alone, solved with KLU. One sample at ss_cold took 124 s of user time against 326 s on f4b0d7c, the two runs side by side, and a nominal run takes about 8 min against 7.
+
 The zero-signal error over the mismatch run stays far from the project's 15 mV. The DDA's mirror loads carry most of it (doc/mismatch.md), and three recorded attempts at larger devices show the row out of reach in this first stage within the supply and headroom limits.
 
 Outside the locked corners, the shortest benches of the DDA's path (zero, conversion, headroom, loop and settle) were run once at four crossed corners on commit cda9b9e, whose circuits are those of 5223698: ss, 1.6 V, -20 C with low R and C; ff, 1.6 V, 85 C with typical R and C; ss, 1.6 V, 85 C with high R and C; ff, 1.98 V, -20 C with low R and C. All of this is schematic with the extracted flash. Their rows held, with these exceptions, which are listed in signoff/pending:
@@ -125,7 +127,7 @@ flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130
 | headroom | benches/headroom.sp | least Vds - Vdsat over the DDA's devices at zero, code 7 and +2 dBm | 2 min |
 | ramp | benches/ramp.sp | threshold crossings and misses over a 100-clock ramp | 6 min |
 | stepped | benches/stepped.sp | wrong codes and misses over 100 stepped clocks | 3 min |
-| offset | benches/offset.sp | comparator trip points, stiff and from the DDA | 3 min |
+| offset | benches/offset.sp | comparator trip points with a stiff VIN from below and from above, and from below with VIN from the DDA; a mismatch sample runs the stiff pass from below alone | 8 min, 2 min a mismatch sample |
 | decision | benches/decision.sp | decision time at 10 mV overdrive | 0.5 min |
 | settle | benches/settle.sp | 6 dB settling, ripple, the drop from +2 dBm and the limit step | 4 min |
 | supply | benches/supply.sp | supply current at -4 dBm | 1.5 min |
@@ -139,7 +141,7 @@ flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130
 | logic | the fit of model_params, then tests/logic/logic.tcl: witlev_mode_tb.sv and witlev_mode_reset_tb.sv in Icarus | failed checks against the reference of tests/logic/witlev_mode_reference.sv, and unknown outputs after reset | 2.5 min, tt only |
 | flow | flow/witlev_mode.tcl | worst setup and hold slack of the routed block at its slow and fast corners, routing, antenna and unrouted-net violations | 2 min on two cores, no corners |
 
-The wall times of the analog benches are from the sign-off run on commit 6e78117, and those of model, model_step, logic and flow from single runs on this machine, with eight cores shared by all runs.
+The wall times of the analog benches are from the sign-off run on commit 6e78117, those of offset from single runs on commit 4e10c71 beside other work on this machine, and those of model, model_step, logic and flow from single runs on this machine, with eight cores shared by all runs.
 
 ## Running it
 

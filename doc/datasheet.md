@@ -69,6 +69,8 @@ Figures are from the .ci/run of commit 5223698 on a fresh clone (`signoff run si
 | Model against transistors, threshold crossings | ramp, five corners | 0.16 dB | 0.32 dB (ff_cold, ff_hot) | 0.5 dB |
 | Wrong codes at 1.5 V | stepped envelope, tt | 1 | | 0 (stretch, missed) |
 
+Comparator hysteresis, the trip point from below minus the trip point from above with nominal devices, is 0.02 mV at ss_cold and 0.22 mV at ss_hot (worst comparator, extracted array, own row at 2 mV). It was added after the run above and comes from offset.sp on commit 4e10c71. The search resolves 0.22 mV, so both figures are within one step of zero.
+
 Above the range the output is not limited and clips where the output device runs out of headroom, at 1.63 V at tt and about 1.42 V on a 1.6 V supply (Figure 1). It comes back within a clock after a step down from +2 dBm in the stepped runs at every corner, and lies within 13.8 mV (ff_cold) of its level one clock after a drop from +2 dBm to -16 dBm. Outside the locked corners, at 1.6 V and 85 C with fast devices or with slow devices and high resistors, that drop read 42 mV and 75 mV (scratch runs listed in signoff/pending).
 
 ![Conversion](conversion.png)
