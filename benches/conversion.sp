@@ -12,6 +12,7 @@ rterm rfin 0 50
 
 .control
 set num_threads=1
+option klu
 
 * threshold 4: 0.404 mW, 201.0 mV peak
 let power_mw = 0.40403

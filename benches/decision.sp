@@ -41,6 +41,7 @@ ct7 t7 0 5f
 
 .control
 set num_threads=1
+option klu
 option reltol=1e-4
 
 * tap voltages with the clock low

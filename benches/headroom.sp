@@ -13,6 +13,7 @@ rterm rfin 0 50
 
 .control
 set num_threads=1
+option klu
 set nmos = ( xmn0 xmta xmtb xmt2 xmt3 xo1 xo2 xomp xotd xota xotb )
 set nlvt = ( xma1 xma2 xmb1 xmb2 xoq1 xoq2 xoq3 xoq4 )
 set plvt = ( xmp1 xmp2 xmp3 xop1 xop2 xopd xops xopt xol1 xol2 )

@@ -61,6 +61,7 @@ ct7 t7 0 5f
 
 .control
 set num_threads=1
+option klu
 save v(clk) v(vdd) v(inp) v(inn) v(out) v(vrefl)
 * no carrier here, so the step follows the clock's edges alone
 tran 0.5n 461n

@@ -39,6 +39,7 @@ rterm rfin 0 50
 
 .control
 set num_threads=1
+option klu
 save v(env) v(det) v(rep)
 tran 25p 480n 0 50p
 write model_detector.raw v(env) v(det) v(rep)

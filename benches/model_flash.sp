@@ -36,6 +36,7 @@ ct7 t7 0 5f
 
 .control
 set num_threads=1
+option klu
 option reltol=1e-4
 save v(vdd) v(vin) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4) v(xflash.tap5)
 + v(xflash.tap6) v(xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)

@@ -21,6 +21,7 @@ rterm rfin 0 50
 
 .control
 set num_threads=1
+option klu
 save v(env) v(xcore.out)
 tran 20p 211.2n 0 20p
 write model_step.raw v(env) v(xcore.out)

@@ -30,6 +30,7 @@ rterm rfin 0 50
 
 .control
 set num_threads=1
+option klu
 save v(env) v(xcore.out)
 tran 20p 411n 0 20p
 write overload.raw v(env) v(xcore.out)

@@ -18,6 +18,7 @@ rrst rst_s rst_n 1k
 
 .control
 set num_threads=1
+option klu
 save v(clk) v(vdd) v(rst_n) v(env) v(xcore.out) v(xcore.xflash.tap1) v(xcore.xflash.tap2) v(xcore.xflash.tap3)
 + v(xcore.xflash.tap4) v(xcore.xflash.tap5) v(xcore.xflash.tap6) v(xcore.xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5)
 + v(t6) v(t7) v(code2) v(code1) v(code0) v(mode1) v(mode0) v(bnd_mpm2) v(bnd_mpm1) v(bnd_mpm0) v(bnd_hpm2)

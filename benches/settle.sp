@@ -36,6 +36,7 @@ rterm rfin 0 50
 
 .control
 set num_threads=1
+option klu
 save v(env) v(xcore.out)
 tran 20p 1111.2n 0 20p
 write settle.raw v(env) v(xcore.out)

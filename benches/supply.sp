@@ -11,10 +11,12 @@ rterm rfin 0 50
 
 .control
 set num_threads=1
+option klu
 save i(vsupply) v(xcore.out)
-tran 25p 460n 0 25p
-* ten whole clock periods
-meas tran supply_avg avg i(vsupply) from=210n to=460n
+* The path settles within 50 ns of the carrier's start, as in conversion.sp,
+* and two whole clock periods after 100 ns are averaged.
+tran 25p 150n 0 25p
+meas tran supply_avg avg i(vsupply) from=100n to=150n
 let idd_ma = -1000*supply_avg
 echo "idd_ma = $&idd_ma"
 .endc

@@ -10,6 +10,7 @@ rterm rfin 0 50
 
 .control
 set num_threads=1
+option klu
 save v(xcore.out) v(vrefl) v(xcore.det) v(xcore.rep) v(vdd)
 * The core starts from its operating point, so two clock periods after 50 ns
 * are settled: a read from 400 to 600 ns agreed to 0.005 mV at tt and ff_hot.
