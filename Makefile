@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUT_GDS = build/layout/witlev_flash.gds
 RUN_OUT = build/run
-STEPPED_TT = $(RUN_OUT)/spec/stepped/tt
+STEPPED_TT = $(RUN_OUT)/spec/stepped/tt_vdd_1.8
 
 .PHONY: all deps layout layout-png flow run test pytest signoff cpu ramp-long mismatch-groups mismatch-conversion model-params plots clean
 
@@ -41,10 +41,11 @@ build/witlev_mode.vvp: rtl/witlev_mode.sv
 	iverilog -g2012 -o $@ $<
 
 # whole circuit at typical, with the code and mode of every clock; the
-# benches simulate the extracted flash, so the layout is drawn first
+# benches simulate the extracted flash, so the layout is drawn first, and
+# --at keeps the stretch row's second run at 1.5 V out
 # signoff sim exits non-zero when a row is missed; the table is printed either way
 run: deps all $(LAYOUT_GDS)
-	$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt --out $(RUN_OUT); status=$$?; \
+	$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt --at vdd=1.8 --out $(RUN_OUT); status=$$?; \
 	$(PYTHON) -m measure codes $(STEPPED_TT)/stepped.raw && exit $$status
 
 pytest: deps
@@ -58,7 +59,7 @@ test: deps all pytest signoff
 # CPU time of one 100-clock whole-circuit run on one thread: the deck that
 # signoff wrote for the stepped run at tt, run again alone
 cpu: all $(LAYOUT_GDS)
-	-$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt --out $(RUN_OUT) > /dev/null
+	-$(SIGNOFF) sim signoff/witlev.toml stepped --corner tt --at vdd=1.8 --out $(RUN_OUT) > /dev/null
 	cd $(STEPPED_TT) && HOME=$$PWD/../../../spice /usr/bin/time -f "cpu_seconds = %U user + %S system" ngspice -b run.sp > cpu.log
 
 # 1000-clock ramp at ss_hot, recorded in doc/ramp_long.md

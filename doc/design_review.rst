@@ -134,7 +134,7 @@ After the first whole-path runs the plan was changed in its conversion, overrang
    * - 18
      - Once witlev_flash has its layout key, offset.sp and settle.sp run on the extracted array, while the specification states those rows on the schematic.
      - moderate
-     - Kept: the extracted array is the stricter case, and every locked row stays in one configuration. The README keeps the last schematic figures beside the extracted ones.
+     - Kept: the extracted array is the stricter case, and every locked row stays in one configuration. The README keeps the first cut's schematic figures (commit 2ae11aa) beside the extracted ones.
      - offset.sp and settle.sp on the extracted array in the sign-off run
      - yes
    * - 19
@@ -142,4 +142,68 @@ After the first whole-path runs the plan was changed in its conversion, overrang
      - moderate
      - The plan follows the circuit as built, a resistor-loaded preamplifier, a StrongARM latch and an SR latch in each comparator.
      - LVS of witlev_flash (signoff/witlev_flash.toml); supply.sp
+     - yes
+
+Review of the landed core
+-------------------------
+
+Once every row of the specification was met, the landed netlists and benches were read again against the plan, and runs on the landed core were made where a reading raised a doubt. Numbers 20 to 23 belong to the review of the zero calibration, which is not built yet. The cases below were fixed before the calibration was added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Exists
+   * - 24
+     - The reference's loop amplifier (pairs lvt 4/1, loads 4/2) runs with about 100 mV across both pairs, and its offset moves V0 and with it the DDA's gain. conversion.sp over the 30 samples at ss_hot read a sigma of 0.41 dB and a worst of -1.10 dB, outside ±1.0 dB, and no row ran the conversion with mismatch.
+     - serious
+     - A breakdown by group put the loop amplifier first and the bias block's mirror second, through the PTAT share of V0. The amplifier's pairs went to 8/2 and its loads to 8/4, the bias block's mirror units to 4/4, and a smaller PTAT share with a shorter XOR2 brought the gain back to its former value at every corner (doc/failures.md, "Conversion spread over mismatch at ss_hot").
+     - conversion.sp over 30 samples at ss_hot (own row conversion_mismatch); the same at ss_cold and the group breakdown in doc/mismatch.md (make mismatch-conversion)
+     - yes
+   * - 25
+     - The model's conversion was fitted on the whole core at exactly the seven threshold powers, with the taps from the same run, so a static error of the model at the thresholds could not show in model_agreement.
+     - serious
+     - The parameters come from the detector, the DDA and the flash each simulated alone, driven through a real source impedance and loaded by the next stage, at powers that are not threshold powers. Only the two time constants still come from one step of the path. The composed model then predicts the transistor ramp's crossings.
+     - model bench at every corner (model_agreement); tests/test_model_fit.py
+     - yes
+   * - 26
+     - stepped.py left the first clock after each step out of the code and mode misses. At ff_hot the first clock after the drop from +2 dBm to the code-6 level reads code 7 with OUT 12 mV above tap 7, while the datasheet said OUT comes back within a clock at every corner.
+     - moderate
+     - Every clock is judged for code and mode, and only the settle miss skips the first clock after a step. The datasheet states the ff_hot clock.
+     - stepped.sp at every corner (function_stepped); tests/test_stepped.py, a wrong code on a first clock
+     - yes
+   * - 27
+     - offset.sp approached every trip point from below and ramp.sp only rises, so no bench measured hysteresis or memory in the comparators, while the mode logic steps down on falling power.
+     - moderate
+     - With nominal devices offset.sp also approaches each trip point from above and prints the hysteresis of each comparator.
+     - offset.sp at ss_cold and ss_hot (own row comparator_hysteresis, at most 2 mV)
+     - yes
+   * - 28
+     - startup.sp held VREFL at 0.9 V from t = 0. With VREFL still at 0 V the reference's va - vb is negative and it sits at zero current until VREFL arrives, an order that was not simulated.
+     - moderate
+     - startup.sp runs each supply ramp with VREFL there from the start, ramped with the supply, and arriving 1 us after the supply, through 10 ohm. In the late case the reference is timed from VREFL's arrival.
+     - startup.sp at every corner (bias_startup, reference_startup)
+     - yes
+   * - 29
+     - The datasheet's ripple was taken with the clock held low. With the clock running, OUT moves by tens of millivolts each period from the comparators' kick.
+     - minor
+     - The datasheet gives both, the ripple with the clock held low and the kick with the clock running, peak to peak and at the decision.
+     - settle.sp (ripple); zero.sp prints kick_pp_mv and decide_from_mean_mv
+     - yes
+   * - 30
+     - CI took 80 min of wall time and 507 min of user time on one machine, and each of the 30 offset samples at ss_cold ran the DDA-driven kick pass, though the kick is systematic. A 2-core machine would not finish in 120 min.
+     - serious
+     - The kick and hysteresis passes run with nominal devices only, zero.sp and conversion.sp read shorter windows, the drop from +2 dBm has its own short bench for the smoothing_cap fault, and the transient benches use KLU. The whole-path runs still set the floor (README, "Running it").
+     - .ci/run timed with /usr/bin/time
+     - yes; the 100 min target is not met on this machine
+   * - 31
+     - make run failed on a fresh clone because the run target did not draw the layout, while CI ran only make test.
+     - moderate
+     - make run draws the layout when it is missing, and .ci/run runs make run as well as make test.
+     - .ci/run on a clean clone
      - yes

@@ -248,7 +248,8 @@ Figures marked DC come from a scratch operating-point deck of the bias, the dete
 - Cause: the gain follows V0, about 0.09 dB for each millivolt of V0/2 at ss_hot, because the feedback pair and the reference run in moderate inversion. By the DC deck, the loop amplifier's pairs (XOQ, lvt 4/1) gave 0.34 dB of sigma (3.9 mV on g2 - g1), its loads (XOL, 4/2) 0.17 dB, and the bias block 0.17 dB. The bias share came almost all from the ratio of the beta multiplier's mirror (XM3 and XM4, 8/2 in weak to moderate inversion), which moves the PTAT/R current by about 3% and with it the PTAT share of V0/2 (about 90 mV of it at ss_hot). Every other group was under 0.07 dB.
 - Attempt 1, loop amplifier pairs 16/4 and loads 8/4, the share mirror at 16/8, and XOR2 at 63 squares to bring the gain back: DC sigma 0.34 dB (from 0.43 dB by the same deck), and the bias block became the largest group (0.27 dB). The larger gates on g1 and g2 took the reference loop's margin to 64.7 degrees at ss_hot (from 77.5) and its start-up to 940 ns at ff_cold (loop.sp and startup.sp, scratch runs). Not kept.
 - Attempt 2, as attempt 1 with pairs 8/2, and every pg mirror unit of the bias block at 16/4 in place of 8/2: DC sigma 0.31 dB, and a conversion over the corners predicted by the DC deck at +0.02 to +0.19 dB. Four times the gate area on pg slowed the bias to 880 ns and the reference to 1000.2 ns at ff_cold, over its 1000 ns row. Not kept. XM3 and XM4 alone at 16/4 shifted the output ratios by process, 9% up at ss_cold and 12% down at ff_hot, because the outputs stayed at L = 2.
-- Fix: loop amplifier pairs 8/2 and loads 8/4, and every pg mirror unit of the bias block at 4/4, the same gate area as 8/2 but longer, so that it runs in moderate inversion with a smaller gm/I. DC sigma 0.31 dB at ss_hot. conversion.sp over the 30 samples now reads -0.55 to +0.57 dB at ss_hot (sigma 0.30 dB, nominal +0.02 dB) and -0.32 to +0.59 dB at ss_cold (sigma 0.21 dB, nominal +0.08 dB), against -1.10 to +0.43 dB (sigma 0.41 dB) and a worst of +0.89 dB (sigma 0.35 dB) before. The reference margin reads 68.9 degrees at ss_hot, the bias start-up 610 ns and the reference start-up 868 ns at ss_cold, and the input range 14.2 mV at ss_cold (from 18.1 mV). All of these are scratch `signoff sim` runs on commit 1be39f4, schematic with the extracted flash.
+- Attempt 3, loop amplifier pairs 8/2 and loads 8/4, and every pg mirror unit of the bias block at 4/4, the same gate area as 8/2 but longer, so that it runs in moderate inversion with a smaller gm/I (commit 1be39f4). DC sigma 0.31 dB at ss_hot, and conversion.sp over the 30 samples read -0.55 to +0.57 dB there (sigma 0.30 dB, nominal +0.02 dB). But the gain had risen by about 0.3 dB at the hot corners, which slowed the loop there: overload.sp read 17.5 mV at ss_hot and 27.6 mV at ff_hot, against 5.6 and 6.1 mV before. Not kept as it was.
+- Fix: attempt 3 with a smaller PTAT share (XOPS 7/4 against XOPD 8/4) and XOR2 at 54 squares, chosen with the DC deck so that the gain at every corner is within 0.06 dB of its former value (commit 223eeb5). A smaller share also carries less of the bias block's mismatch. conversion.sp over the 30 samples now reads -0.74 to +0.29 dB at ss_hot (sigma 0.27 dB, nominal -0.21 dB) and -0.25 to +0.68 dB at ss_cold (sigma 0.21 dB, nominal +0.16 dB), against -1.10 to +0.43 dB (sigma 0.41 dB) and a worst of +0.89 dB (sigma 0.35 dB) before. In the same runs the drop from +2 dBm reads 11.7, 3.8, 8.0, 13.5 and 7.0 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot), the reference loop's margin 70.7 degrees at ss_hot, the bias start-up 609 ns and the reference start-up 806 ns at ss_cold, and the input range 19.9 mV at ss_cold. All of these are `signoff sim` runs, schematic with the extracted flash.
 
 ## Reset test raced the clock
 
