@@ -142,9 +142,11 @@ Each entry is a failure met while designing Witlev, with its cause and the fix. 
 
 ## Output limit: three attempts
 
-- Attempt 1, a first-stage limiter as planned. A preamplifier (gain about 11) comparing a divider tap with VREFH drove a steering pair whose current went into y. With the DDA alone at tt and a step into overload, OUT oscillated between 1.35 V and 1.63 V with a period near 10 ns (scratch transient). Cause: a limiter that acts on the first stage adds its transconductance to k gm_B ahead of the Miller integrator. Holding OUT within 40 mV against the 15 to 31 uA that +2 dBm leaves over asks for 0.6 mS, 13 to 20 times k gm_B, which puts the loop's crossover far above the output pole. With the gain cut until it was stable (preamplifier gain 2, degenerated steering pair) the limit no longer held, and OUT reached 1.75 V at tt.
-- Attempt 2, a clamp on OUT with a floor on y. A PMOS follower from OUT, its gate one Vsg below VREFH through a replica, and an NMOS follower that kept y from falling far below a replica of x. The limit sat at 1.34 V to 1.49 V over the corners, the clamp conducted from 1.2 V at hot corners (the replica was one narrow finger against 10-wide fingers in the clamp), and recovery from overload took 23 to 56 ns because the floor still let y fall 0.3 to 0.4 V. A floor that leaks no current into y in normal operation must sit about 200 mV or more below y, because y moves by up to 70 mV near the top of the range at 1.6 V.
-- Attempt 3, the clamp on OUT with its current beyond a dead zone mirrored back into the first stage. With the DDA alone the limit held at 1.36 V to 1.44 V with recovery in 7 to 17 ns, but with enough mirror gain to hold 1.40 V the loop rang by 20 to 40 mV at ff_cold. In the whole path (stepped, ramp and settle at the five corners) the limit fell to 1.34 V at the hot corners, so threshold 7 read 2.29 dB off at ff_hot, settling grew to 37 ns at ss_hot and ripple to 7.8 mV at ff_hot, and OUT was still 35 to 115 mV high one clock after the drop from +2 dBm.
+Symptom: with no limit OUT runs to about 1.43 V at +2 dBm on 1.6 V, and XMP3 of the DDA leaves saturation (limit_headroom, headroom.sp at ss_cold and ss_hot). Three limiters were tried, each recorded with its run and figures in doc/attempts/:
+
+- Attempt 1, a first-stage limiter as planned (doc/attempts/limit_headroom_1.md): the loop oscillated, and cut until stable it no longer held OUT (1.75 V at tt). A limiter on the first stage adds its transconductance ahead of the Miller integrator.
+- Attempt 2, a clamp on OUT with a floor on y (doc/attempts/limit_headroom_2.md): the clamp conducted from 1.2 V at the hot corners and recovery from overload took 23 to 56 ns.
+- Attempt 3, the clamp with its current mirrored back into the first stage (doc/attempts/limit_headroom_3.md): it held 1.36 to 1.44 V on the DDA alone, but in the whole path threshold 7 read 2.29 dB off at ff_hot and settling 37 ns at ss_hot.
 - Where this leaves the limit: none is built. A fourth attempt, in the next entry, made the way back from the clip fast enough without a limit, which meets function_typical, function_stepped and the limiter row. limit_headroom stays open with its figure in signoff/pending. overload_recovery at the hot corners was met later by the entry "The drop from +2 dBm came back late at the hot corners". A diode from OUT to y (an lvt NMOS, 4/0.5) cut the DDA's own recovery from 24 ns to 17 ns at tt, but it drew current at 1.39 V at ss_hot and did not remove the wrong codes after the drop in stepped.sp at tt, so it was not kept.
 
 ## Recovery from +2 dBm without a limit
@@ -234,10 +236,9 @@ Figures here are from a scratch deck of the core (the settle bench's drop from +
 
 The rest group of doc/mismatch.md is nearly all the DDA's mirror loads, so the three attempts went at the loads, the detector and the two input pairs, one each, and each was measured against the rows that it could move. None was kept. Each halved its own group at the cost of margin on a row that is met, and together they would give an estimated 14.8 mV of sigma, about 41 mV worst of 30 samples, against the 15 mV of the row.
 
-- Attempt 1, the detector with six 5/2 units a side instead of three, at the same current density, with loads of half the resistance and a 5 pF coupling capacitor. The detector group fell from 8.9 to 4.6 mV sigma (9.5 mV worst). Start-up went to 1678 ns at ss_cold, because the gate capacitors charge from the 5 uA of IB, and a local mirror that copies IB four times brought it to 458 ns. The conversion held within 0.27 dB at the five corners, settling at ss_hot stayed at 19.0 ns and the input range at 18.0 mV. The cost is 0.18 mA of supply current (0.844 mA at tt against the 0.9 mA limit) and 401 fF at RFIN instead of 192 fF. Nine units gave 0.964 mA, over the limit, and no lower sigma. The conversion and the 0.28 V drop that sets the DDA's input level fix the current of each unit, so the detector's area can only grow with supply current.
-- Attempt 2, the loads with four times the gate area at the same W/L (120/2 instead of 60/1). The loads fell from 22.5 to 10.9 mV sigma (27.4 mV worst). With the output device scaled alike the Miller node carried four times the gate capacitance, the phase margin fell to 34 deg at ff_cold and settling at ss_hot to 51 ns. With the output device kept at L = 1 (100/1, a fifth denser than the loads, so that y sits at x) and the compensation at 9.8k and 0.18 pF, every row held, but settling at ss_hot went from 19.3 to 22.6 ns, the input range at ss_cold from 18.0 to 15.8 mV and overload recovery at ss_hot from 48 to 104 mV.
-- Attempt 3, the feedback pair with four times the gate area (24/4) and the signal pair's degeneration resistors twice as wide at the same value. The feedback group fell from 10.8 to 5.3 mV sigma and the signal group from 10.5 to 7.1 mV. With the 3.6k divider units the larger gate put a pole at fb and settling at ss_hot went to 26.4 ns, over the limit. With 1.2k units it came back to 23.6 ns, but the lower divider loads OUT at +2 dBm, and overload recovery went from 10.6 to 23.4 mV at tt, from 48 to 85 mV at ss_hot and from 62 to 134 mV at ff_hot, so it fails at tt where it had passed.
-- The figures of these attempts come from scratch `signoff sim` runs of the benches named (schematic with the extracted flash) and from scripts/mismatch_groups.tcl, on commit 8710bc9 with each attempt's change in a copy of the tree, none of them committed here.
+- Attempt 1, the detector with six 5/2 units a side (doc/attempts/zero_mismatch_1.md): its group fell from 8.9 to 4.6 mV sigma, at 0.844 mA of supply current, 401 fF at RFIN and a 1678 ns start-up without a local mirror.
+- Attempt 2, the mirror loads at four times the area (doc/attempts/zero_mismatch_2.md): their group fell from 22.5 to 10.9 mV sigma, but the phase margin went to 34 deg, or with the output device kept, overload recovery at ss_hot to 104 mV.
+- Attempt 3, feedback and signal pairs of four and two times the area (doc/attempts/zero_mismatch_3.md): their groups fell to 5.3 and 7.1 mV sigma, but settling at ss_hot went over 25 ns, or overload recovery at tt to 23.4 mV.
 - Where this leaves the row: out of reach in this architecture within the specification's supply and headroom, as doc/mismatch.md works out. It stays in signoff/pending with its best figure and the breakdown.
 
 ## Conversion spread over mismatch at ss_hot
