@@ -198,9 +198,9 @@ Once every row of the specification was met, the landed netlists and benches wer
    * - 30
      - CI took 80 min of wall time and 507 min of user time on one machine, and each of the 30 offset samples at ss_cold ran the DDA-driven kick pass, though the kick is systematic. A 2-core machine would not finish in 120 min.
      - serious
-     - The kick and hysteresis passes run with nominal devices only, zero.sp and conversion.sp read shorter windows, the drop from +2 dBm has its own short bench for the smoothing_cap fault, and the transient benches use KLU. The whole-path runs still set the floor (README, "Running it").
-     - .ci/run timed with /usr/bin/time
-     - yes; the 100 min target is not met on this machine
+     - The kick and hysteresis passes run with nominal devices only, zero.sp and conversion.sp read shorter windows, the drop from +2 dBm has its own short bench for the smoothing_cap fault, and the transient benches use KLU. The 21 whole-path transients of the locked rows, about 7 min of one core each here, still set a floor near 150 min (README, "Time of a whole run").
+     - .ci/run of 6c8e247 on a clean clone, timed with /usr/bin/time: 62 min of wall time, 414 min of user time on eight cores
+     - partly; user time is over the 100 min target on this machine
    * - 31
      - make run failed on a fresh clone because the run target did not draw the layout, while CI ran only make test.
      - moderate

@@ -40,85 +40,109 @@ The drawn witlev_flash (doc/witlev_flash_layout.png, rendered by layout/witlev_f
 
 ## Results
 
-The figures below come from the .ci/run of commit 5223698 on a fresh clone with an empty HOME, on this machine: `signoff run signoff/witlev.toml` (SIGNOFF OPEN, every failing row on signoff/pending, 4 of 4 faults caught) and `signoff run signoff/witlev_flash.toml` (SIGNOFF PASS). The bias, detector and DDA are schematic with estimated wire loads, and witlev_flash is its extracted netlist wherever a bench holds it. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff), with the resistor and capacitor corners of signoff/witlev.limits.toml.
+The figures below come from the .ci/run of commit 6c8e247 on a fresh clone with an empty HOME, on this machine. It ran `make run` and `make test`, whose `signoff run signoff/witlev.toml` ended SIGNOFF OPEN (28 of 30 spec items passed, the two unmet rows on signoff/pending, 4 of 4 faults caught) and `signoff run signoff/witlev_flash.toml` SIGNOFF PASS. In that run the two unmet rows also reported their out_of_reach records as missing files, because the records were then sentences. Commit 4f4794a made each record a file under doc/attempts/, and a scratch configuration holding only those two rows then read both as unmet and recorded as out of reach. The bias, detector and DDA are schematic with estimated wire loads, and witlev_flash is its extracted netlist wherever a bench holds it. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff), with the resistor and capacitor corners of signoff/witlev.limits.toml.
 
 | Row | Limit | Worst | Where | tt | Status |
 |---|---|---|---|---|---|
-| Zero-signal output error, nominal devices | at most 8 mV | 4.18 mV | ff_hot | 0.69 mV | met |
-| Buffer input range (least Vds - Vdsat in the DDA) | at least 0 mV | 18.1 mV | ss_cold | | met (ss_hot 19.7 mV) |
-| Threshold-crossing error, ramp, extracted flash | at most 2.5 dB | 0.77 dB | ss_hot | 0.12 dB | met |
+| Zero-signal output error, nominal devices | at most 8 mV | 4.20 mV | ff_hot | 0.70 mV | met |
+| Buffer input range (least Vds - Vdsat in the DDA) | at least 0 mV | 19.9 mV | ss_cold | | met (ss_hot 39.2 mV) |
+| Threshold-crossing error, ramp, extracted flash | at most 2.5 dB | 0.61 dB | ss_hot | 0.12 dB | met |
 | Comparator offset, worst of 30 mismatch samples, extracted | at most 20 mV | 8.86 mV | ss_cold | 2.30 mV nominal | met |
 | Decision time at 10 mV overdrive, extracted | at most 3 ns | 1.32 ns | ss_cold | | met (ss_hot 1.31 ns) |
-| Settling of a 6 dB step to 90%, extracted flash | at most 25 ns | 17.1 ns | ss_hot | 13.2 ns | met |
-| Supply current, ladder excluded | at most 0.9 mA | 0.62 mA | tt | 0.62 mA | met |
-| Model against transistors on threshold crossings | at most 0.5 dB | 0.16 dB | ss_cold, ss_hot, ff_cold, ff_hot | 0.00 dB | met (single model bench runs with the block fit, section "Real-number model"; 0.32 dB at ff_cold and ff_hot with the earlier whole-core fit in the .ci/run) |
+| Settling of a 6 dB step to 90%, extracted flash | at most 25 ns | 17.4 ns | ss_hot | 13.2 ns | met |
+| Supply current, ladder excluded | at most 0.9 mA | 0.617 mA | tt | 0.617 mA | met |
+| Model against transistors on threshold crossings | at most 0.5 dB | 0.16 dB | ss_cold, ff_cold | 0.00 dB | met |
 | Stepped envelope, wrong codes | 0 clocks | 0 | tt | 0 | met |
 | Stepped envelope, misses | 0 clocks | 0 | all five | 0 | met |
 | Ramped envelope, misses | 0 clocks | 0 | all five | 0 | met |
-| DDA phase margin with the flash load | at least 60 deg | 63.1 deg | ff_cold | 66.9 deg | met |
-| Bias start-up after the supply ramp | at most 1000 ns | 785 ns | ss_cold | 510 ns | met |
+| DDA phase margin with the flash load | at least 60 deg | 63.2 deg | ff_cold | 66.9 deg | met |
+| Bias start-up after the supply ramp | at most 1000 ns | 609 ns | ss_cold | 584 ns | met |
 | Logic bench around the model, failed checks | 0 | 0 | tt | 0 | met |
 | Reset test, unknown outputs | 0 | 0 | tt | 0 | met |
 | Routed witlev_mode, worst setup slack, slow and fast with 5% derate | at least 0 ns | 3.51 ns | slow | | met |
 | Routed witlev_mode, worst hold slack | at least 0 ns | 0.100 ns | fast | | met |
 | Routed witlev_mode, routing, antenna and unrouted violations | 0 | 0 | | | met |
-| Conversion at the threshold 4 power (own row) | within 1.0 dB | -0.28 dB | ss_hot | +0.07 dB | met |
-| Reference loop phase margin (own row) | at least 60 deg | 77.5 deg | ss_hot | 88.2 deg | met |
-| Reference start-up (own row) | at most 1000 ns | 799 ns | ss_cold | 603 ns | met |
-| Ripple at the DDA output (own row) | at most 3 mV | 0.33 mV | ff_hot | 0.32 mV | met |
-| Array kick on the trip points (own row) | at most 1.5 mV | 0.43 mV | ff_cold | 0.15 mV | met |
-| Step into the clip, overshoot or late settling (own row) | at most 20 mV | 16.5 mV | ff_hot | 1.0 mV | met, no limit built |
-| Model's settling of a 6 dB step (own row) | at most 25 ns | 19.9 ns | ss_hot | 16.6 ns | met |
-| Overload recovery, one clock after +2 dBm to -16 dBm (own row) | at most 20 mV | 13.8 mV | ff_cold | 11.4 mV | met (ss_hot 5.5 mV, ff_hot 6.0 mV) |
-| Headroom with OUT at +2 dBm (own row) | at least 0 mV | -100 mV | ss_hot | | missed, no limit built (ss_cold -9.0 mV) |
-| Zero-signal error, 30 mismatch samples (own row) | at most 15 mV | 75.1 mV | tt | sigma 27.1 mV | missed |
+| Conversion at the threshold 4 power (own row) | within 1.0 dB | -0.21 dB | ss_hot | +0.06 dB | met |
+| Conversion over 30 mismatch samples (own row) | within 1.0 dB | -0.74 dB | ss_hot | | met, sigma 0.27 dB |
+| Reference loop phase margin (own row) | at least 60 deg | 70.7 deg | ss_hot | 82.8 deg | met |
+| Reference start-up (own row) | at most 1000 ns | 806 ns | ss_cold | 502 ns | met |
+| Ripple at the DDA output, clock held low (own row) | at most 3 mV | 0.45 mV | ff_hot | 0.37 mV | met |
+| Array kick on the trip points (own row) | at most 1.5 mV | 0.42 mV | ff_cold | 0.15 mV | met |
+| Comparator hysteresis, nominal devices (own row) | at most 2 mV | 0.22 mV | ss_hot | | met (ss_cold 0.02 mV) |
+| Step into the clip, overshoot or late settling (own row) | at most 20 mV | 15.9 mV | ff_hot | 0.97 mV | met, no limit built |
+| Model's settling of a 6 dB step (own row) | at most 25 ns | 20.2 ns | ss_hot | 16.6 ns | met |
+| Overload recovery, one clock after +2 dBm to -16 dBm (own row) | at most 20 mV | 13.5 mV | ff_cold | 11.7 mV | met |
+| Headroom with OUT at +2 dBm (own row) | at least 0 mV | -101 mV | ss_hot | | unmet, out of reach (ss_cold -9.3 mV) |
+| Zero-signal error, 30 mismatch samples (own row) | at most 15 mV | 71.5 mV | tt | sigma 27.0 mV | unmet, out of reach |
 | Offset sigma (stretch) | at most 3 mV | 3.10 mV | ss_cold | | missed |
 | Wrong codes at 1.5 V (stretch) | 0 clocks | 1 | tt | | missed |
 | witlev_flash: DRC, LVS, decision time (signoff/witlev_flash.toml) | | SIGNOFF PASS | tt, ss_cold, ss_hot | | met |
 
-The conversion against 592 mV/mW is +0.07 dB at tt, +0.14 dB at ss_cold, -0.28 dB at ss_hot, +0.15 dB at ff_cold and -0.07 dB at ff_hot (conversion.sp), against +1.57 to -2.65 dB for the first cut. The threshold error by corner is 0.12 dB at tt, 0.19 dB at ss_cold, 0.77 dB at ss_hot, 0.20 dB at ff_cold and 0.28 dB at ff_hot (ramp.sp, worst tap). The DDA's phase margin reads 66.9, 67.2, 70.3, 63.1 and 69.4 deg at the five corners, from loop.sp as it now measures the loop (doc/failures.md, "The loop bench read the margin from OUT/VREFL"); with the earlier 13 kohm nulling resistor it read 64.5, 66.6, 68.2, 63.7 and 67.2 deg (.ci/run of be5bf34).
+By corner (tt, ss_cold, ss_hot, ff_cold, ff_hot), in the same run:
 
-Two rows of the specification are stated on the schematic but run here on the extracted array, which is the stricter case. Their last schematic figures, from the first cut's sign-off run on commit 2ae11aa with the schematic flash, were a worst comparator offset of 12.5 mV at ss_cold (sigma 3.5 mV over 210 comparators) and settling of 20.6 ns at ss_cold.
-
-Above the range the DDA is not limited, and OUT clips where its output device runs out of headroom: 1.63 V at tt and 1.79 V at ff_hot at +2 dBm, 1.41 to 1.43 V on a 1.6 V supply (doc/conversion.png). A small output stage and a short floor diode on the Miller node bring OUT back from the clip within a clock, which meets the stepped rows at every corner. After the drop from +2 dBm to -16 dBm OUT lies within 13.8 mV (ff_cold) of its level one clock later. That needed the detector's smoothing resistors at 5 kohm, so that the loop starts sooner, and a 20 kohm nulling resistor, so that it comes in with less overshoot (doc/failures.md, "The drop from +2 dBm came back late at the hot corners"). The floor diode's leak lowers the -1.82 dBm level by 8 mV at 1.5 V, and one clock of the stretch run at 1.5 V reads code 5 there. Four attempts at this overrange are recorded in doc/failures.md.
-
-The stepped, settle and startup benches changed after that run and overload.sp was added. They were run alone with `signoff sim` at single corners (schematic with the extracted flash), and no whole .ci/run has been made on them yet.
-
-The stepped bench now judges the code and the mode on the first clock after each step as well, and only the check that OUT lies within 20 mV of its level leaves that clock out. On commit 8e3e092 it read no miss at ss_hot and ff_hot, and `make run` on commit a596a2e read none at tt. The first clock after the drop from +2 dBm to -1.82 dBm (clock 34) is the closest case. There OUT lies 13 mV above its level at tt, 17 mV at ss_hot and 35 mV at ff_hot. At ff_hot that is 12 mV above tap 7, so the code reads 7 where the input power gives 6. The code agrees with OUT against the taps, so the clock is no miss, but it counts as a wrong code (code_errors 1 at ff_hot, a figure that the specification holds at tt only). The one wrong code at ss_hot is on the first clock after the step from -8.22 dBm to -1.82 dBm (clock 82), where OUT lies 3 mV above tap 6 and inside the band where comparisons are not judged. After the drops to -16 dBm (clocks 70 and 94) OUT lies within 16 mV of its level at all three corners.
-
-The step into the clip and the drop from +2 dBm moved from settle.sp into a 411 ns deck of their own, overload.sp, so that the smoothing_cap fault reruns only that. It keeps the sequence around those events, -7.5 dBm, the 6 dB step to -1.5 dBm, 100 ns at +2 dBm and the drop to -16 dBm. settle.sp keeps the 6 dB steps and still ends with the +2 dBm hold, because at ff_cold the ripple is largest there. Against the earlier settle.sp, run on commit f4b0d7c, the figures agree within 0.4 mV, and settle.sp reads the same settling and ripple as before (13.2 ns and 0.317 mV at tt, 11.46 ns and 0.295 mV at ff_cold). With the smoothing_cap patch applied, overload.sp reads 74.3 mV at tt.
-
-| Figure (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| overload_recovery_mv, overload.sp on e7a060b | 11.47 | 4.05 | 5.57 | 13.77 | 6.15 |
-| overload_recovery_mv, earlier settle.sp on f4b0d7c | 11.43 | | | 13.79 | |
-| limit_overshoot_mv, overload.sp on e7a060b | 0.93 | 0.36 | 0.27 | 8.89 | 16.2 |
-| limit_overshoot_mv, earlier settle.sp on f4b0d7c | 1.03 | | | 9.23 | |
+| conversion against 592 mV/mW (dB), conversion.sp | +0.06 | +0.16 | -0.21 | +0.16 | -0.05 |
+| threshold error, worst tap (dB), ramp.sp | 0.12 | 0.16 | 0.61 | 0.33 | 0.16 |
+| settling (ns), settle.sp | 13.2 | 12.8 | 17.4 | 11.5 | 16.0 |
+| ripple, clock held low (mV), settle.sp | 0.37 | 0.24 | 0.35 | 0.26 | 0.45 |
+| DDA phase margin (deg), loop.sp | 66.9 | 67.4 | 70.6 | 63.2 | 69.4 |
+| reference loop phase margin (deg), loop.sp | 82.8 | 87.6 | 70.7 | 88.3 | 80.7 |
+| OUT at +2 dBm, the clip (V), overload.sp | 1.630 | 1.412 | 1.427 | 1.752 | 1.792 |
+| step into the clip (mV), overload.sp | 0.97 | 0.32 | 0.30 | 8.59 | 15.9 |
+| one clock after +2 dBm to -16 dBm (mV), overload.sp | 11.7 | 3.8 | 8.0 | 13.5 | 7.0 |
+| comparator offset, nominal, worst (mV), offset.sp | 2.30 | 1.64 | 2.08 | 2.52 | 2.73 |
+| array kick (mV), offset.sp | 0.15 | 0.32 | 0.37 | 0.42 | 0.21 |
+| hysteresis, worst comparator (mV), offset.sp | 0.20 | 0.02 | 0.22 | 0.02 | 0.23 |
+| kick at OUT with the clock running, peak to peak (mV), zero.sp | 56.1 | 38.9 | 44.4 | 64.0 | 76.7 |
+| OUT at the decision against its mean (mV), zero.sp | 1.05 | 1.35 | 0.02 | 2.43 | 0.06 |
 
-The start-up bench feeds VREFL through 10 ohm and runs each supply ramp three ways, with VREFL at 0.9 V from the start, ramped from 0 V together with the supply, and rising 1 us after the supply has arrived. While VREFL is at 0 V the DDA's constant-overdrive reference sees va - vb below zero and carries no current. In the late case it is therefore timed from VREFL's arrival (the figures named from_vrefl). VREFL's arrival also kicks IB_DDA (2.3% at tt), long after the bias has settled, so there the bias is timed from the ramp up to VREFL's rise and, separately, from VREFL's arrival back into its 2% band. On commit 42ca222 every case held at all five corners:
+The hysteresis row is held at ss_cold and ss_hot; the other corners are printed by the same deck. Both trip points are midpoints of 0.22 mV brackets on one grid, so a hysteresis under that step reads near 0 or near 0.22 mV, and every figure above is within one step of zero.
 
-| Start-up (ns), slowest of the three ramps | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+### Conversion over mismatch
+
+The DDA's gain follows V0 of its constant-overdrive reference, whose loop amplifier and the bias block's mirror move it under mismatch. The project's row conversion_mismatch therefore runs conversion.sp over the 30 fixed-seed samples at ss_hot, where the conversion is lowest. In the .ci/run of 6c8e247 it reads -0.74 to +0.29 dB (sigma 0.27 dB, mean -0.21 dB). ss_cold, run once with `signoff sim` on commit 223eeb5, reads -0.25 to +0.68 dB (sigma 0.21 dB). Before the loop amplifier's pairs went to 8/2 and its loads to 8/4, the bias block's mirror units to 4/4 and the PTAT share down (commit 223eeb5), the same runs read -1.10 to +0.43 dB (sigma 0.41 dB) at ss_hot and a worst of +0.89 dB (sigma 0.35 dB) at ss_cold, on commit f4b0d7c. `make mismatch-conversion` breaks the ss_hot spread down by group (doc/mismatch.md, commit 316ad3e): the loop amplifier 0.22 dB sigma, the reference pair 0.08 dB, the bias block 0.07 dB, the PTAT share 0.06 dB and every other group 0.03 dB or less. doc/failures.md ("Conversion spread over mismatch at ss_hot") records the three attempts.
+
+### The first clock after a step
+
+The stepped bench judges the code and the mode on every clock, the first after each step included, and only the check that OUT lies within 20 mV of its level leaves that clock out. The first clock after the drop from +2 dBm to -1.82 dBm (clock 34) is the closest case. At tt OUT lies 11 mV above its value on the next clock and reads code 6. At ff_hot, where OUT clips highest (1.79 V), it lies 31 mV above the next clock's value and 14 mV above tap 7, and that clock reads code 7 where the input power gives 6 (`python3 -m measure codes` on the stepped record of the .ci/run of 6c8e247). The code agrees with OUT against the taps, so the clock is no miss, but it counts as a wrong code (code_errors 1 at ff_hot, a figure that the specification holds at tt only). At 1.5 V (the stretch row) the one wrong code is clock 82, after the step from -8.22 dBm to -1.82 dBm, where OUT sits on tap 6 (1.259 V) and reads code 5.
+
+### Overrange
+
+Above the range the DDA is not limited, and OUT clips where its output device runs out of headroom, at 1.41 to 1.43 V on a 1.6 V supply and 1.63 to 1.79 V otherwise (table above, doc/conversion.png). A small output stage and a short floor diode on the Miller node bring OUT back from the clip within a clock, which meets the stepped rows at every corner. The detector's smoothing resistors at 5 kohm, so that the loop starts sooner, and a 20 kohm nulling resistor, so that it comes in with less overshoot, hold the drop from +2 dBm to -16 dBm to 13.5 mV (doc/failures.md, "The drop from +2 dBm came back late at the hot corners"). The floor diode's leak lowers the -1.82 dBm level by 8 mV at 1.5 V. Four attempts at this overrange are recorded in doc/failures.md, and the headroom row stays out of reach without a limit (doc/attempts/limit_headroom_1.md to _3.md). overload.sp holds the step into the clip and the drop from it in 411 ns, so that the smoothing_cap fault reruns only that deck; with the patch it reads 74 to 104 mV over the five corners.
+
+### Start-up
+
+The start-up bench feeds VREFL through 10 ohm and runs each supply ramp (10 ns, 1 us and 100 us) three ways, with VREFL at 0.9 V from the start, ramped from 0 V together with the supply, and rising 1 us after the supply has arrived. While VREFL is at 0 V the DDA's constant-overdrive reference sees va - vb below zero and carries no current, so in the late case it is timed from VREFL's arrival. VREFL's arrival also kicks IB_DDA, long after the bias has settled, so there the bias is timed from the ramp up to VREFL's rise and, separately, from VREFL's arrival back into its 2% band. Every case holds at every corner (.ci/run of 6c8e247, slowest of the three ramps):
+
+| Start-up (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| bias, VREFL from the start | 514 | 785 | 528 | 580 | 484 |
-| bias, VREFL with the supply | 510 | 778 | 530 | 585 | 485 |
-| bias, VREFL late, from the ramp | 515 | 787 | 532 | 581 | 484 |
-| bias, VREFL late, back in band from its arrival | 84 | 123 | 32 | 100 | 0 |
-| reference, VREFL from the start | 602 | 799 | 498 | 748 | 547 |
-| reference, VREFL with the supply | 600 | 798 | 496 | 744 | 545 |
-| reference, VREFL late, from its arrival | 415 | 558 | 271 | 543 | 289 |
+| bias, VREFL from the start | 584 | 609 | 577 | 602 | 451 |
+| bias, VREFL with the supply | 583 | 576 | 575 | 602 | 450 |
+| bias, VREFL late, from the ramp | 580 | 591 | 571 | 599 | 450 |
+| bias, VREFL late, back in band from its arrival | 83 | 119 | 71 | 97 | 0 |
+| reference, VREFL from the start | 502 | 789 | 659 | 674 | 446 |
+| reference, VREFL with the supply | 496 | 806 | 655 | 669 | 452 |
+| reference, VREFL late, from its arrival | 468 | 690 | 292 | 668 | 319 |
 
-The project's row comparator_hysteresis came after the .ci/run of 5223698. It holds the trip point from below minus the trip point from above, worst of the seven comparators with nominal devices, to 2 mV at ss_cold and ss_hot. offset.sp on commit 4e10c71 read 0.02 mV at ss_cold, 0.22 mV at ss_hot and 0.02 mV at ff_cold, where no row holds it. Both trip points are midpoints of 0.22 mV brackets on one grid, so a hysteresis under that step reads near 0 or near 0.22 mV. The same runs read the kick at 0.37, 0.36 and 0.43 mV and the nominal offsets at 1.64, 2.08 and 2.52 mV (ss_cold, ss_hot, ff_cold). At ss_cold the nominal offsets and those of two mismatch samples equal what commit f4b0d7c reads. The kick and the pass from above are systematic, so they run with nominal devices only, and a mismatch sample runs the stiff pass from below alone, solved with KLU. One sample at ss_cold took 124 s of user time against 326 s on f4b0d7c, the two runs side by side, and a nominal run takes about 8 min against 7.
+### Comparators
 
-The zero-signal error over the mismatch run stays far from the project's 15 mV. The DDA's mirror loads carry most of it (doc/mismatch.md), and three recorded attempts at larger devices show the row out of reach in this first stage within the supply and headroom limits.
+offset.sp bisects the seven trip points of the extracted array with a stiff VIN, approaching each from below, and with nominal devices also from above and from below with VIN driven by the DDA (the kick). The kick and the pass from above are systematic, so a mismatch sample runs the stiff pass from below alone. Over the 30 samples at ss_cold the worst offset is 8.86 mV and the middle comparator's sigma 3.10 mV, 0.10 mV over the stretch row.
 
-Outside the locked corners, the shortest benches of the DDA's path (zero, conversion, headroom, loop and settle) were run once at four crossed corners on commit cda9b9e, whose circuits are those of 5223698: ss, 1.6 V, -20 C with low R and C; ff, 1.6 V, 85 C with typical R and C; ss, 1.6 V, 85 C with high R and C; ff, 1.98 V, -20 C with low R and C. All of this is schematic with the extracted flash. Their rows held, with these exceptions, which are listed in signoff/pending:
-- The drop from +2 dBm read 42.1 mV (ff, 1.6 V, 85 C) and 75.1 mV (ss, 85 C, high R and C). OUT clips at 1.45 to 1.46 V there, and no limit is built.
-- The DDA's phase margin read 58.0 deg at ff, -20 C with low R and C. It was 56.1 deg there with the earlier nulling resistor.
-- The headroom at +2 dBm read -172 mV and -116 mV at the two hot crossings.
+### Zero over mismatch
 
-The buffer input range held at all four (2.8 mV or more), settling reached 24.1 ns at ss, 85 C with high R and C, and the conversion stayed within -0.39 to +0.73 dB. The comparator benches and start-up were last run at those corners on commit 6e78117, where they held. The flash and the bias have not changed since.
+The zero-signal error over the 30 samples at tt reads a sigma of 27.0 mV and a worst of 71.5 mV, far from the project's 15 mV. The DDA's mirror loads carry most of it (doc/mismatch.md), and three attempts at larger devices (doc/attempts/zero_mismatch_1.md to _3.md) show the row out of reach in this first stage within the supply and headroom limits.
 
-`make cpu` on commit cda9b9e timed one 100-clock stepped run at tt with the extracted flash at 115 s user and 1.3 s system on one thread, inside the 5-minute budget (219 s on commit 6e78117, before the output stage change). The whole .ci/run of 5223698 took 32 min 10 s of wall time and 209 min of user time on eight cores. .ci/run now also runs `make run` first, which in a fresh clone of a596a2e drew the flash and ran the stepped bench at tt and at 1.5 V in 8 min of wall time on two cores of a loaded machine.
+Earlier figures on the schematic flash: two rows of the specification are stated on the schematic but run here on the extracted array, which is the stricter case. The first cut's sign-off run on commit 2ae11aa, with the schematic flash, read a worst comparator offset of 12.5 mV at ss_cold (sigma 3.5 mV over 210 comparators) and settling of 20.6 ns at ss_cold.
+
+### Crossed corners
+
+Outside the locked corners, headroom.sp, loop.sp and overload.sp were run once at four crossed corners in a scratch configuration on commit 316ad3e, whose circuits are those of 6c8e247: ss, 1.6 V, -20 C with low R and C; ff, 1.6 V, 85 C with typical R and C; ss, 1.6 V, 85 C with high R and C; ff, 1.98 V, -20 C with low R and C. Their rows held, with these exceptions, which are listed in signoff/pending:
+- The drop from +2 dBm read 42.2 mV (ff, 1.6 V, 85 C) and 74.7 mV (ss, 85 C, high R and C). OUT clips at 1.45 to 1.46 V there, and no limit is built.
+- The DDA's phase margin read 58.1 deg at ff, -20 C with low R and C.
+- The headroom at +2 dBm read -172 mV, -116 mV and -13.3 mV at three of the crossings.
+
+The buffer input range held at all four (4.4 mV or more). zero.sp, conversion.sp and settle.sp were last run at those corners on commit cda9b9e, with the circuits before the resizing of 223eeb5, where their rows held, the conversion stayed within -0.39 to +0.73 dB and settling reached 24.1 ns at ss, 85 C with high R and C. The comparator benches and start-up were last run there on commit 6e78117, where they held.
 
 ## Real-number model
 
@@ -141,69 +165,66 @@ The bench then runs the model on the ramp of ramp.sp, runs ramp.sp itself on tra
 
 At the two slow corners on 1.6 V the DDA's gain falls well before OUT clips, as the output device runs out of headroom. In a scratch run of the DDA deck with 6 mV steps at ss_hot, its incremental gain was 6.2 near 1.19 V, 5.3 near 1.29 V and 4.5 near 1.32 V, just above tap 7, with the clip at 1.43 V. A fit with curvature alone, on seven levels up to 0.52 of the drive, missed them by 6.2 mV at ss_hot and 3.7 mV at ss_cold, so the model has the knee. At tt and at the fast corners no knee is found below the top fitted level, and the limit stays a clip.
 
-| Figure (model bench, schematic bias, detector and DDA with the extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (model bench in the .ci/run of 6c8e247, schematic bias, detector and DDA with the extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| agreement_db (worst tap) | 0.00 | 0.16 (1) | 0.16 (1) | 0.16 (1 and 6) | 0.16 (1) |
-| det_slope_v_mw (mV/mW) | 160.7 | 242.1 | 88.7 | 261.8 | 98.4 |
-| det_curve_per_mw (1/mW) | -0.004 | -0.062 | +0.056 | -0.093 | +0.044 |
+| agreement_db (worst tap) | 0.00 | 0.16 (2) | 0.00 | 0.16 (1) | 0.00 |
+| det_slope_v_mw (mV/mW) | 160.9 | 242.1 | 88.8 | 262.0 | 98.7 |
+| det_curve_per_mw (1/mW) | -0.005 | -0.062 | +0.055 | -0.093 | +0.043 |
 | det_zero_v (mV) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| detector fit, worst misfit (dB) | 0.051 | 0.045 | 0.079 | 0.039 | 0.082 |
-| dda_gain | 3.704 | 2.570 | 6.128 | 2.411 | 5.733 |
-| dda_offset_v (mV) | +1.37 | -0.47 | -1.62 | +3.77 | +3.87 |
-| dda_curve_per_v (1/V) | +0.112 | +0.011 | +0.087 | +0.027 | +0.360 |
-| knee_v (V) | none | 1.231 | 1.203 | none | none |
-| limit_v (V) | 1.629 | 1.411 | 1.425 | 1.750 | 1.790 |
-| DDA fit, worst misfit (mV) | 0.04 | 0.70 | 0.94 | 0.04 | 0.24 |
+| detector fit, worst misfit (dB) | 0.051 | 0.045 | 0.079 | 0.040 | 0.082 |
+| dda_gain | 3.698 | 2.581 | 6.205 | 2.417 | 5.740 |
+| dda_offset_v (mV) | +1.38 | -0.41 | -1.65 | +3.79 | +3.87 |
+| dda_curve_per_v (1/V) | +0.117 | +0.027 | +0.146 | +0.032 | +0.375 |
+| knee_v (V) | none | 1.230 | 1.200 | none | none |
+| limit_v (V) | 1.629 | 1.412 | 1.427 | 1.752 | 1.790 |
+| DDA fit, worst misfit (mV) | 0.07 | 0.79 | 1.13 | 0.05 | 0.19 |
 | trip offsets 1 to 7 (mV) | 2.5, 1.5 (2 to 6), 0.5 | 1.5, 0.5 (2 to 7) | 1.5 (1 to 6), 0.5 | 2.5, 1.5 (2 to 6), 0.5 | 2.5, 1.5 (2 to 6), 0.5 |
-| tau1_ns = tau2_ns | 4.28 | 4.16 | 5.13 | 3.85 | 4.98 |
-| composed conversion at the threshold 4 power against 592 mV/mW (dB) | +0.05 | +0.11 | -0.26 | +0.13 | -0.07 |
+| tau1_ns = tau2_ns | 4.28 | 4.18 | 5.18 | 3.86 | 4.99 |
+| composed conversion at the threshold 4 power against 592 mV/mW (dB) | +0.05 | +0.14 | -0.19 | +0.14 | -0.05 |
+| conversion.sp on the whole core, same run (dB) | +0.06 | +0.16 | -0.21 | +0.16 | -0.05 |
 
-These are single runs of the model bench at each corner (`signoff sim signoff/witlev.toml model --corner C`). ss_cold and ff_hot ran on commit b31adc7, and tt on 84c7b66, which changes only comments. ss_hot and ff_cold ran on d42e3cd, whose flash deck took a low decision a few nanovolts below zero for an undecided one, which did not happen at those two corners. A difference of 0.16 dB is one clock of the ramp. The taps read 0.9596 V (tap 1) to 1.3188 V (tap 7) at every corner, and the offsets are the midpoints of 1 mV brackets (offset.sp, run once at tt with its finer bracket, read 2.30, 1.42 (2 to 5), 1.20 and 0.33 mV). The composed conversion agrees with conversion.sp on the whole core, which read +0.07, +0.14, -0.28, +0.15 and -0.07 dB in the .ci/run of 5223698. The detector's zero reads 0.000 mV because its nominal replica matches the detector.
+A difference of 0.16 dB is one clock of the ramp, so the model places every crossing on the transistors' clock at tt, ss_hot and ff_hot and one clock early on one tap at ss_cold (tap 2) and ff_cold (tap 1). The taps read 0.9596 V (tap 1) to 1.3188 V (tap 7) at every corner, and the offsets are the midpoints of 1 mV brackets (offset.sp, with its finer bracket, reads 2.30 mV for comparator 1 at tt, 1.42 mV for comparators 2 to 5, 1.20 mV for 6 and 0.33 mV for 7). The detector's zero reads 0.000 mV because its nominal replica matches the detector. The knee is set only where a plain clip fits worse: at tt and at the fast corners knee_v equals limit_v.
 
-The path has more poles than two and a delay, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (16.6 ns at tt, against 13.2 ns for the 6 dB steps of settle.sp). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock. benches/model_step.sp and the model_step bench are unchanged, so the model's settling and the fault smoothing_cap_model stand as in the .ci/run of 5223698 (not rerun with the block fit):
+The path has more poles than two and a delay, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (16.6 ns at tt, against 13.2 ns for the 6 dB steps of settle.sp). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock.
 
-| Figure (model_step bench in the .ci/run of 5223698) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (model_step bench in the .ci/run of 6c8e247) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| model settle_ns | 16.6 | 16.2 | 19.9 | 15.0 | 19.4 |
-| model settle_ns with the smoothing_cap patch (fault smoothing_cap_model) | 25.2 | 26.8 | 26.8 | 25.8 | 26.3 |
+| model settle_ns | 16.6 | 16.2 | 20.2 | 15.0 | 19.4 |
+| model settle_ns with the smoothing_cap patch (fault smoothing_cap_model), range over the corners | | | | | 25.2 to 27.0 |
 
-With the 5 kohm smoothing resistors the smoothing_cap patch slows the model's step less than it did with 15 kohm (35.7 to 40.8 ns in the .ci/run of be5bf34), and it now clears the 25 ns row by 0.2 to 1.8 ns. The model's OUT bends into the level that the transistors reach at +2 dBm but does not reproduce their wind-up, so it says nothing about recovery from overrange.
-
-On this machine, shared with other runs, the model bench took 6.0 to 8.7 min of wall time and 8.5 to 12.1 min of user time a corner, most of it the transistor ramp, whose ngspice run took 8.0 min at ss_hot. At ss_hot the detector deck took 11 s, the DDA deck 24 s, the flash deck 84 s and the step 93 s. The earlier fit on the whole core took 9.2 min of wall time and 13.8 min of user time at tt in the same conditions.
+The model's OUT bends into the level that the transistors reach at +2 dBm but does not reproduce their wind-up, so it says nothing about recovery from overrange. In the .ci/run the model bench took 7.6 to 9.7 min of wall time a corner, most of it the transistor ramp, which runs beside the block decks.
 
 ## Mode logic and its flow
 
-tests/logic/witlev_mode_tb.sv drives witlev_mode from the model, fitted at tt, through stepped, ramped, alternating and seeded random envelopes at hold 0, 1 and 15 with all 64 pairs of bnd_mpm and bnd_hpm (bnd_mpm above bnd_hpm too), then at every hold with one pair, forces every one of the 128 thermometer words, flips single bits next to the thermometer's top on a quarter of the random clocks, and lowers hold from 15 to 3 during a count. A reference written from the mode rules (tests/logic/witlev_mode_reference.sv) checks code and mode 1 ns after every edge. The reset test (tests/logic/witlev_mode_reset_tb.sv) asserts reset 83 times, near each edge, inside the synchroniser, as a 0.5 ns glitch and during step-down counts, and counts unknown or high-impedance outputs. In the .ci/run of 5223698 the bench made 100,638 checks with no failure, the reset test found no unknown output, and the fault no_bubble_fix (the majority bypassed) gave 5,112 failures. The .ci/run of be5bf34, with the earlier detector and DDA, gave 100,640 checks and 5,122 failures. With the model fitted from block simulations, a single run of the logic bench at tt on commit b31adc7 made the same 100,638 checks with no failure, and the reset test found no unknown output (the fault was not rerun).
+tests/logic/witlev_mode_tb.sv drives witlev_mode from the model, fitted at tt, through stepped, ramped, alternating and seeded random envelopes at hold 0, 1 and 15 with all 64 pairs of bnd_mpm and bnd_hpm (bnd_mpm above bnd_hpm too), then at every hold with one pair, forces every one of the 128 thermometer words, flips single bits next to the thermometer's top on a quarter of the random clocks, and lowers hold from 15 to 3 during a count. A reference written from the mode rules (tests/logic/witlev_mode_reference.sv) checks code and mode 1 ns after every edge. The reset test (tests/logic/witlev_mode_reset_tb.sv) asserts reset 83 times, near each edge, inside the synchroniser, as a 0.5 ns glitch and during step-down counts, and counts unknown or high-impedance outputs. In the .ci/run of 6c8e247, with the model fitted from block simulations at tt, the bench made 100,638 checks with no failure, the reset test made 3,615 checks and found no unknown output, and the fault no_bubble_fix (the majority bypassed) gave 5,118 failures.
 
-flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130hd at 40 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session and a 5% derate on cells and nets. In the same run the routed block had 3.51 ns of setup slack (slow, therm to code), 0.100 ns of hold slack (fast, on the removal check of the mode registers' reset) and no routing, antenna or unrouted-net violation. It has 110 standard cells in a 2,734 um2 core on a 3,274 um2 die. The flow's own `make lvs` fails as installed and was not run.
+flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130hd at 40 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session and a 5% derate on cells and nets. In the .ci/run of 6c8e247 the routed block had 3.51 ns of setup slack (slow, therm to code), 0.100 ns of hold slack (fast, on the removal check of the mode registers' reset) and no routing, antenna or unrouted-net violation. It has 110 standard cells in a 2,734 um2 core on a 3,274 um2 die. The flow's own `make lvs` fails as installed and was not run.
 
 ## Testbenches
 
 | Bench | Deck | What it prints | Wall time of one corner |
 |---|---|---|---|
-| zero | benches/zero.sp | OUT - VREFL with no RF | 1 min |
-| conversion | benches/conversion.sp | OUT per mW at the threshold 4 power against 592 mV/mW | 1 min |
-| headroom | benches/headroom.sp | least Vds - Vdsat over the DDA's devices at zero, code 7 and +2 dBm | 2 min |
-| ramp | benches/ramp.sp | threshold crossings and misses over a 100-clock ramp | 6 min |
-| stepped | benches/stepped.sp | wrong codes and misses over 100 stepped clocks | 3 min |
-| offset | benches/offset.sp | comparator trip points with a stiff VIN from below and from above, and from below with VIN from the DDA; a mismatch sample runs the stiff pass from below alone | 8 min, 2 min a mismatch sample |
-| decision | benches/decision.sp | decision time at 10 mV overdrive | 0.5 min |
+| zero | benches/zero.sp | OUT - VREFL with no RF, and the comparators' kick at OUT with the clock running | 0.2 min |
+| conversion | benches/conversion.sp | OUT per mW at the threshold 4 power against 592 mV/mW | 0.5 min |
+| headroom | benches/headroom.sp | least Vds - Vdsat over the DDA's devices at zero, code 7 and +2 dBm | 3 min |
+| ramp | benches/ramp.sp | threshold crossings and misses over a 100-clock ramp | 7 min |
+| stepped | benches/stepped.sp | wrong codes and misses over 100 stepped clocks | 7.5 min |
+| offset | benches/offset.sp | comparator trip points with a stiff VIN from below and from above, and from below with VIN from the DDA; a mismatch sample runs the stiff pass from below alone | 10 min, 3.6 min a mismatch sample |
+| decision | benches/decision.sp | decision time at 10 mV overdrive | 1 min |
 | settle | benches/settle.sp | 6 dB settling, and ripple at the end of every level up to +2 dBm | 9 min |
-| overload | benches/overload.sp | OUT past its level after the step from -1.5 dBm into the clip at +2 dBm, and OUT one clock after the drop from +2 dBm to -16 dBm | 3 min |
-| supply | benches/supply.sp | supply current at -4 dBm | 1.5 min |
-| loop | benches/loop.sp | phase margins of the DDA's loop and of its reference loop, each from T = Zo/Zc - 1 | under 0.1 min |
-| startup | benches/startup.sp | start-up of the bias and of the reference over three supply ramps, with VREFL there from the start, ramped with the supply, or arriving 1 us late | 0.8 min |
+| overload | benches/overload.sp | OUT past its level after the step from -1.5 dBm into the clip at +2 dBm, and OUT one clock after the drop from +2 dBm to -16 dBm | 2.4 min |
+| supply | benches/supply.sp | supply current at -4 dBm | 1 min |
+| loop | benches/loop.sp | phase margins of the DDA's loop and of its reference loop, each from T = Zo/Zc - 1 | 0.3 min |
+| startup | benches/startup.sp | start-up of the bias and of the reference over three supply ramps, with VREFL there from the start, ramped with the supply, or arriving 1 us late | 0.9 min |
 | input_capacitance | benches/input_capacitance.sp | capacitance and parallel resistance at RFIN, 850 MHz | under 0.1 min, no row |
 | ramp_long | benches/ramp_long.sp | the ramp over 1000 clocks (`make ramp-long`) | about 30 min, no row |
-| model | `python3 -m measure model`: model_detector.sp, model_dda.sp, model_flash.sp and model_step.sp beside ramp.sp, then the model in Icarus (benches/model_ramp.sv) | the fitted parameters, model and transistor crossings on the ramp, their worst difference | 6 to 9 min on two cores |
-| model_step | `python3 -m measure model_step`: model_step.sp | the fitted time constants and the model's 90% settling | 0.6 min |
+| model | `python3 -m measure model`: model_detector.sp, model_dda.sp, model_flash.sp and model_step.sp beside ramp.sp, then the model in Icarus (benches/model_ramp.sv) | the fitted parameters, model and transistor crossings on the ramp, their worst difference | 7.6 to 9.7 min on two cores |
+| model_step | `python3 -m measure model_step`: model_step.sp | the fitted time constants and the model's 90% settling | 1.1 to 1.4 min |
 | model_params | `python3 -m measure model --fit-only` | the parameter file alone (`make model-params`) | 2 min on two cores, no row |
-| logic | the fit of model_params, then tests/logic/logic.tcl: witlev_mode_tb.sv and witlev_mode_reset_tb.sv in Icarus | failed checks against the reference of tests/logic/witlev_mode_reference.sv, and unknown outputs after reset | 5 min, tt only |
-| flow | flow/witlev_mode.tcl | worst setup and hold slack of the routed block at its slow and fast corners, routing, antenna and unrouted-net violations | 2 min on two cores, no corners |
+| logic | the fit of model_params, then tests/logic/logic.tcl: witlev_mode_tb.sv and witlev_mode_reset_tb.sv in Icarus | failed checks against the reference of tests/logic/witlev_mode_reference.sv, and unknown outputs after reset | 6 min, tt only |
+| flow | flow/witlev_mode.tcl | worst setup and hold slack of the routed block at its slow and fast corners, routing, antenna and unrouted-net violations | 4.5 min on two cores, no corners |
 
-The wall times of the analog benches are from the sign-off run on commit 6e78117, and those of model, model_step, logic and flow from single runs on this machine, with eight cores shared by all runs. Those of settle, overload and startup are from single runs on commits bf38957, e7a060b and 42ca222 on a machine loaded by other runs, where the earlier settle deck, which also held the drop from +2 dBm, took 10 min.
-
-The wall times of the analog benches are from the sign-off run on commit 6e78117, those of offset from single runs on commit 4e10c71 beside other work on this machine, and those of model, model_step, logic and flow from single runs on this machine, with eight cores shared by all runs.
+The wall times are those of one run in the .ci/run of 6c8e247, with up to eight runs side by side on eight cores, and those of input_capacitance, ramp_long and model_params, which no row runs, from single runs on earlier commits (6e78117 and the first cut).
 
 ## Running it
 
@@ -217,7 +238,15 @@ Build everything, run the measurement tests and run `signoff run` on each config
 
     make test
 
-Both commands install the two Python packages first, and `make run` draws witlev_flash first when build/layout has no GDS and keeps its run in build/run. Other targets: `make layout` draws witlev_flash into build/layout when the GDS is missing or older than its script, `make layout-png` renders doc/witlev_flash_layout.png, `make mismatch-groups` breaks the zero-signal mismatch down by device group (doc/mismatch.md), `make cpu` times one 100-clock whole-circuit run on one thread, `make ramp-long` runs a 1000-clock ramp at ss_hot (doc/ramp_long.md, a record of the first cut), `make model-params` fits the model at tt and writes build/model/tt.params, `make flow` takes witlev_mode through the OpenROAD flow into build/flow, and `make plots RUN=folder` draws the datasheet's plots from the records of a sign-off run.
+Both commands install the two Python packages first, and `make run` draws witlev_flash first when build/layout has no GDS and keeps its run in build/run. Other targets: `make layout` draws witlev_flash into build/layout when the GDS is missing or older than its script, `make layout-png` renders doc/witlev_flash_layout.png, `make mismatch-groups` and `make mismatch-conversion` break the zero-signal error and the conversion over mismatch down by device group (doc/mismatch.md; JOBS=N sets how many samples run side by side), `make cpu` times one 100-clock whole-circuit run on one thread, `make ramp-long` runs a 1000-clock ramp at ss_hot (doc/ramp_long.md, a record of the first cut), `make model-params` fits the model at tt and writes build/model/tt.params, `make flow` takes witlev_mode through the OpenROAD flow into build/flow, and `make plots RUN=folder` draws the datasheet's plots from the records of a sign-off run.
+
+### Time of a whole run
+
+.ci/run installs its apt and Python packages, then runs `make run` and `make test`. On a clean clone of commit 6c8e247 with an empty HOME it took 62 min of wall time and 414 min of user time (2.8 min of system time) on this machine's eight cores, measured with /usr/bin/time. That is over the 100 min of user time within which a 2-core machine would finish in CI's 120 minutes. This machine is slow for its kind: a stepped run at tt alone takes 417 s of user time here, against 115 s on commit cda9b9e on the machine whose .ci/run of 5223698 took 209 min of user time, and a .ci/run of f4b0d7c on a third machine took 80 min of wall time and 507 min of user time.
+
+Where the time goes, as the sum of the runs' wall times in the .ci/run of 6c8e247 with eight runs side by side: offset.sp 158 min (30 mismatch samples of 3.6 min, five nominal runs of 10 min), settle.sp 46 min, stepped.sp 45 min (five corners and 1.5 V), the model bench 43 min, ramp.sp 35 min, conversion.sp 16 min, overload.sp 12 min, which the smoothing_cap fault reruns at the five corners, zero.sp 7 min, headroom.sp 6 min and every other bench under 6 min. The 21 whole-path transients that the locked rows ask for at the five corners (ramp, stepped at 1.8 V and at 1.5 V, settle, and the model's transistor ramp) take about 7 min of one core each when run alone, about 150 min together, which is the floor of this sign-off on this machine with the present benches.
+
+Against the .ci/run of f4b0d7c, zero.sp averages over 50 ns (84 s to 21 s a run) and conversion.sp over one clock period (163 s to 40 s, while conversion_mismatch adds 30 runs), a mismatch sample of offset.sp runs the stiff pass from below alone (326 s to 124 s, run alone), the smoothing_cap fault reruns the 411 ns overload.sp in place of settle.sp, and every transient bench is solved with KLU (about an eighth faster, with the same figures). Two further savings were tried in scratch runs on commit 6c8e247 at tt and not kept. ngspice's device bypass (option bypass=1) took 7% to 13% off 300 ns of the ramp, but moved OUT by up to 3.3 mV at the decisions. A 160 ps time step took 46% off conversion.sp against its 50 ps, but moved OUT at the threshold 4 power by 0.6 mV and the conversion by 0.010 dB, and at 80 ps and 120 ps the saving was 22% and 39%.
 
 ## Layout of the repository
 

@@ -10,7 +10,7 @@ Witlev reports once per clock where the input power of a 760 to 960 MHz PA drive
 | RFIN | input | carrier from a 50 ohm source, terminated in 50 ohm at the pin (the termination is the board's) |
 | CLK | input | 40 MHz; the comparators decide on the rising edge |
 | VREFH, VREFL | input | ladder ends, 1.38 V and 0.90 V from a low-impedance reference; VREFL is also the DDA's zero |
-| T1 .. T7 | output | comparator outputs, valid from about 1 ns after the rising edge until the next one; T1 is the lowest threshold |
+| T1 .. T7 | output | comparator outputs, valid at most 1.32 ns after the rising edge with 10 mV of overdrive (ss_cold, the slowest corner; 1.31 ns at ss_hot) until the next rising edge; T1 is the lowest threshold |
 
 The mode block witlev_mode takes T1..T7 as therm[0..6] and adds these pins:
 
@@ -45,37 +45,42 @@ From benches/input_capacitance.sp, an AC run of the core at tt (schematic), on c
 
 ## Performance
 
-Figures are from the .ci/run of commit 5223698 on a fresh clone (`signoff run signoff/witlev.toml`, bias, detector and DDA schematic, witlev_flash extracted). Typical is tt, 1.8 V, 27 C; the worst case is taken over tt, ss at 1.6 V and ff at 1.98 V, each at -20 C and 85 C, with the resistor and capacitor corners that the sign-off configuration pairs with them.
+Figures are from the .ci/run of commit 6c8e247 on a fresh clone (`signoff run signoff/witlev.toml`, bias, detector and DDA schematic, witlev_flash extracted). Typical is tt, 1.8 V, 27 C; the worst case is taken over tt, ss at 1.6 V and ff at 1.98 V, each at -20 C and 85 C, with the resistor and capacitor corners that the sign-off configuration pairs with them.
 
 | Parameter | Conditions | Typical | Worst | Limit |
 |---|---|---|---|---|
-| Zero-signal error at OUT | nominal devices | 0.69 mV | 4.18 mV (ff_hot) | 8 mV |
-| Zero-signal error at OUT | 30 mismatch samples, tt | sigma 27.1 mV | 75.1 mV | 15 mV (own row, missed) |
-| Conversion, OUT - VREFL | threshold 4 power | +0.07 dB against 592 mV/mW | -0.28 dB (ss_hot) | 1.0 dB either way (own row) |
-| Threshold-crossing error | 0.16 dB a clock ramp | 0.12 dB | 0.77 dB (ss_hot) | 2.5 dB |
+| Zero-signal error at OUT | nominal devices | 0.70 mV | 4.20 mV (ff_hot) | 8 mV |
+| Zero-signal error at OUT | 30 mismatch samples, tt | sigma 27.0 mV | 71.5 mV | 15 mV (own row, unmet, out of reach) |
+| Conversion, OUT - VREFL | threshold 4 power | +0.06 dB against 592 mV/mW | -0.21 dB (ss_hot) | 1.0 dB either way (own row) |
+| Conversion, OUT - VREFL | threshold 4 power, 30 mismatch samples, ss_hot | sigma 0.27 dB | -0.74 dB | 1.0 dB either way (own row) |
+| Threshold-crossing error | 0.16 dB a clock ramp | 0.12 dB | 0.61 dB (ss_hot) | 2.5 dB |
 | Comparator offset, extracted | nominal devices, five corners | 2.30 mV | 2.73 mV (ff_hot) | |
 | Comparator offset, extracted | 30 mismatch samples, ss_cold | sigma 3.10 mV (middle comparator) | 8.86 mV | 20 mV |
+| Comparator hysteresis, extracted | nominal devices, ss_cold and ss_hot | | 0.22 mV (ss_hot) | 2 mV (own row) |
+| Shift of the trip points with VIN from the DDA | nominal devices, five corners | 0.15 mV | 0.42 mV (ff_cold) | 1.5 mV (own row) |
 | Decision time, extracted | 10 mV overdrive, ss at 1.6 V | | 1.32 ns (ss_cold) | 3 ns |
-| Settling of OUT to 90% | 6 dB steps | 13.2 ns | 17.1 ns (ss_hot) | 25 ns |
-| Ripple at OUT | all frequencies, peak | 0.32 mV | 0.33 mV (ff_hot) | 3 mV (own row) |
-| DDA phase margin | flash load | 66.9 deg | 63.1 deg (ff_cold) | 60 deg |
-| Reference loop phase margin | | 88.2 deg | 77.5 deg (ss_hot) | 60 deg (own row) |
-| Bias start-up | supply ramps of 10 ns to 100 us | 510 ns | 785 ns (ss_cold) | 1000 ns |
-| Reference start-up | same ramps | 603 ns | 799 ns (ss_cold) | 1000 ns (own row) |
-| Supply current | 1.8 V, 40 MHz, -4 dBm input, ladder excluded, mode block not included | 0.62 mA | | 0.9 mA |
+| Settling of OUT to 90% | 6 dB steps | 13.2 ns | 17.4 ns (ss_hot) | 25 ns |
+| Ripple at OUT, clock held low | all frequencies, peak | 0.37 mV | 0.45 mV (ff_hot) | 3 mV (own row) |
+| Kick at OUT, clock running | zero signal, peak to peak over a period | 56 mV | 77 mV (ff_hot) | |
+| OUT at the decision against its mean, clock running | zero signal | 1.05 mV | 2.43 mV (ff_cold) | |
+| DDA phase margin | flash load | 66.9 deg | 63.2 deg (ff_cold) | 60 deg |
+| Reference loop phase margin | | 82.8 deg | 70.7 deg (ss_hot) | 60 deg (own row) |
+| Bias start-up | supply ramps of 10 ns to 100 us, VREFL from the start, with the supply or 1 us late | 584 ns | 609 ns (ss_cold) | 1000 ns |
+| Reference start-up | same ramps; from VREFL's arrival when it comes late | 502 ns | 806 ns (ss_cold) | 1000 ns (own row) |
+| Supply current | 1.8 V, 40 MHz, -4 dBm input, ladder excluded, mode block not included | 0.617 mA | | 0.9 mA |
 | Wrong codes, stepped envelope | every clock after reset, tt | 0 | | 0 |
 | Misses, stepped and ramped envelopes | 100 clocks each, five corners | 0 | 0 | 0 |
-| OUT one clock after +2 dBm to -16 dBm | | 11.4 mV | 13.8 mV (ff_cold) | 20 mV (own row) |
-| Model against transistors, threshold crossings | ramp, five corners | 0.16 dB | 0.32 dB (ff_cold, ff_hot) | 0.5 dB |
+| OUT one clock after +2 dBm to -16 dBm | | 11.7 mV | 13.5 mV (ff_cold) | 20 mV (own row) |
+| Model against transistors, threshold crossings | ramp, five corners, model fitted from block simulations | 0.00 dB | 0.16 dB (ss_cold, ff_cold) | 0.5 dB |
 | Wrong codes at 1.5 V | stepped envelope, tt | 1 | | 0 (stretch, missed) |
 
-Comparator hysteresis, the trip point from below minus the trip point from above with nominal devices, is 0.02 mV at ss_cold and 0.22 mV at ss_hot (worst comparator, extracted array, own row at 2 mV). It was added after the run above and comes from offset.sp on commit 4e10c71. The search resolves 0.22 mV, so both figures are within one step of zero.
+The ripple is taken with the clock held low, so that the flash loads OUT as it does between decisions. With the clock running, the comparators' kick moves OUT by tens of millivolts each period, and OUT is back near its mean by the next decision (the two kick rows, zero.sp). The trip points already include the kick as the DDA drives them (the shift row, offset.sp).
 
-Above the range the output is not limited and clips where the output device runs out of headroom, at 1.63 V at tt and about 1.42 V on a 1.6 V supply (Figure 1). It comes back within a clock after a step down from +2 dBm in the stepped runs at every corner, and lies within 13.8 mV (ff_cold) of its level one clock after a drop from +2 dBm to -16 dBm. Outside the locked corners, at 1.6 V and 85 C with fast devices or with slow devices and high resistors, that drop read 42 mV and 75 mV (scratch runs listed in signoff/pending).
+Above the range the output is not limited and clips where the output device runs out of headroom, at 1.63 V at tt, 1.75 to 1.79 V at ff and 1.41 to 1.43 V on a 1.6 V supply (Figure 1). One clock after a drop from +2 dBm to -16 dBm it lies within 13.5 mV (ff_cold) of its level. After a drop from +2 dBm to the code-6 level (-1.82 dBm), the first clock reads code 6 at tt and at the slow corners, but at ff_hot, where OUT clips highest, OUT lies 31 mV above its next value and 14 mV above tap 7 on that clock, and the code reads 7; from the next clock on it reads 6. Outside the locked corners, at 1.6 V and 85 C with fast devices or with slow devices and high resistors, the drop to -16 dBm read 42 mV and 75 mV (scratch runs listed in signoff/pending).
 
 ![Conversion](conversion.png)
 
-Figure 1. OUT at each decision against input power on the 100-clock ramp at the five corners, with the taps at tt in grey (ramp.sp in the .ci/run of 5223698, extracted flash; drawn by scripts/datasheet_plots.py, `make plots`).
+Figure 1. OUT at each decision against input power on the 100-clock ramp at the five corners, with the taps at tt in grey (ramp.sp in the .ci/run of 6c8e247, extracted flash; drawn by scripts/datasheet_plots.py, `make plots`).
 
 ![Threshold error](threshold_error.png)
 
@@ -105,7 +110,7 @@ The power is the flow's estimate, not a simulation, and the supply current row a
 
 | Block | Area | Source |
 |---|---|---|
-| witlev_flash | 20,371 um2 | `signoff run signoff/witlev_flash.toml` in the .ci/run of 5223698 |
+| witlev_flash | 20,371 um2 | `signoff run signoff/witlev_flash.toml` in the .ci/run of 6c8e247 |
 | witlev_mode | 3,274 um2 die, 2,734 um2 core | the flow bench in the same run |
 | witlev_bias, witlev_det, witlev_dda | not drawn | |
 

@@ -128,7 +128,7 @@ The loop amplifier is still the largest group. Pairs at 16/4 would about halve i
 
 | Corner | Nominal (dB) | 30 samples (dB) | Sigma (dB) | Run |
 |---|---|---|---|---|
-| ss_hot | -0.21 | -0.74 to +0.29 | 0.27 | `signoff sim` of conversion on commit 223eeb5 (row conversion_mismatch) |
+| ss_hot | -0.21 | -0.74 to +0.29 | 0.27 | `signoff sim` of conversion on commit 223eeb5, and the row conversion_mismatch in the .ci/run of 6c8e247 with the same figures |
 | ss_cold | +0.16 | -0.25 to +0.68 | 0.21 | `signoff sim signoff/witlev.toml conversion --corner ss_cold` on commit 223eeb5, recorded once |
 
 Both stay within ±1.0 dB, against -1.10 dB at ss_hot and +0.89 dB at ss_cold before.
