@@ -129,11 +129,11 @@ The start-up bench feeds VREFL through 10 ohm and runs each supply ramp (10 ns, 
 
 offset.sp bisects the seven trip points of the extracted array with a stiff VIN, approaching each from below, and with nominal devices also from above and from below with VIN driven by the DDA (the kick). The kick and the pass from above are systematic, so a mismatch sample runs the stiff pass from below alone. Over the 30 samples at ss_cold the worst offset is 8.86 mV and the middle comparator's sigma 3.10 mV, 0.10 mV over the stretch row.
 
+Two rows of the specification are stated on the schematic but run here on the extracted array, which is the stricter case. The first cut's sign-off run on commit 2ae11aa, with the schematic flash, read a worst comparator offset of 12.5 mV at ss_cold (sigma 3.5 mV over 210 comparators) and settling of 20.6 ns at ss_cold.
+
 ### Zero over mismatch
 
 The zero-signal error over the 30 samples at tt reads a sigma of 27.0 mV and a worst of 71.5 mV, far from the project's 15 mV. The DDA's mirror loads carry most of it (doc/mismatch.md), and three attempts at larger devices (doc/attempts/zero_mismatch_1.md to _3.md) show the row out of reach in this first stage within the supply and headroom limits.
-
-Earlier figures on the schematic flash: two rows of the specification are stated on the schematic but run here on the extracted array, which is the stricter case. The first cut's sign-off run on commit 2ae11aa, with the schematic flash, read a worst comparator offset of 12.5 mV at ss_cold (sigma 3.5 mV over 210 comparators) and settling of 20.6 ns at ss_cold.
 
 ### Crossed corners
 
@@ -242,7 +242,7 @@ Both commands install the two Python packages first, and `make run` draws witlev
 
 ### Time of a whole run
 
-.ci/run installs its apt and Python packages, then runs `make run` and `make test`. On a clean clone of commit 6c8e247 with an empty HOME it took 62 min of wall time and 414 min of user time (2.8 min of system time) on this machine's eight cores, measured with /usr/bin/time. That is over the 100 min of user time within which a 2-core machine would finish in CI's 120 minutes. This machine is slow for its kind: a stepped run at tt alone takes 417 s of user time here, against 115 s on commit cda9b9e on the machine whose .ci/run of 5223698 took 209 min of user time, and a .ci/run of f4b0d7c on a third machine took 80 min of wall time and 507 min of user time.
+.ci/run installs its apt and Python packages, then runs `make run` and `make test`. On a clean clone of commit 6c8e247 with an empty HOME it took 62 min of wall time and 414 min of user time (2.8 min of system time) on this machine's eight cores, measured with /usr/bin/time. The .ci/run of 5e934fb, which changes only the documents, the out_of_reach records and signoff/pending, took 46 min of wall time and 311 min of user time on the same machine later in the day, with the same 1053 figures printed by the nominal runs of the deck benches. Both are over the 100 min of user time within which a 2-core machine would finish in CI's 120 minutes. This machine is slow for its kind: a stepped run at tt alone takes 417 s of user time here, against 115 s on commit cda9b9e on the machine whose .ci/run of 5223698 took 209 min of user time, and a .ci/run of f4b0d7c on a third machine took 80 min of wall time and 507 min of user time.
 
 Where the time goes, as the sum of the runs' wall times in the .ci/run of 6c8e247 with eight runs side by side: offset.sp 158 min (30 mismatch samples of 3.6 min, five nominal runs of 10 min), settle.sp 46 min, stepped.sp 45 min (five corners and 1.5 V), the model bench 43 min, ramp.sp 35 min, conversion.sp 16 min, overload.sp 12 min, which the smoothing_cap fault reruns at the five corners, zero.sp 7 min, headroom.sp 6 min and every other bench under 6 min. The 21 whole-path transients that the locked rows ask for at the five corners (ramp, stepped at 1.8 V and at 1.5 V, settle, and the model's transistor ramp) take about 7 min of one core each when run alone, about 150 min together, which is the floor of this sign-off on this machine with the present benches.
 
