@@ -3,6 +3,7 @@ Witlev conversion from input power to OUT
 
 .include circuits/witlev_core.spice
 .include benches/core_bench.inc
+.include benches/trim_zero.inc
 .param amp=0
 
 * 850 MHz from 50 ohm into the 50 ohm termination, amp is the peak at RFIN

@@ -10,7 +10,8 @@ rrefl vrefl_s vrefl 10
 vclk clk_s 0 pulse(0 {vdd} 10n 150p 150p 12.35n 25n)
 rclk clk_s clk 50
 
-xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 witlev_core
+xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 t0
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half witlev_core
 
 * comparator outputs see the mode block's input pins
 ct1 t1 0 5f
@@ -20,3 +21,4 @@ ct4 t4 0 5f
 ct5 t5 0 5f
 ct6 t6 0 5f
 ct7 t7 0 5f
+ct0 t0 0 5f

@@ -25,7 +25,7 @@ vin vin_source 0 pwl(0 {vinlevel-overdrive} 15.5n {vinlevel-overdrive} 16.5n {vi
 + 90.5n {vinlevel+overdrive} 91.5n {vinlevel-overdrive})
 rin vin_source vin 10
 
-xflash vdd 0 vin vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 witlev_flash
+xflash vdd 0 vin vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 t0 witlev_flash
 
 * mode block inputs
 ct1 t1 0 5f
@@ -35,6 +35,7 @@ ct4 t4 0 5f
 ct5 t5 0 5f
 ct6 t6 0 5f
 ct7 t7 0 5f
+ct0 t0 0 5f
 
 .save v(vdd) v(clk) v(vin) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4)
 + v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)

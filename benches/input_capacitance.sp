@@ -2,6 +2,7 @@ Witlev input capacitance at RFIN
 * whole core at zero signal with the clock held low; RFIN driven by an ideal AC source
 
 .include circuits/witlev_core.spice
+.include benches/trim_zero.inc
 
 vsupply vdd 0 {vdd}
 vrefh_src vrefh_s 0 1.38
@@ -10,7 +11,8 @@ vrefl_src vrefl_s 0 0.90
 rrefl vrefl_s vrefl 10
 rclk clk 0 50
 
-xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 witlev_core
+xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 t0
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half witlev_core
 
 vin rfin 0 dc 0 ac 1
 

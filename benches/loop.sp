@@ -7,6 +7,7 @@ Witlev difference amplifier loops
 * held at their operating points.
 
 .include circuits/witlev_core.spice
+.include benches/trim_zero.inc
 
 vsupply vdd 0 {vdd}
 vrefh_src vrefh_s 0 1.38
@@ -20,7 +21,8 @@ rterm rfin 0 50
 * clock low: the comparators sit in reset, which is how OUT sees them between decisions
 vclk clk 0 0
 
-xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 witlev_core
+xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 t0
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half witlev_core
 
 * main loop probes
 ifb 0 xcore.xdda.fb dc 0 ac 0

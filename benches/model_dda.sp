@@ -3,8 +3,9 @@ Witlev difference amplifier transfer for the model
 * through copies of the detector's output network, two clocks a level
 
 xbias vdd 0 ib_det ib_dda witlev_bias
-xdda vdd 0 inp inn vrefl out ib_dda witlev_dda
-xflash vdd 0 out vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 witlev_flash
+xdda vdd 0 inp inn vrefl out ib_dda trim6 trim5 trim4 trim3 trim2 trim1 trim0 half witlev_dda
+.include benches/trim_zero.inc
+xflash vdd 0 out vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 t0 witlev_flash
 
 * the detector's gate bias copy loads IB_DET
 xdetbias ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMB
@@ -58,6 +59,7 @@ ct4 t4 0 5f
 ct5 t5 0 5f
 ct6 t6 0 5f
 ct7 t7 0 5f
+ct0 t0 0 5f
 
 .control
 set num_threads=1

@@ -4,7 +4,8 @@ Witlev detector conversion for the model
 
 xbias vdd 0 ib_det ib_dda witlev_bias
 xdet vdd 0 rfin ib_det det rep witlev_det
-xdda vdd 0 rep det vrefl out ib_dda witlev_dda
+xdda vdd 0 rep det vrefl out ib_dda trim6 trim5 trim4 trim3 trim2 trim1 trim0 half witlev_dda
+.include benches/trim_zero.inc
 
 * supply and the DDA's reference as in the core
 vsupply vdd 0 {vdd}

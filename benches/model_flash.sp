@@ -23,7 +23,7 @@ rmark mark 0 1k
 vin vin_s 0 pwl(0 0.9 1n 0.9)
 rin vin_s vin 10
 
-xflash vdd 0 vin vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 witlev_flash
+xflash vdd 0 vin vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 t0 witlev_flash
 
 * mode block inputs
 ct1 t1 0 5f
@@ -33,6 +33,7 @@ ct4 t4 0 5f
 ct5 t5 0 5f
 ct6 t6 0 5f
 ct7 t7 0 5f
+ct0 t0 0 5f
 
 .control
 set num_threads=1

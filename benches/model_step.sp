@@ -3,6 +3,7 @@ Witlev 6 dB step for the model's time constants
 * one step from -10 dBm to -4 dBm at 111.2 ns
 
 .include circuits/witlev_core.spice
+.include benches/trim_zero.inc
 
 vsupply vdd 0 {vdd}
 vrefh_src vrefh_s 0 1.38
@@ -11,7 +12,8 @@ vrefl_src vrefl_s 0 0.90
 rrefl vrefl_s vrefl 10
 rclk clk 0 50
 
-xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 witlev_core
+xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 t0
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half witlev_core
 
 * envelope: peak volts at a matched load, 10*env^2 mW
 venv env 0 pwl(0 0.1 111.1n 0.1 111.3n 0.19953 211.2n 0.19953)

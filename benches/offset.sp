@@ -30,10 +30,11 @@ xbias vdd 0 ib_det ib_dda witlev_bias
 xdet_load ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 vinp dda_inp 0 {vdd-0.28}
 vinn dda_inn 0 pwl(0 {vdd-0.28} 1n {vdd-0.28})
-xdda vdd 0 dda_inp dda_inn vrefl dda_out ib_dda witlev_dda
+xdda vdd 0 dda_inp dda_inn vrefl dda_out ib_dda trim6 trim5 trim4 trim3 trim2 trim1 trim0 half witlev_dda
+.include benches/trim_zero.inc
 rdda dda_out vin 1e9
 
-xflash vdd 0 vin vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 witlev_flash
+xflash vdd 0 vin vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 t0 witlev_flash
 
 * mode block inputs
 ct1 t1 0 5f
@@ -43,6 +44,7 @@ ct4 t4 0 5f
 ct5 t5 0 5f
 ct6 t6 0 5f
 ct7 t7 0 5f
+ct0 t0 0 5f
 
 * 1 in a mismatch sample, 0 with nominal devices
 .csparam mismatch_sample = {MC_MM_SWITCH}

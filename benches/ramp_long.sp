@@ -4,6 +4,7 @@ Witlev whole circuit, 1000-clock ramp
 .include circuits/witlev_core.spice
 .include benches/core_bench.inc
 .include benches/mode_block.inc
+.include benches/trim_zero.inc
 
 * envelope: -14 dBm at judged clock 0 (edge 2, 160.075 ns) to +2 dBm at clock 999, linear in dB
 benv env 0 v = sqrt(exp(ln(10)*(-14 + 16*min(max((time - 160.075e-9)/(999*25e-9), 0), 1))/10)/10)

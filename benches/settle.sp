@@ -3,6 +3,7 @@ Witlev settling of 6 dB input steps
 * and its kicks stay out of the figure; out settles after steps of -16/-10/-4 dBm and -7.5/-1.5 dBm
 
 .include circuits/witlev_core.spice
+.include benches/trim_zero.inc
 
 vsupply vdd 0 {vdd}
 vrefh_src vrefh_s 0 1.38
@@ -11,7 +12,8 @@ vrefl_src vrefl_s 0 0.90
 rrefl vrefl_s vrefl 10
 rclk clk 0 50
 
-xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 witlev_core
+xcore vdd 0 rfin clk vrefh vrefl t1 t2 t3 t4 t5 t6 t7 t0
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half witlev_core
 
 * envelope: peak volts at a matched load, 10*env^2 mW, held 100 ns a level
 * The last hold, at +2 dBm, stays for the ripple, which at ff_cold is largest

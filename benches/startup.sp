@@ -20,7 +20,8 @@ xbias VDD 0 IB_DET IB_DDA witlev_bias
 * the detector and the difference amplifier load the two outputs
 rterm rfin 0 50
 xdet VDD 0 rfin IB_DET det rep witlev_det
-xdda VDD 0 rep det vrefl out IB_DDA witlev_dda
+xdda VDD 0 rep det vrefl out IB_DDA trim6 trim5 trim4 trim3 trim2 trim1 trim0 half witlev_dda
+.include benches/trim_zero.inc
 
 .control
 set num_threads=1

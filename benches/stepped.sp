@@ -5,6 +5,7 @@ Witlev whole circuit, stepped envelope
 .include circuits/witlev_core.spice
 .include benches/core_bench.inc
 .include benches/mode_block.inc
+.include benches/trim_zero.inc
 
 * envelope: peak volts at a matched load, 10*env^2 mW; each step starts 1 ns after a rising clock edge
 venv env 0 pwl(

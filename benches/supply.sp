@@ -3,6 +3,7 @@ Witlev supply current
 
 .include circuits/witlev_core.spice
 .include benches/core_bench.inc
+.include benches/trim_zero.inc
 
 bsource src 0 v = 2*0.19953*sin(2*3.141592653589793*850e6*time)
 rsource src rfin 50

@@ -3,6 +3,7 @@ Witlev zero-signal output error
 
 .include circuits/witlev_core.spice
 .include benches/core_bench.inc
+.include benches/trim_zero.inc
 
 * RF port terminated, source idle
 rsource rfin 0 50

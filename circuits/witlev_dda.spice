@@ -1,6 +1,6 @@
 * witlev_dda: two-stage differential difference amplifier, OUT = REF + G (INP - INN)
 
-.subckt witlev_dda VDD VSS INP INN REF OUT IB
+.subckt witlev_dda VDD VSS INP INN REF OUT IB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF
 
 * bias mirror
 XMN0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 uA PTAT/R in; fingers of 8/4 are the mirror's unit

@@ -1,8 +1,9 @@
-* witlev_flash: ladder, seven comparators with matched input networks, clock buffer
+* witlev_flash: ladder, seven comparators on the taps and comparator 0 on VREFL, with
+* matched input networks, clock buffer
 .include witlev_ladder.spice
 .include witlev_comparator.spice
 
-.subckt witlev_flash VDD VSS VIN VREFH VREFL CLK T1 T2 T3 T4 T5 T6 T7
+.subckt witlev_flash VDD VSS VIN VREFH VREFL CLK T1 T2 T3 T4 T5 T6 T7 T0
 
 XL VSS VREFL VREFH tap1 tap2 tap3 tap4 tap5 tap6 tap7 witlev_ladder
 
@@ -27,6 +28,11 @@ XB3 clki clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd
 XB4 clki clkb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input networks, equal on the VIN and tap sides
+* comparator 0 compares VIN with VREFL itself, for the zero calibration
+XRV0 VIN in0 VSS sky130_fd_pr__res_high_po W=1 L=15
+XCV0 in0 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XRT0 VREFL ref0 VSS sky130_fd_pr__res_high_po W=1 L=15
+XCT0 ref0 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XRV1 VIN in1 VSS sky130_fd_pr__res_high_po W=1 L=15 $ 5k with 34 fF and the preamplifier gate: 0.4 ns, so the tap side is not dragged by the preamplifier's source
 XCV1 in1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XRT1 tap1 ref1 VSS sky130_fd_pr__res_high_po W=1 L=15
@@ -57,6 +63,7 @@ XRT7 tap7 ref7 VSS sky130_fd_pr__res_high_po W=1 L=15
 XCT7 ref7 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 * comparators
+X0 VDD VSS in0 ref0 clki nb T0 witlev_comparator
 X1 VDD VSS in1 ref1 clki nb T1 witlev_comparator
 X2 VDD VSS in2 ref2 clki nb T2 witlev_comparator
 X3 VDD VSS in3 ref3 clki nb T3 witlev_comparator
