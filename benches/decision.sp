@@ -18,7 +18,7 @@ vclk clk_source 0 pwl(0 0 0.15n {vdd} 0.20n {vdd} 0.25n {vdd}
 + 1.50n {vdd} 12.5n {vdd} 12.65n 0 25n 0) r=0 td=12.4n
 rclk clk_source clk 50
 
-* VIN below, above, below, above, below its tap on clocks 1 to 5
+* VIN below, above, below, above, below its reference on clocks 1 to 5
 * It moves 3 ns after each rising edge, once the comparators have decided.
 vin vin_source 0 pwl(0 {vinlevel-overdrive} 15.5n {vinlevel-overdrive} 16.5n {vinlevel+overdrive}
 + 40.5n {vinlevel+overdrive} 41.5n {vinlevel-overdrive} 65.5n {vinlevel-overdrive} 66.5n {vinlevel+overdrive}
@@ -37,17 +37,18 @@ ct6 t6 0 5f
 ct7 t7 0 5f
 ct0 t0 0 5f
 
-.save v(vdd) v(clk) v(vin) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4)
-+ v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+.save v(vdd) v(clk) v(vin) v(vrefl) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4)
++ v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t0)
 
 .control
 set num_threads=1
 option klu
 option reltol=1e-4
 
-* tap voltages with the clock low
+* VREFL for comparator 0 and the taps, with the clock low
 op
-set taps = ( )
+let tap = v(vrefl)
+set taps = ( "$&tap" )
 foreach i 1 2 3 4 5 6 7
   let tap = v(xflash.tap$i)
   set taps = ( $taps "$&tap" )
@@ -57,7 +58,7 @@ end
 set worst_rise = 0
 set worst_fall = 0
 set missing = 0
-set i = 0
+set i = -1
 
 foreach tap $taps
   let next = $i + 1

@@ -22,7 +22,7 @@ XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 p
 XCB nb VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF holds the tails' gates against the clock's coupling
 
 * clock buffer
-XB1 clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/4 then 8/16: 0.15 ns edges into seven latches at ss -20 C
+XB1 clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/4 then 8/16: 0.23 ns rising and 0.15 ns falling edges (10 to 90%) into eight latches at ss -20 C
 XB2 clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB3 clki clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XB4 clki clkb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -398,8 +398,8 @@ proc ladder {} {
         lappend reach($node) $x
     }
 
-    # taps up to the comparators' reference networks
-    for {set k 1} {$k <= 7} {incr k} {
+    # taps up to the comparators' reference networks, VREFL to comparator 0
+    for {set k 0} {$k <= 7} {incr k} {
         set x [expr {22.0 * $k + 9.5}]
         set y [expr {-35.5 - 0.6 * $k}]
         via2 $x $y
@@ -424,16 +424,16 @@ bias
 
 # whole block
 load witlev_flash
-place bias 0 0
-for {set k 1} {$k <= 7} {incr k} { place slice [expr {22.0 * $k}] 0 }
+place bias -22.0 0
+for {set k 0} {$k <= 7} {incr k} { place slice [expr {22.0 * $k}] 0 }
 ladder
-label_at VSS m2 -16 $track(c1,VSS)
-label_at VDD m2 -16 $track(c9,VDD)
-label_at CLK m3 -6.8 [expr {$track(c9,CLK) - 0.5}]
+label_at VSS m2 -38 $track(c1,VSS)
+label_at VDD m2 -38 $track(c9,VDD)
+label_at CLK m3 -28.8 [expr {$track(c9,CLK) - 0.5}]
 label_at VIN m2 12 -22.0
 label_at VREFL m2 [expr {$ladder_x - 7.5 * $strip_pitch}] -35.5
 label_at VREFH m2 [expr {$ladder_x + 0.5 * $strip_pitch}] [expr {-35.5 - 0.6 * 8}]
-for {set k 1} {$k <= 7} {incr k} {
+for {set k 0} {$k <= 7} {incr k} {
     label_at T$k m3 [expr {22.0 * $k - 4.8}] [expr {$comparator_top - 0.2}]
 }
 gds write $out/witlev_flash.gds
