@@ -1,8 +1,9 @@
-"""Usage: python3 -m measure {stepped,ramp,settle,codes} [RAW] [--carrier-hz F]
+"""Usage: python3 -m measure {stepped,ramp,settle,codes} [RAW] [--carrier-hz F] [--from-ns T]
        python3 -m measure {model [--fit-only],model_step}
 Reads $SIGNOFF_DIR/BENCH.raw unless RAW is given and prints "name = number" lines;
 codes prints a table of every judged clock of a stepped or ramp record. The model
-commands run their own simulations under signoff."""
+commands run their own simulations under signoff. --from-ns judges a ramp only
+from the clocks whose decision falls at or after T ns."""
 
 import argparse
 import os
@@ -26,6 +27,7 @@ def parse(argv):
     parser.add_argument("bench", choices=sorted(BENCHES) + ["codes"])
     parser.add_argument("raw", nargs="?")
     parser.add_argument("--carrier-hz", type=float, default=None)
+    parser.add_argument("--from-ns", type=float, default=None)
     return parser.parse_args(argv)
 
 
@@ -51,7 +53,8 @@ def run(argv):
     if arguments.bench == "codes":
         print("\n".join(codes.table(record)))
         return []
-    figures, failures = BENCHES[arguments.bench](record, {"carrier_hz": arguments.carrier_hz})
+    figures, failures = BENCHES[arguments.bench](record, {"carrier_hz": arguments.carrier_hz,
+                                                        "from_ns": arguments.from_ns})
     for name, value in figures.items():
         print(f"{name} = {format_value(value)}")
     return failures

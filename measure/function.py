@@ -68,6 +68,7 @@ def tap_limits(out, taps):
 @dataclass
 class Clocks:
     number: np.ndarray
+    sample_time: np.ndarray
     env: np.ndarray
     env_previous: np.ndarray
     power: np.ndarray
@@ -83,6 +84,10 @@ class Clocks:
 
     def __len__(self):
         return self.number.size
+
+    def subset(self, keep):
+        """The clocks where keep is true, in order."""
+        return Clocks(**{name: value[keep] for name, value in vars(self).items()})
 
 
 def _bus(record, time, instants, supply_at, stem, width):
@@ -111,6 +116,7 @@ def read_clocks(record):
                              for i in range(1, COMPARATORS + 1)])
     return Clocks(
         number=times.number,
+        sample_time=times.sample,
         env=env,
         env_previous=env_previous,
         power=power_mw(env),

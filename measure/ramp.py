@@ -24,6 +24,11 @@ def crossing(clocks, comparator):
 
 def measure(record, options=None):
     clocks = read_clocks(record)
+
+    # a record that calibrates before its ramp is judged from the ramp on
+    start_ns = (options or {}).get("from_ns")
+    if start_ns is not None:
+        clocks = clocks.subset(clocks.sample_time >= start_ns * 1e-9)
     if len(clocks) < 2:
         raise MeasureError("fewer than two judged clocks")
     figures = code_figures(clocks)

@@ -6,7 +6,7 @@ from measure.__main__ import main
 from measure.function import THRESHOLDS_DBM, THRESHOLDS_MW
 from measure.rawfile import read_raw
 from test_rawfile import write_raw
-from test_stepped import clocked_columns
+from test_stepped import FIRST_EDGE, PERIOD, clocked_columns
 
 CLOCKS = 103
 STEP_DB = 0.16
@@ -128,3 +128,34 @@ def test_comparator_set_on_first_clock_fails(tmp_path, capsys):
     assert "threshold_error_db" not in figures
     assert "T1 is already high on the first judged clock" in error
     assert "code_errors" in figures
+
+
+def test_judging_from_a_time_leaves_a_calibration_out(tmp_path):
+    # T1 set on clocks 4 to 6, as a trial bit of a calibration would set it
+    crossings = on_midpoints(THRESHOLDS_DBM + [0.5, 0, 0, 0, 0, 0, 0])
+    power = 10 ** (POWER_DBM / 10)
+    out = 0.9 + 0.592 * power
+    taps = 0.9 + 0.592 * 10 ** (np.asarray(crossings) / 10)
+    therm = out[:, None] > taps
+    therm[3:6, 0] = True
+    codes = therm.sum(axis=1)
+    modes = np.where(codes >= 6, 2, np.where(codes >= 3, 1, 0))
+    modes[:3] = 2
+    columns = clocked_columns(np.sqrt(power / 10), out, codes, modes, therm=therm, taps=taps,
+                              hold=2, continuous=True)
+    path = write_raw(tmp_path / "calibrated.raw", columns)
+    whole = ramp.measure(read_raw(path))
+    assert whole[0]["cross1_dbm"] < crossings[0] - 3
+
+    # clock k rises at FIRST_EDGE + (k - 1) PERIOD; judging from clock 8 on
+    start_ns = 1e9 * (FIRST_EDGE + 7 * PERIOD) - 1
+    figures, failures = ramp.measure(read_raw(path), {"from_ns": start_ns})
+    assert failures == []
+    assert figures["cross1_dbm"] == pytest.approx(crossings[0], abs=0.05)
+    assert figures["misses_judged"] == CLOCKS - 7
+
+
+def test_judging_from_after_the_record_fails(tmp_path):
+    path = write_raw(tmp_path / "ramp.raw", ramp_columns(on_midpoints(THRESHOLDS_DBM)))
+    with pytest.raises(Exception, match="fewer than two judged clocks"):
+        ramp.measure(read_raw(path), {"from_ns": 1e6})
