@@ -1,6 +1,7 @@
 # Witlev build, tests and sign-off
 
 SIGNOFF ?= signoff
+RUN ?= build/signoff/witlev
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -8,7 +9,7 @@ LAYOUT_GDS = build/layout/witlev_flash.gds
 RUN_OUT = build/run
 STEPPED_TT = $(RUN_OUT)/spec/stepped/tt_vdd_1.8
 
-.PHONY: all deps layout layout-png flow run test pytest signoff cpu ramp-long mismatch-groups mismatch-conversion model-params plots clean
+.PHONY: all deps layout layout-png flow run test pytest signoff cpu ramp-long mismatch-groups mismatch-conversion model-params calibrated-ramp calibration-drift plots clean
 
 all: build/witlev_mode.vvp
 
@@ -81,8 +82,16 @@ model-params: layout
 	$(SIGNOFF) sim signoff/witlev.toml model_params --corner tt --out build/model/run
 	cp build/model/run/spec/model_params/tt/model.params build/model/tt.params
 
+# the mismatch sample with the largest untrimmed zero error in a sign-off run
+# ($(RUN)): the ramp without and with the calibration, and the calibrated code
+# held at -20, 27 and 85 C; recorded in doc/calibration.md
+calibrated-ramp: all $(LAYOUT_GDS)
+	$(PYTHON) scripts/calibration_runs.py ramp --run $(RUN)
+
+calibration-drift: all $(LAYOUT_GDS)
+	$(PYTHON) scripts/calibration_runs.py drift --run $(RUN)
+
 # datasheet plots in doc/ from the records of a whole sign-off run
-RUN ?= build/signoff/witlev
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/datasheet_plots.py $(RUN) --out doc
