@@ -10,7 +10,7 @@ STEPPED_TT = $(RUN_OUT)/spec/stepped/tt_vdd_1.8
 
 .PHONY: all deps layout layout-png flow run test pytest signoff cpu ramp-long mismatch-groups mismatch-conversion model-params plots clean
 
-all: build/witlev_mode.vvp
+all: build/witlev_mode.vvp build/witlev_logic.vvp
 
 # Python packages that the measurement code and its tests import
 deps:
@@ -32,13 +32,18 @@ $(LAYOUT_GDS): layout/witlev_flash.tcl
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/witlev_flash_png.py build/layout/witlev_flash.gds doc/witlev_flash_layout.png
 
-# witlev_mode through the stock OpenROAD flow, into build/flow
+# witlev_logic (mode block and calibration) through the stock OpenROAD flow, into build/flow
 flow:
-	tclsh flow/witlev_mode.tcl build/flow
+	tclsh flow/witlev_logic.tcl build/flow
 
 build/witlev_mode.vvp: rtl/witlev_mode.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# witlev_logic for d_cosim under Icarus
+build/witlev_logic.vvp: rtl/witlev_logic.sv rtl/witlev_mode.sv rtl/witlev_cal.sv
+	mkdir -p build
+	iverilog -g2012 -s witlev_logic -o $@ $^
 
 # whole circuit at typical, with the code and mode of every clock; the
 # benches simulate the extracted flash, so the layout is drawn first, and

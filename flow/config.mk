@@ -1,11 +1,13 @@
-# witlev_mode on sky130hd, read by the stock flow through DESIGN_CONFIG
-export DESIGN_NAME = witlev_mode
-export DESIGN_NICKNAME = witlev_mode
+# witlev_logic on sky130hd, read by the stock flow through DESIGN_CONFIG
+export DESIGN_NAME = witlev_logic
+export DESIGN_NICKNAME = witlev_logic
 export PLATFORM = sky130hd
 
 export FLOW_DIRECTORY := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
-export VERILOG_FILES = $(FLOW_DIRECTORY)../rtl/witlev_mode.sv
-export SDC_FILE = $(FLOW_DIRECTORY)witlev_mode.sdc
+export VERILOG_FILES = $(FLOW_DIRECTORY)../rtl/witlev_logic.sv \
+                      $(FLOW_DIRECTORY)../rtl/witlev_mode.sv \
+                      $(FLOW_DIRECTORY)../rtl/witlev_cal.sv
+export SDC_FILE = $(FLOW_DIRECTORY)witlev_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # slow and fast corners, both repaired

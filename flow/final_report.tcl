@@ -2,7 +2,7 @@
 # session has both corners, the SDC with its derate and the extracted
 # parasitics loaded.
 
-set figures [open $::env(REPORTS_DIR)/witlev_mode_figures.rpt w]
+set figures [open $::env(REPORTS_DIR)/witlev_logic_figures.rpt w]
 
 # worst slack at each corner
 foreach corner $::env(CORNERS) {

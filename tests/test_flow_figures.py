@@ -9,7 +9,7 @@ CASES = ROOT / "tests" / "cases" / "flow"
 
 
 def figures(reports):
-    result = subprocess.run(["tclsh", "flow/witlev_mode.tcl", "-reports", str(reports)],
+    result = subprocess.run(["tclsh", "flow/witlev_logic.tcl", "-reports", str(reports)],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode:
         return None
@@ -40,7 +40,7 @@ def test_worst_at_fast_setup_and_slow_hold():
 @pytest.mark.parametrize("name", ["hold_slack_fast_ns", "antenna_nets", "unrouted_nets"])
 def test_missing_figure_fails(tmp_path, name):
     folder = copy_of("slow_setup", tmp_path)
-    report = folder / "witlev_mode_figures.rpt"
+    report = folder / "witlev_logic_figures.rpt"
     report.write_text("".join(line for line in report.read_text().splitlines(True) if not line.startswith(name)))
     assert figures(folder) is None
 
@@ -55,14 +55,14 @@ def test_missing_drc_report_fails(tmp_path):
                                   "antenna_nets = ", "setup_slack_slow_ns = 1e+30"])
 def test_garbled_figure_fails(tmp_path, line):
     folder = copy_of("fast_setup", tmp_path)
-    report = folder / "witlev_mode_figures.rpt"
+    report = folder / "witlev_logic_figures.rpt"
     report.write_text(report.read_text() + line + "\n")
     assert figures(folder) is None
 
 
 def test_untimed_slack_fails(tmp_path):
     folder = copy_of("fast_setup", tmp_path)
-    report = folder / "witlev_mode_figures.rpt"
+    report = folder / "witlev_logic_figures.rpt"
     report.write_text(report.read_text().replace("2.2500", "1000000000000000019884624838656.0000"))
     assert figures(folder) is None
 

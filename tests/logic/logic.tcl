@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Logic testbench and reset test of witlev_mode around the path model, in Icarus
+# Logic testbenches of witlev_mode and witlev_cal and the reset test of their top, in Icarus
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set params build/model/tt.params
@@ -35,7 +35,8 @@ if {[info exists env(SIGNOFF_DIR)]} {
 }
 file mkdir $work
 
-set sources [list rtl/witlev_mode.sv $model tests/logic/witlev_mode_reference.sv]
+set sources [list rtl/witlev_logic.sv rtl/witlev_mode.sv rtl/witlev_cal.sv $model \
+    tests/logic/witlev_mode_reference.sv tests/logic/witlev_cal_reference.sv]
 
 # Each bench runs to its own log. A $fatal in vvp returns non-zero, and a
 # figure missing from the log is an error too.
@@ -63,9 +64,14 @@ proc run_bench {top names} {
 }
 
 set bench [run_bench witlev_mode_tb {failures checks}]
-set reset [run_bench witlev_mode_reset_tb {failures checks unknown_outputs}]
+set calibration [run_bench witlev_cal_tb {failures checks}]
+set reset [run_bench witlev_logic_reset_tb {failures checks unknown_outputs}]
 
-puts "failures = [expr {[dict get $bench failures] + [dict get $reset failures]}]"
+puts "failures = [expr {[dict get $bench failures] + [dict get $calibration failures] + [dict get $reset failures]}]"
+puts "mode_failures = [dict get $bench failures]"
+puts "cal_failures = [dict get $calibration failures]"
+puts "reset_failures = [dict get $reset failures]"
 puts "checks = [dict get $bench checks]"
+puts "cal_checks = [dict get $calibration checks]"
 puts "reset_checks = [dict get $reset checks]"
 puts "unknown_outputs = [dict get $reset unknown_outputs]"

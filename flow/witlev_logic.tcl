@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
-# witlev_mode through the stock OpenROAD flow on sky130hd
-#   tclsh flow/witlev_mode.tcl [WORK_FOLDER]      run the flow, by default into build/flow
-#   tclsh flow/witlev_mode.tcl -reports FOLDER    figures of a finished run's reports
+# witlev_logic through the stock OpenROAD flow on sky130hd
+#   tclsh flow/witlev_logic.tcl [WORK_FOLDER]      run the flow, by default into build/flow
+#   tclsh flow/witlev_logic.tcl -reports FOLDER    figures of a finished run's reports
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 proc fail {message} {
-  puts stderr "witlev_mode flow: $message"
+  puts stderr "witlev_logic flow: $message"
   exit 1
 }
 
@@ -20,7 +20,7 @@ proc read_text {path} {
 
 # name = number lines that final_report.tcl writes
 proc read_figures {reports} {
-  set path [file join $reports witlev_mode_figures.rpt]
+  set path [file join $reports witlev_logic_figures.rpt]
   set figures {}
   foreach line [split [string trim [read_text $path]] \n] {
     if {![regexp {^(\w+) = (-?[0-9]+(\.[0-9]+)?)$} $line -> name value]} {
@@ -91,4 +91,4 @@ if {[catch {exec make -C $flow_home DESIGN_CONFIG=[file join $root flow config.m
 }
 set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
-print_figures [file join $work reports sky130hd witlev_mode base] $seconds
+print_figures [file join $work reports sky130hd witlev_logic base] $seconds

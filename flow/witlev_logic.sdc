@@ -1,10 +1,10 @@
-# witlev_mode at 40 MHz
+# witlev_logic at 40 MHz
 
 create_clock -name clk -period 25 [get_ports clk]
 
-set therm [get_ports {therm[*]}]
+set comparators [get_ports {therm[*] t0}]
 set settings [get_ports {bnd_mpm[*] bnd_hpm[*] hold[*]}]
-set outputs [get_ports {code[*] mode[*]}]
+set outputs [get_ports {code[*] mode[*] trim[*] half busy fault}]
 
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
@@ -20,15 +20,16 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 # The comparators' SR latches settle within 4 ns of the rising edge, and
-# code captures them on the falling edge.
-set_input_delay {*}$outside -max 4.0 $therm
-set_input_delay {*}$outside -min 0.3 $therm
+# code and the calibration capture them on the falling edge.
+set_input_delay {*}$outside -max 4.0 $comparators
+set_input_delay {*}$outside -min 0.3 $comparators
 
 # mode boundaries and hold count from the PA controller's registers
 set_input_delay {*}$outside -max 5.0 $settings
 set_input_delay {*}$outside -min 0.3 $settings
 
-# PA controller's setup and wiring on the same clock
+# PA controller's setup and wiring on the same clock, and the trim DAC's
+# settling before the next decision
 set_output_delay {*}$outside -max 5.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 
@@ -37,3 +38,8 @@ set_output_delay {*}$outside -min 0.0 $outputs
 set_input_delay {*}$outside 0 [get_ports rst_n]
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# cal comes from the transceiver on no clock of ours and enters a
+# two-register synchroniser
+set_input_delay {*}$outside 0 [get_ports cal]
+set_false_path -from [get_ports cal]
