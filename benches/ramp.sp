@@ -3,8 +3,7 @@ Witlev whole circuit, ramped envelope
 
 .include circuits/witlev_core.spice
 .include benches/core_bench.inc
-.include benches/mode_block.inc
-.include benches/trim_zero.inc
+.include benches/logic_block.inc
 
 * envelope: -14 dBm at judged clock 0 (edge 2, 160.075 ns) to +2 dBm at clock 99, linear in dB
 benv env 0 v = sqrt(exp(ln(10)*(-14 + 16*min(max((time - 160.075e-9)/(99*25e-9), 0), 1))/10)/10)
@@ -15,6 +14,9 @@ rterm rfin 0 50
 * reset released between clock edges 5 and 6
 vrst rst_s 0 pwl(0 0 122n 0 122.2n {vdd})
 rrst rst_s rst_n 1k
+
+* no calibration request: the trim stays at 0 from reset
+rcal cal 0 1k
 
 
 .control

@@ -4,8 +4,7 @@ Witlev whole circuit, stepped envelope
 
 .include circuits/witlev_core.spice
 .include benches/core_bench.inc
-.include benches/mode_block.inc
-.include benches/trim_zero.inc
+.include benches/logic_block.inc
 
 * envelope: peak volts at a matched load, 10*env^2 mW; each step starts 1 ns after a rising clock edge
 venv env 0 pwl(
@@ -41,6 +40,9 @@ rterm rfin 0 50
 * reset released between clock edges 5 and 6
 vrst rst_s 0 pwl(0 0 122n 0 122.2n {vdd})
 rrst rst_s rst_n 1k
+
+* no calibration request: the trim stays at 0 from reset
+rcal cal 0 1k
 
 
 .control

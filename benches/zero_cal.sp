@@ -22,7 +22,7 @@ rcal cal_s cal 1k
 .control
 set num_threads=1
 option klu
-save v(xcore.out) v(vrefl) v(busy) v(fault) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1)
+save v(vdd) v(xcore.out) v(vrefl) v(busy) v(fault) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1)
 + v(trim0) v(half) v(t0) v(t2)
 tran 50p 760n 0 100p
 
@@ -74,15 +74,15 @@ let signed_mv = 1000*(out_after - ref_after)
 let untrimmed_mv = 1000*abs(out_before - ref_before)
 let signed_untrimmed_mv = 1000*(out_before - ref_before)
 let search_ns = 1e9*(busy_fall - busy_rise)
-let fault = fault_level > threshold
-let half_on = half_level > threshold
+let fault_raised = fault_level > threshold
+let half_raised = half_level > threshold
 echo "error_mv = $&error_mv"
 echo "signed_error_mv = $&signed_mv"
 echo "untrimmed_mv = $&untrimmed_mv"
 echo "signed_untrimmed_mv = $&signed_untrimmed_mv"
 echo "trim_code = $&code"
-echo "half_after = $&half_on"
-echo "fault = $&fault"
+echo "half_after = $&half_raised"
+echo "fault_raised = $&fault_raised"
 echo "search_ns = $&search_ns"
 .endc
 .end

@@ -1,24 +1,0 @@
-* witlev_mode in Icarus through d_cosim, with the mode pins as bench levels
-* Bridges switch at vdd/2 with 100 ps of delay; the outputs come back as analog nodes for the record.
-
-* mode pins: MPM from code 3, HPM from code 6, hold 2
-vbnd_mpm2 bnd_mpm2 0 0
-vbnd_mpm1 bnd_mpm1 0 {vdd}
-vbnd_mpm0 bnd_mpm0 0 {vdd}
-vbnd_hpm2 bnd_hpm2 0 {vdd}
-vbnd_hpm1 bnd_hpm1 0 {vdd}
-vbnd_hpm0 bnd_hpm0 0 0
-vhold3 hold3 0 0
-vhold2 hold2 0 0
-vhold1 hold1 0 {vdd}
-vhold0 hold0 0 0
-
-.model mode_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
-.model mode_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-.model mode_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/witlev_mode.vvp"])
-
-amode_in [clk rst_n t7 t6 t5 t4 t3 t2 t1 bnd_mpm2 bnd_mpm1 bnd_mpm0 bnd_hpm2 bnd_hpm1 bnd_hpm0 hold3 hold2 hold1 hold0]
-+ [dclk drst_n dt7 dt6 dt5 dt4 dt3 dt2 dt1 dmpm2 dmpm1 dmpm0 dhpm2 dhpm1 dhpm0 dhold3 dhold2 dhold1 dhold0] mode_in
-amode [dclk drst_n dt7 dt6 dt5 dt4 dt3 dt2 dt1 dmpm2 dmpm1 dmpm0 dhpm2 dhpm1 dhpm0 dhold3 dhold2 dhold1 dhold0]
-+ [dcode2 dcode1 dcode0 dmode1 dmode0] mode_logic
-amode_out [dcode2 dcode1 dcode0 dmode1 dmode0] [code2 code1 code0 mode1 mode0] mode_out
