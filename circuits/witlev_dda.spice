@@ -87,6 +87,71 @@ XRD8 fb REF VSS sky130_fd_pr__res_high_po W=1 L=10
 * within about a threshold of OUT.
 XYD OUT OUT y VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=0.15 nf=6 ad=5.22 as=6.96 pd=41.22 ps=55.68 $ short and wide for a low knee
 
+* trim DAC, sign and magnitude into x and y
+* Its unit follows the feedback pair's tail, so a step at OUT goes as
+* I_B / gm_B, which the reference holds over the corners. The units hang on
+* their own diode and not on g1, because their 3.7 pF of gate would sit inside
+* the reference loop.
+XDN dref g1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of XO1, half its current
+XDR dref dref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=2 m=30 mult=30 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ 30 units: a unit is about 0.27% of I_B, 4.1 mV at OUT at tt
+
+* binary units, every one a copy of the diode's unit
+* The kit shifts a corner's threshold by an amount that goes with each
+* device's own width, so bits drawn as one wide device drifted 4% from binary
+* at ss_hot. Copies made with m share one mismatch draw, and mult scales it to
+* the bit's area.
+XDU5 unit5 dref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=2 m=32 mult=32 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ 32 units
+XDU4 unit4 dref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=2 m=16 mult=16 ad=0.145 as=0.29 pd=1.58 ps=3.16
+XDU3 unit3 dref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=2 m=8 mult=8 ad=0.145 as=0.29 pd=1.58 ps=3.16
+XDU2 unit2 dref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=2 m=4 mult=4 ad=0.145 as=0.29 pd=1.58 ps=3.16
+XDU1 unit1 dref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=2 m=2 mult=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+XDU0 unit0 dref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ 1/8 in two fingers: Vdsat 0.2 V, still 0.23 V in hand at ff_hot
+XDUH halfunit dref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ twice as long, half a unit at the unit's width
+
+* magnitude switches: a set bit into sum, a clear one dumped to VSS
+* A dump switch's source floats a threshold above its grounded gate, so a
+* dumped unit keeps 0.7 V or more across it and stays in saturation.
+XDS5 unit5 trim5_b sum VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 carries up to 5.6 uA (ss_cold); lvt, so x at 0.8 V still passes
+XDD5 unit5 TRIM5 VSS VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDS4 unit4 trim4_b sum VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDD4 unit4 TRIM4 VSS VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDS3 unit3 trim3_b sum VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDD3 unit3 TRIM3 VSS VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDS2 unit2 trim2_b sum VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDD2 unit2 TRIM2 VSS VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDS1 unit1 trim1_b sum VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDD1 unit1 TRIM1 VSS VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDS0 unit0 trim0_b sum VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDD0 unit0 TRIM0 VSS VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* sign: current into x raises OUT, into y lowers it
+XDSX sum TRIM6 x VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 uA at code 63 (ss_cold)
+XDSY sum trim6_b y VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* half unit, against the sign while HALF is high
+XDHS halfunit half_b halfsum VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDHD halfunit HALF VSS VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDHY halfsum TRIM6 y VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDHX halfsum trim6_b x VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* complements for the switches
+XDI6N trim6_b TRIM6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter; its load is two switch gates
+XDI6P trim6_b TRIM6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDI5N trim5_b TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDI5P trim5_b TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDI4N trim4_b TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDI4P trim4_b TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDI3N trim3_b TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDI3P trim3_b TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDI2N trim2_b TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDI2P trim2_b TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDI1N trim1_b TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDI1P trim1_b TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDI0N trim0_b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDI0P trim0_b TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDIHN half_b HALF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDIHP half_b HALF VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * estimated wire loads
 CWX x VSS 5f
 CWY y VSS 5f
