@@ -113,7 +113,7 @@ XDUH halfunit dref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 nf=2 ad=0.145 as
 * dumped unit keeps 0.7 V or more across it and stays in saturation.
 XDS5 unit5 trim5_b sum VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 carries up to 5.6 uA (ss_cold); lvt, so x at 0.8 V still passes
 XDD5 unit5 TRIM5 VSS VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDS4 unit4 trim4_b sum VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDS4 unit4 trim4_b sum VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 4 and below carry 2.8 uA at most: near minimum
 XDD4 unit4 TRIM4 VSS VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDS3 unit3 trim3_b sum VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDD3 unit3 TRIM3 VSS VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -129,7 +129,7 @@ XDSX sum TRIM6 x VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58
 XDSY sum trim6_b y VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half unit, against the sign while HALF is high
-XDHS halfunit half_b halfsum VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDHS halfunit half_b halfsum VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.09 uA at most: near minimum
 XDHD halfunit HALF VSS VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDHY halfsum TRIM6 y VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDHX halfsum trim6_b x VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
