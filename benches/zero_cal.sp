@@ -24,7 +24,7 @@ set num_threads=1
 option klu
 save v(vdd) v(xcore.out) v(vrefl) v(busy) v(fault) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1)
 + v(trim0) v(half) v(t0) v(t2)
-tran 50p 760n 0 100p
+tran 100p 760n 0 200p
 
 * trim 0, before the request
 meas tran out_before avg v(xcore.out) from=40n to=140n
