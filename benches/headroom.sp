@@ -15,9 +15,10 @@ rterm rfin 0 50
 .control
 set num_threads=1
 option klu
-set nmos = ( xmn0 xmta xmtb xmt2 xmt3 xo1 xo2 xomp xotd xota xotb )
+* The trim DAC's sources are listed; its switches and inverters work in triode.
+set nmos = ( xmn0 xmta xmtb xmt2 xmt3 xo1 xo2 xomp xotd xota xotb xdn )
 set nlvt = ( xma1 xma2 xmb1 xmb2 xoq1 xoq2 xoq3 xoq4 )
-set plvt = ( xmp1 xmp2 xmp3 xop1 xop2 xopd xops xopt xol1 xol2 )
+set plvt = ( xmp1 xmp2 xmp3 xop1 xop2 xopd xops xopt xol1 xol2 xdr xdu5 xdu4 xdu3 xdu2 xdu1 xdu0 xduh )
 * state kept in variables, since every reset starts a new plot
 set least = 1e6
 set least_limit = 1e6
