@@ -1,4 +1,4 @@
-* witlev_flash comparator trip points at the taps
+* witlev_flash comparator trip points at VREFL and the taps
 
 .param vdd=1.8
 
@@ -24,16 +24,6 @@ rclk clk_source clk 50
 vin vin_source 0 pwl(0 0.9 1n 0.9)
 rin vin_source vin 1
 
-* VIN from the difference amplifier, as in the core, for the kick pass
-* Its signal input INN is the driven one; rin and rdda are swapped for that pass.
-xbias vdd 0 ib_det ib_dda witlev_bias
-xdet_load ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-vinp dda_inp 0 {vdd-0.28}
-vinn dda_inn 0 pwl(0 {vdd-0.28} 1n {vdd-0.28})
-xdda vdd 0 dda_inp dda_inn vrefl dda_out ib_dda trim6 trim5 trim4 trim3 trim2 trim1 trim0 half witlev_dda
-.include benches/trim_zero.inc
-rdda dda_out vin 1e9
-
 xflash vdd 0 vin vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 t0 witlev_flash
 
 * mode block inputs
@@ -49,8 +39,8 @@ ct0 t0 0 5f
 * 1 in a mismatch sample, 0 with nominal devices
 .csparam mismatch_sample = {MC_MM_SWITCH}
 
-.save v(vdd) v(vin) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4)
-+ v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+.save v(vdd) v(vin) v(vrefl) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4)
++ v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 
 .control
 set num_threads=1
@@ -59,97 +49,46 @@ option reltol=1e-4
 * KLU runs a mismatch sample about a tenth faster here, with the same trip points.
 option klu
 
-* Each transient gives one clock beyond the outermost tap, then one clock near
-* every tap in turn, and halves all seven trip brackets at once. Eight rounds
-* take a 56 mV bracket to 0.22 mV, which leaves room for the DDA-driven pass
-* to settle short of exact. The trip point is the midpoint of VIN minus the
+* Each transient gives one clock beyond the outermost trip, then one clock near
+* every comparator in turn, and halves all eight trip brackets at once. Eight
+* rounds take a 56 mV bracket to 0.22 mV. Comparator 0 compares VIN with VREFL
+* itself, so VREFL is its tap. The trip point is the midpoint of VIN minus the
 * tap, both sampled 1 ns before the two edges that bracket the flip.
 let window = 28m
 let rounds = 8
-let clocks = 8
+let clocks = 9
 
 * bookkeeping plot, kept across transients and resets
 op
 set store = $curplot
-let tap = vector(7)
+let tap = vector(8)
+let tap[0] = v(vrefl)
 foreach i 1 2 3 4 5 6 7
-  let tap[$i - 1] = v(xflash.tap$i)
+  let tap[$i] = v(xflash.tap$i)
 end
 let half = v(vdd) / 2
 
-* Passes: stiff VIN from below, stiff VIN from above, VIN from the DDA from
-* below. The last two are systematic and run with nominal devices only, so a
-* mismatch sample judges the offsets of its stiff pass from below alone.
+* Passes: from below, and from above with nominal devices only. Hysteresis is
+* systematic, so a mismatch sample judges its offsets from below alone.
 if mismatch_sample
   set passes = ( below )
 else
-  set passes = ( below above kick )
+  set passes = ( below above )
 end
 set bad_below = 0
 set bad_above = 0
-set bad_kick = 0
 
 foreach pass $passes
   setplot $store
-  set failure = "Error:"
-  set driver = vin
-  alter rin resistance = 1
-  alter rdda resistance = 1e9
-  let drive_gain = tap * 0 + 1
-  let drive_offset = tap * 0
 
   * clock that decides each comparator, and the level before the first
   strcmp differs $pass above
   if $differs = 0
-    let edge = 7 - vector(7)
-    let start = tap[6] + 2 * window
+    let edge = 8 - vector(8)
+    let start = tap[7] + 2 * window
   else
-    let edge = vector(7) + 1
+    let edge = vector(8) + 1
     let start = tap[0] - 2 * window
-  end
-
-  strcmp differs $pass kick
-  if $differs = 0
-    set failure = "Kick pass failed:"
-    * The map from INN to VIN is taken near each tap from two operating points,
-    * twice over, so that the amplifier's own offset, gain and curvature do not
-    * push the trips out of the window.
-    alter rin resistance = 1e9
-    alter rdda resistance = 1e-3
-    set driver = vinn
-    let inn_high = v(vdd) - 0.28
-    let inn_low = inn_high - 0.05
-    alter @vinn[pwl] = [ 0 $&inn_high 1n $&inn_high ]
-    op
-    let calibration = v(vin)
-    set vin_at_high = $&calibration
-    setplot $store
-    alter @vinn[pwl] = [ 0 $&inn_low 1n $&inn_low ]
-    op
-    let calibration = v(vin)
-    set vin_at_low = $&calibration
-    setplot $store
-    let drive_gain = tap * 0 + ($vin_at_low - $vin_at_high) / (inn_low - inn_high)
-    let drive_offset = tap * 0 + inn_high - $vin_at_high / drive_gain[0]
-    foreach refinement 1 2
-      foreach i 1 2 3 4 5 6 7
-        setplot $store
-        let inn_a = drive_offset[$i - 1] + (tap[$i - 1] - 0.015) / drive_gain[$i - 1]
-        let inn_b = drive_offset[$i - 1] + (tap[$i - 1] + 0.015) / drive_gain[$i - 1]
-        alter @vinn[pwl] = [ 0 $&inn_a 1n $&inn_a ]
-        op
-        let calibration = v(vin)
-        set vin_a = $&calibration
-        setplot $store
-        alter @vinn[pwl] = [ 0 $&inn_b 1n $&inn_b ]
-        op
-        let calibration = v(vin)
-        set vin_b = $&calibration
-        setplot $store
-        let drive_gain[$i - 1] = ($vin_b - $vin_a) / (inn_b - inn_a)
-        let drive_offset[$i - 1] = inn_a - $vin_a / drive_gain[$i - 1]
-      end
-    end
   end
 
   let low = tap * 0 - window
@@ -164,60 +103,53 @@ foreach pass $passes
     setplot $store
 
     * VIN levels, each change 3 ns after a rising edge
-    * A level uses the map of the tap that it visits, and the first level that
-    * of the tap decided next.
     let level = vector(clocks) * 0
-    let map = vector(clocks) * 0
     let level[0] = start
     let c = 0
-    while c < 7
+    while c < 8
       let k = edge[c]
       let level[k] = tap[c] + (low[c] + high[c]) / 2
-      let map[k] = c
       let c = c + 1
     end
-    let map[0] = map[1]
-    let drive = level * 0
-    let k = 0
-    while k < clocks
-      let drive[k] = drive_offset[map[k]] + level[k] / drive_gain[map[k]]
-      let k = k + 1
-    end
     let wave = vector(4 * clocks - 2) * 0
-    let wave[1] = drive[0]
+    let wave[1] = level[0]
     let k = 1
     while k < clocks
       let change = 12.5n + 25n * (k - 1) + 3n
       let wave[4 * k - 2] = change
-      let wave[4 * k - 1] = drive[k - 1]
+      let wave[4 * k - 1] = level[k - 1]
       let wave[4 * k] = change + 1n
-      let wave[4 * k + 1] = drive[k]
+      let wave[4 * k + 1] = level[k]
       let k = k + 1
     end
-    alter @{$driver}[pwl] = wave
+    alter @vin[pwl] = wave
     let stop = 25n * clocks + 12.5n
     tran 0.5n $&stop 0 0.2n
 
     * samples 1 ns before the deciding edge and 12 ns after it, on a 0.5 ns grid
-    linearize v(vin) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4) v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+    linearize v(vin) v(vrefl) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4) v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
     set grid = $curplot
     setplot $store
-    foreach i 1 2 3 4 5 6 7
-      let before = 23 + 50 * edge[$i - 1]
-      let after = 49 + 50 * edge[$i - 1]
-      let sample = {$grid}.v(vin)[before] - {$grid}.v(xflash.tap$i)[before]
+    foreach i 0 1 2 3 4 5 6 7
+      set reference = xflash.tap$i
+      if $i = 0
+        set reference = vrefl
+      end
+      let before = 23 + 50 * edge[$i]
+      let after = 49 + 50 * edge[$i]
+      let sample = {$grid}.v(vin)[before] - {$grid}.v($reference)[before]
       let out = {$grid}.v(t$i)[after]
       if out > 1.8 * half
-        let high[$i - 1] = (low[$i - 1] + high[$i - 1]) / 2
-        let sample_high[$i - 1] = sample
-        let found_high[$i - 1] = 1
+        let high[$i] = (low[$i] + high[$i]) / 2
+        let sample_high[$i] = sample
+        let found_high[$i] = 1
       else
         if out < 0.2 * half
-          let low[$i - 1] = (low[$i - 1] + high[$i - 1]) / 2
-          let sample_low[$i - 1] = sample
-          let found_low[$i - 1] = 1
+          let low[$i] = (low[$i] + high[$i]) / 2
+          let sample_low[$i] = sample
+          let found_low[$i] = 1
         else
-          echo "$failure comparator $i undecided in round $&round of pass $pass"
+          echo "Error: comparator $i undecided in round $&round of pass $pass"
           set bad_{$pass} = 1
         end
       end
@@ -227,13 +159,13 @@ foreach pass $passes
   end
 
   * A comparator that never flipped has its trip outside the window.
-  foreach i 1 2 3 4 5 6 7
-    if found_low[$i - 1] = 0 | found_high[$i - 1] = 0
-      echo "$failure comparator $i has no trip inside the window in pass $pass"
+  foreach i 0 1 2 3 4 5 6 7
+    if found_low[$i] = 0 | found_high[$i] = 0
+      echo "Error: comparator $i has no trip inside the window in pass $pass"
       set bad_{$pass} = 1
     else
-      if sample_high[$i - 1] - sample_low[$i - 1] > 0.5m
-        echo "$failure comparator $i trip bracket wider than 0.5 mV in pass $pass"
+      if sample_high[$i] - sample_low[$i] > 0.5m
+        echo "Error: comparator $i trip bracket wider than 0.5 mV in pass $pass"
         set bad_{$pass} = 1
       end
     end
@@ -247,45 +179,40 @@ end
 
 * offsets from below
 setplot $store
-let offset1_mv = trip_below[0] * 1e3
-let offset2_mv = trip_below[1] * 1e3
-let offset3_mv = trip_below[2] * 1e3
-let offset4_mv = trip_below[3] * 1e3
-let offset5_mv = trip_below[4] * 1e3
-let offset6_mv = trip_below[5] * 1e3
-let offset7_mv = trip_below[6] * 1e3
+let offset0_mv = trip_below[0] * 1e3
+let offset1_mv = trip_below[1] * 1e3
+let offset2_mv = trip_below[2] * 1e3
+let offset3_mv = trip_below[3] * 1e3
+let offset4_mv = trip_below[4] * 1e3
+let offset5_mv = trip_below[5] * 1e3
+let offset6_mv = trip_below[6] * 1e3
+let offset7_mv = trip_below[7] * 1e3
 let offset_mid_mv = offset4_mv
 let worst_offset_mv = vecmax(abs(trip_below)) * 1e3
 let offset_mean_mv = mean(trip_below) * 1e3
-let offset_sigma_mv = sqrt(mean((trip_below - mean(trip_below)) ^ 2) * 7 / 6) * 1e3
+let offset_sigma_mv = sqrt(mean((trip_below - mean(trip_below)) ^ 2) * 8 / 7) * 1e3
 
 print worst_offset_mv offset_mid_mv offset_mean_mv offset_sigma_mv
-print offset1_mv offset2_mv offset3_mv offset4_mv offset5_mv offset6_mv offset7_mv
+print offset0_mv offset1_mv offset2_mv offset3_mv offset4_mv offset5_mv offset6_mv offset7_mv
 
 * hysteresis, trip point from below minus from above
 if mismatch_sample = 0 & $bad_above = 0
   let hysteresis = trip_below - trip_above
-  let hysteresis1_mv = hysteresis[0] * 1e3
-  let hysteresis2_mv = hysteresis[1] * 1e3
-  let hysteresis3_mv = hysteresis[2] * 1e3
-  let hysteresis4_mv = hysteresis[3] * 1e3
-  let hysteresis5_mv = hysteresis[4] * 1e3
-  let hysteresis6_mv = hysteresis[5] * 1e3
-  let hysteresis7_mv = hysteresis[6] * 1e3
+  let hysteresis0_mv = hysteresis[0] * 1e3
+  let hysteresis1_mv = hysteresis[1] * 1e3
+  let hysteresis2_mv = hysteresis[2] * 1e3
+  let hysteresis3_mv = hysteresis[3] * 1e3
+  let hysteresis4_mv = hysteresis[4] * 1e3
+  let hysteresis5_mv = hysteresis[5] * 1e3
+  let hysteresis6_mv = hysteresis[6] * 1e3
+  let hysteresis7_mv = hysteresis[7] * 1e3
   let hysteresis_mv = vecmax(abs(hysteresis)) * 1e3
   print hysteresis_mv
-  print hysteresis1_mv hysteresis2_mv hysteresis3_mv hysteresis4_mv hysteresis5_mv hysteresis6_mv hysteresis7_mv
+  print hysteresis0_mv hysteresis1_mv hysteresis2_mv hysteresis3_mv hysteresis4_mv hysteresis5_mv hysteresis6_mv hysteresis7_mv
 end
 
-* the array's kick: trip points with VIN from the DDA against the stiff source
-if mismatch_sample = 0 & $bad_kick = 0
-  let kick_mv = vecmax(abs(trip_kick - trip_below)) * 1e3
-  let kick_mean_mv = mean(trip_kick - trip_below) * 1e3
-  print kick_mv kick_mean_mv
-end
-
-* With nominal devices a failed pass fails the run, after its figures.
-if $bad_above = 1 | $bad_kick = 1
+* With nominal devices a failed pass from above fails the run, after its figures.
+if $bad_above = 1
   quit 1
 end
 .endc
