@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError  # noqa: E402
 from measure.function import COMPARATORS, THRESHOLDS_DBM, power_code, read_clocks  # noqa: E402
-from measure.offsets import read_offsets  # noqa: E402
+from measure.offsets import ARRAY, read_offsets  # noqa: E402
 from measure.ramp import crossing  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 
@@ -93,7 +93,7 @@ def offsets(run, out, corner="ss_cold"):
     axes.hist(values.ravel(), bins=24, color="tab:blue")
     axes.set_xlabel("comparator input offset (mV)")
     axes.set_ylabel("comparators")
-    axes.set_title(f"Offset at {corner}, {len(logs)} samples x {COMPARATORS} comparators, extracted")
+    axes.set_title(f"Offset at {corner}, {len(logs)} samples x {len(ARRAY)} comparators, extracted")
     figure.tight_layout()
     figure.savefig(out / "offset_histogram.png", dpi=100)
     plt.close(figure)
