@@ -127,7 +127,7 @@ The start-up bench feeds VREFL through 10 ohm and runs each supply ramp (10 ns, 
 
 ### Comparators
 
-offset.sp bisects the seven trip points of the extracted array with a stiff VIN, approaching each from below, and with nominal devices also from above and from below with VIN driven by the DDA (the kick). The kick and the pass from above are systematic, so a mismatch sample runs the stiff pass from below alone. Over the 30 samples at ss_cold the worst offset is 8.86 mV and the middle comparator's sigma 3.10 mV, 0.10 mV over the stretch row.
+offset.sp holds witlev_flash alone, with a stiff VIN, and bisects the trip points of all eight comparators of the extracted array, comparator 0 against VREFL and comparators 1 to 7 against their taps. Every run approaches each trip point from below, and with nominal devices the deck also approaches it from above, which gives the hysteresis. kick.sp holds the flash with witlev_dda and witlev_bias and, with nominal devices only, bisects the eight trip points from below twice, once with the stiff VIN and once with VIN driven by the DDA, and the difference is the kick. The kick and the hysteresis are systematic, so the mismatch run simulates the flash alone. In the .ci/run of 6c8e247, with seven comparators and the DDA and bias still in offset.sp, the worst offset over the 30 samples at ss_cold was 8.86 mV and the middle comparator's sigma 3.10 mV, 0.10 mV over the stretch row. The present deck has fewer devices, so each sample draws a different mismatch, and those figures are not its own.
 
 Two rows of the specification are stated on the schematic but run here on the extracted array, which is the stricter case. The first cut's sign-off run on commit 2ae11aa, with the schematic flash, read a worst comparator offset of 12.5 mV at ss_cold (sigma 3.5 mV over 210 comparators) and settling of 20.6 ns at ss_cold.
 
@@ -209,7 +209,8 @@ flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130
 | headroom | benches/headroom.sp | least Vds - Vdsat over the DDA's devices at zero, code 7 and +2 dBm | 3 min |
 | ramp | benches/ramp.sp | threshold crossings and misses over a 100-clock ramp | 7 min |
 | stepped | benches/stepped.sp | wrong codes and misses over 100 stepped clocks | 7.5 min |
-| offset | benches/offset.sp | comparator trip points with a stiff VIN from below and from above, and from below with VIN from the DDA; a mismatch sample runs the stiff pass from below alone | 10 min, 3.6 min a mismatch sample |
+| offset | benches/offset.sp | trip points of comparator 0 at VREFL and comparators 1 to 7 at their taps, the flash alone with a stiff VIN, from below and, with nominal devices, from above | 3.8 to 4.7 min, 1.8 min a mismatch sample |
+| kick | benches/kick.sp | shift of the eight trip points with VIN from the DDA against the stiff VIN, from below, nominal devices | 4.7 to 7.2 min |
 | decision | benches/decision.sp | decision time at 10 mV overdrive | 1 min |
 | settle | benches/settle.sp | 6 dB settling, and ripple at the end of every level up to +2 dBm | 9 min |
 | overload | benches/overload.sp | OUT past its level after the step from -1.5 dBm into the clip at +2 dBm, and OUT one clock after the drop from +2 dBm to -16 dBm | 2.4 min |
@@ -224,7 +225,7 @@ flow/witlev_mode.tcl takes witlev_mode through the stock OpenROAD flow on sky130
 | logic | the fit of model_params, then tests/logic/logic.tcl: witlev_mode_tb.sv and witlev_mode_reset_tb.sv in Icarus | failed checks against the reference of tests/logic/witlev_mode_reference.sv, and unknown outputs after reset | 6 min, tt only |
 | flow | flow/witlev_mode.tcl | worst setup and hold slack of the routed block at its slow and fast corners, routing, antenna and unrouted-net violations | 4.5 min on two cores, no corners |
 
-The wall times are those of one run in the .ci/run of 6c8e247, with up to eight runs side by side on eight cores, and those of input_capacitance, ramp_long and model_params, which no row runs, from single runs on earlier commits (6e78117 and the first cut).
+The wall times are those of one run in the .ci/run of 6c8e247, with up to eight runs side by side on eight cores, and those of input_capacitance, ramp_long and model_params, which no row runs, from single runs on earlier commits (6e78117 and the first cut). offset and kick were split after that run, and their times come from scratch runs of commit 1872320 at ss_cold and ff_cold with two runs side by side. This machine's load varied while they ran, and the same mismatch sample of offset.sp took 163 s to 258 s of user time when run again alone. Run side by side with the deck before the split, which also held the DDA and bias, it took about a tenth less user time (232 s against 262 s, and 258 s against 285 s), with one clock more in each transient.
 
 ## Running it
 
