@@ -147,7 +147,7 @@ After the first whole-path runs the plan was changed in its conversion, overrang
 Review of the landed core
 -------------------------
 
-Once every row of the specification was met, the landed netlists and benches were read again against the plan, and runs on the landed core were made where a reading raised a doubt. Numbers 20 to 23 belong to the review of the zero calibration, which is not built yet. The cases below were fixed before the calibration was added.
+Once every row of the specification was met, the landed netlists and benches were read again against the plan, and runs on the landed core were made where a reading raised a doubt. Numbers 20 to 23 belong to the review of the zero calibration, in the last table. The cases below were fixed before the calibration was added.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,50 @@ Once every row of the specification was met, the landed netlists and benches wer
      - make run draws the layout when it is missing, and .ci/run runs make run as well as make test.
      - .ci/run on a clean clone
      - yes
+
+Review of the zero calibration
+------------------------------
+
+Before the zero calibration was built, the plan's section on it was read by a reviewer who had only the specification, the plan and the circuits as landed, and who worked concrete cases by hand arithmetic. Case 32 came later, from a mismatch run of conversion.sp on the landed core, and was fixed in the plan the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Exists
+   * - 20
+     - A DAC unit from the PTAT/R input goes as T/R while the step at OUT goes as 1/gm_B, which follows beta: about 2 mV a step at ff_cold and 9 mV at ss_hot, so no unit size fits, and at ss_hot bit 4 alone would lift OUT past tap 2.
+     - serious
+     - The unit is mirrored from the feedback pair's tail reference (g1), through a one-finger copy of XO1 into its own PMOS diode, so the step goes as I_B / gm_B. The units do not hang on g1 itself, whose loop would then carry their gate capacitance.
+     - trim.sp at every corner (own rows trim_span and trim_step)
+     - yes
+   * - 21
+     - A bit is kept only while OUT has not crossed, so the search stops up to one full step short of the trip point, and comparator 0's systematic offset adds to that.
+     - serious
+     - A half unit is steered against the sign during the search and switched off after it, so the residual lies within half a step either side of the trip point; the nominal row is 6 mV, half a step and the systematic offset.
+     - zero_cal.sp at every corner with nominal devices (own row zero_calibrated_nominal); the logic bench's cases on and next to a step boundary (tests/logic/witlev_cal_tb.sv)
+     - yes
+   * - 22
+     - A search on reset release absorbs the RF present in the whole-circuit runs, and would run before the bias has started.
+     - serious
+     - The search starts only on a rising edge of CAL; reset sets the trim to 0; stepped.sp, ramp.sp and ramp_long.sp run witlev_logic in d_cosim with CAL low.
+     - stepped.sp and ramp.sp at every corner with witlev_logic; the logic bench's reset during a search and the reset test of witlev_logic
+     - yes
+   * - 23
+     - The RF guard reads t2 at the trim in use, so it sees RF only above about -7 dBm; at -10 dBm during a request the search cancels the signal and threshold 1 moves by about +3 dB with no fault.
+     - moderate
+     - The guard's reach is stated, and the datasheet asks for RF below -20 dBm at the inputs while CAL is high.
+     - the logic bench's case with RF below the guard's reach, where the absorbed code is expected and no fault
+     - yes
+   * - 32
+     - The zero-signal level over mismatch has a sigma of 37.5 mV at ss_hot, so a span of +-110 mV covers three sigma there; with more span from five bits, a trial of the top bit lifts OUT past tap 2 by itself and the guard aborts a good search.
+     - serious
+     - Six magnitude bits with a step of 3 to 5 mV and a span of at least +-150 mV, and t2 read only at trim 0 and with the final trim.
+     - trim.sp at every corner (trim_span); the logic bench's case with a trial bit past tap 2
+     - yes
+

@@ -274,3 +274,15 @@ Figures marked DC come from a scratch operating-point deck of the bias, the dete
 - Symptom: the model's OUT started at the 0 dBm level at time 0 and the first clocks of the ramp read high.
 - Cause: the model read its input power at time 0, before the bench had set it.
 - Fix: the model waits one delta step after reading its parameters.
+
+## Trim DAC bits off binary at ss_hot
+
+- Symptom: in the first cut of the trim DAC, each magnitude bit was one wide device, and at ss_hot the bits' weights drifted about 4% from binary, so the steps from each bit's weight no longer agreed.
+- Cause: the kit shifts a corner's threshold by an amount that depends on each device's own width, so a 32-unit-wide device and a one-unit device do not carry a 32 to 1 ratio at every corner.
+- Fix: every bit is m copies of the same W=1 L=8 unit (benches/trim.sp then reads the steps from each bit's weight and the carries within 3.54 to 4.43 mV at the five corners, schematic runs on f387cde).
+
+## Trim steps read too early after a sign change
+
+- Symptom: with 400 ns holds in trim.sp, OUT was still moving by 0.3 mV at the end of a hold after the sign changed.
+- Cause: the sign switches move the whole DAC current from x to y, and the unit sources' drains and the summing node recover slowly.
+- Fix: each code is held 1 us and read over its last 100 ns; the bench prints hold_drift_mv, the change over that window, 0.015 mV or less at every corner on f387cde.
