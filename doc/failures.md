@@ -284,5 +284,5 @@ Figures marked DC come from a scratch operating-point deck of the bias, the dete
 ## Trim steps read too early after a sign change
 
 - Symptom: with 400 ns holds in trim.sp, OUT was still moving by 0.3 mV at the end of a hold after the sign changed.
-- Cause: the sign switches move the whole DAC current from x to y, and the unit sources' drains and the summing node recover slowly.
+- Cause: a slow tail after a change of sign, when the whole DAC current moves between x and y; which node sets it was not isolated.
 - Fix: each code is held 1 us and read over its last 100 ns; the bench prints hold_drift_mv, the change over that window, 0.015 mV or less at every corner on f387cde.
