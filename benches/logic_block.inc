@@ -3,17 +3,7 @@
 * Bridges switch at vdd/2 with 100 ps of delay; the outputs come back as analog
 * nodes, so TRIM and HALF reach the trim DAC with 100 ps edges.
 
-* mode pins: MPM from code 3, HPM from code 6, hold 2
-vbnd_mpm2 bnd_mpm2 0 0
-vbnd_mpm1 bnd_mpm1 0 {vdd}
-vbnd_mpm0 bnd_mpm0 0 {vdd}
-vbnd_hpm2 bnd_hpm2 0 {vdd}
-vbnd_hpm1 bnd_hpm1 0 {vdd}
-vbnd_hpm0 bnd_hpm0 0 0
-vhold3 hold3 0 0
-vhold2 hold2 0 0
-vhold1 hold1 0 {vdd}
-vhold0 hold0 0 0
+.include benches/mode_pins.inc
 
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
