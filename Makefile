@@ -8,7 +8,7 @@ LAYOUT_GDS = build/layout/witlev_flash.gds
 RUN_OUT = build/run
 STEPPED_TT = $(RUN_OUT)/spec/stepped/tt_vdd_1.8
 
-.PHONY: all deps layout layout-png flow run test pytest signoff cpu ramp-long mismatch-groups mismatch-conversion model-params plots clean
+.PHONY: all deps layout layout-png flow logic-cells run test pytest signoff cpu ramp-long mismatch-groups mismatch-conversion model-params plots clean
 
 all: build/witlev_mode.vvp build/witlev_logic.vvp
 
@@ -40,8 +40,20 @@ build/witlev_mode.vvp: rtl/witlev_mode.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# the routed witlev_logic as the kit's sky130_fd_sc_hd cells for ngspice; the
+# generated file is committed, and the flow runs first when its netlist is missing
+FLOW_NETLIST = build/flow/results/sky130hd/witlev_logic/base/6_final.v
+LOGIC_SOURCES = rtl/witlev_logic.sv rtl/witlev_mode.sv rtl/witlev_cal.sv
+logic-cells: circuits/witlev_logic_cells.spice
+
+$(FLOW_NETLIST): $(LOGIC_SOURCES) flow/config.mk flow/witlev_logic.sdc flow/witlev_logic.tcl
+	tclsh flow/witlev_logic.tcl build/flow
+
+circuits/witlev_logic_cells.spice: $(FLOW_NETLIST) scripts/cells_to_spice.py
+	$(PYTHON) scripts/cells_to_spice.py $(FLOW_NETLIST) rtl/witlev_logic.sv $@
+
 # witlev_logic for d_cosim under Icarus
-build/witlev_logic.vvp: rtl/witlev_logic.sv rtl/witlev_mode.sv rtl/witlev_cal.sv
+build/witlev_logic.vvp: $(LOGIC_SOURCES)
 	mkdir -p build
 	iverilog -g2012 -s witlev_logic -o $@ $^
 

@@ -16,10 +16,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# A block of a few dozen cells is bounded by its 22 pins and by the power
-# grid's 27 um stripe pitch, not by cell area. 30% of the synthesized area
-# gives a core of about 54 um a side, two pitches of the met4 and met5
-# stripes, with room for the port and hold buffers that repair adds.
+# 30% of the synthesized area gives the block of about 280 cells and 36 pins
+# a core of about 87 um a side, three pitches of the power grid's 27 um met4
+# and met5 stripes, with room for the port and hold buffers that repair adds.
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
