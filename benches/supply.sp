@@ -20,7 +20,7 @@ rrst rst_s rst_n 1k
 rcal cal 0 1k
 xlogic vdd_logic 0 clk rst_n t7 t6 t5 t4 t3 t2 t1 t0 cal bnd_mpm2 bnd_mpm1 bnd_mpm0
 + bnd_hpm2 bnd_hpm1 bnd_hpm0 hold3 hold2 hold1 hold0 code2 code1 code0 mode1 mode0
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half busy fault witlev_logic_cells
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half busy fault witlev_logic
 
 * the logic's outputs that leave the IP see a pin each
 ccode2 code2 0 5f
