@@ -89,9 +89,12 @@ def as_sample(nominal, sample, folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    for name in ("run.sp", "cells.spice"):
-        if (nominal / name).is_file():
-            shutil.copy(nominal / name, folder / name)
+    # the deck, its netlists and the logic's image that signoff copied beside it
+    for path in nominal.iterdir():
+        if path.is_file() and path.suffix not in (".log", ".raw", ".cmd"):
+            shutil.copy(path, folder / path.name)
+    if not (folder / "run.sp").is_file():
+        raise RunError(f"{nominal} holds no run.sp")
     deck = (folder / "run.sp").read_text()
     deck, switches = re.subn(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", deck, flags=re.MULTILINE)
     deck, seeds = re.subn(r"^\.option seed=\d+\s*$", f".option seed={sample}", deck, flags=re.MULTILINE)
