@@ -48,7 +48,7 @@ let idd_ma = -1000*(supply_avg + logic_avg)
 let core_ma = -1000*supply_avg
 let logic_ua = -1e6*logic_avg
 let half_supply = supply_level / 2
-let code = (code2_level > half_supply) * 4 + (code1_level > half_supply) * 2 + (code0_level > half_supply)
+let code = (code2_level gt half_supply) * 4 + (code1_level gt half_supply) * 2 + (code0_level gt half_supply)
 echo "idd_ma = $&idd_ma"
 echo "core_ma = $&core_ma"
 echo "logic_ua = $&logic_ua"

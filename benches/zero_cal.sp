@@ -74,8 +74,8 @@ let signed_mv = 1000*(out_after - ref_after)
 let untrimmed_mv = 1000*abs(out_before - ref_before)
 let signed_untrimmed_mv = 1000*(out_before - ref_before)
 let search_ns = 1e9*(busy_fall - busy_rise)
-let fault_raised = fault_level > threshold
-let half_raised = half_level > threshold
+let fault_raised = fault_level gt threshold
+let half_raised = half_level gt threshold
 echo "error_mv = $&error_mv"
 echo "signed_error_mv = $&signed_mv"
 echo "untrimmed_mv = $&untrimmed_mv"
