@@ -54,9 +54,10 @@ echo "core_ma = $&core_ma"
 echo "logic_ua = $&logic_ua"
 echo "code = $&code"
 
-* -4 dBm lies between thresholds 3 and 4: a logic that does not run reads otherwise
-if code <> 3
-  echo "Error: the logic's cells give code $&code at -4 dBm, not 3"
+* -4 dBm lies 0.06 dB below threshold 4, so code 3 or 4: a logic that does
+* not run reads otherwise
+if code < 3 | code > 4
+  echo "Error: the logic's cells give code $&code at -4 dBm, not 3 or 4"
   quit 1
 end
 .endc
