@@ -25,15 +25,18 @@ def crossing(clocks, comparator):
 def measure(record, options=None):
     clocks = read_clocks(record)
 
-    # a record that calibrates before its ramp is judged from the ramp on
+    # A record that calibrates before its ramp is judged from the ramp on. The
+    # mode's reference still runs from reset, through the codes before it.
+    code_miss, mode_miss, judged = tap_and_mode_misses(clocks)
     start_ns = (options or {}).get("from_ns")
     if start_ns is not None:
-        clocks = clocks.subset(clocks.sample_time >= start_ns * 1e-9)
+        keep = clocks.sample_time >= start_ns * 1e-9
+        clocks = clocks.subset(keep)
+        code_miss, mode_miss, judged = code_miss[keep], mode_miss[keep], judged[keep]
     if len(clocks) < 2:
         raise MeasureError("fewer than two judged clocks")
     figures = code_figures(clocks)
 
-    code_miss, mode_miss, judged = tap_and_mode_misses(clocks)
     miss = code_miss | mode_miss
     figures.update({
         "misses": int(np.sum(miss)),
