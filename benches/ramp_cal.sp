@@ -20,8 +20,10 @@ rterm rfin 0 50
 vrst rst_s 0 pwl(0 0 122n 0 122.2n {vdd})
 rrst rst_s rst_n 1k
 
-* CAL between the edges at 160 and 185 ns; the search ends near 620 ns
-vcal cal_s 0 pwl(0 0 172n 0 172.2n {vdd*cal_request})
+* CAL between the edges at 185 and 210 ns, after reset's synchroniser has
+* released witlev_cal (a CAL already high then is no request); the search ends
+* near 650 ns
+vcal cal_s 0 pwl(0 0 197n 0 197.2n {vdd*cal_request})
 rcal cal_s cal 1k
 
 
