@@ -13,7 +13,10 @@ module witlev_model_ramp;
     witlev_model model (
         .power_dbm(power_dbm),
         .clk(clk),
+        .trim(7'd0),
+        .half(1'b0),
         .therm(therm),
+        .t0(),
         .out_v(out_v)
     );
 

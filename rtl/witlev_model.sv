@@ -3,20 +3,24 @@
 // Real-number model of the Witlev path from RFIN to the comparator outputs.
 // The detector turns the input power into REP - DET, two real poles smooth
 // it, and the DDA turns it into OUT, which bends from a knee into the limit
-// of its output stage. Each comparator decides on the rising clock edge
-// against its tap plus its trip offset. Every number comes from the
-// parameter file, which the model bench fits from simulations of each block
-// alone at one corner.
+// of its output stage; the trim DAC adds its code times one step, less half
+// a step against the sign while half is high. Each comparator decides on the
+// rising clock edge against its tap plus its trip offset, comparator 0
+// against VREFL. Every number comes from the parameter file, which the model
+// bench fits from simulations of each block alone at one corner.
 module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     input  real        power_dbm,
     input  logic       clk,
+    input  logic [6:0] trim,
+    input  logic       half,
     output logic [6:0] therm,
+    output logic       t0,
     output real        out_v
 );
 
     localparam real STEP_NS = 0.05;
     localparam int  TAPS = 7;
-    localparam int  SCALARS = 11;
+    localparam int  SCALARS = 13;
 
     // detector: REP - DET
     real det_zero_v;
@@ -35,6 +39,10 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     real knee_v;
     real limit_v;
 
+    // trim DAC and comparator 0
+    real trim_step_v;
+    real offset0_v;
+
     // flash
     real tap_v [TAPS];
     real offset_v [TAPS];
@@ -45,7 +53,8 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     bit loaded = 0;
     string scalar_names [SCALARS] = '{"det_zero_v", "det_slope_v_mw", "det_curve_per_mw",
                                       "tau1_ns", "tau2_ns", "vrefl", "dda_offset_v",
-                                      "dda_gain", "dda_curve_per_v", "knee_v", "limit_v"};
+                                      "dda_gain", "dda_curve_per_v", "knee_v", "limit_v",
+                                      "trim_step_v", "offset0_v"};
 
     function automatic void take(input string name, input real value);
         int index = -1;
@@ -68,6 +77,8 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
             8: dda_curve_per_v = value;
             9: knee_v = value;
             10: limit_v = value;
+            11: trim_step_v = value;
+            12: offset0_v = value;
             default:
                 if (index < SCALARS + TAPS) tap_v[index - SCALARS] = value;
                 else offset_v[index - SCALARS - TAPS] = value;
@@ -144,11 +155,19 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
         return det_zero_v + det_slope_v_mw * power_mw * (1.0 + det_curve_per_mw * power_mw);
     endfunction
 
+    // trim DAC: sign-magnitude, half a step against the sign
+    function automatic real trim_v(input logic [6:0] code, input logic half_on);
+        real units;
+        units = real'(code[5:0]) - (half_on ? 0.5 : 0.0);
+        return (code[6] ? -1.0 : 1.0) * units * trim_step_v;
+    endfunction
+
     // DDA, bending from its knee into its limit
-    function automatic real amplifier(input real difference_v);
+    function automatic real amplifier(input real difference_v, input real trim_offset_v);
         real out;
         real width;
-        out = vrefl + dda_offset_v + dda_gain * difference_v * (1.0 + dda_curve_per_v * difference_v);
+        out = vrefl + dda_offset_v + trim_offset_v
+              + dda_gain * difference_v * (1.0 + dda_curve_per_v * difference_v);
         if (out <= knee_v) return out;
         if (knee_v == limit_v) return limit_v;
         width = limit_v - knee_v;
@@ -173,7 +192,7 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
         first = target;
         second = target;
         forever begin
-            out_v = amplifier(second);
+            out_v = amplifier(second, trim_v(trim, half));
             #(STEP_NS);
             target = detector(power_dbm);
             first = target + (first - target) * decay1;
@@ -185,6 +204,7 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     always @(posedge clk) begin
         for (int i = 0; i < TAPS; i++)
             therm[i] <= (out_v > tap_v[i] + offset_v[i]);
+        t0 <= (out_v > vrefl + offset0_v);
     end
 
 endmodule

@@ -39,7 +39,10 @@ module witlev_mode_tb;
     witlev_model model (
         .power_dbm (power_dbm),
         .clk       (clk),
+        .trim      (7'd0),
+        .half      (1'b0),
         .therm     (model_therm),
+        .t0        (),
         .out_v     (out_v)
     );
 
