@@ -9,7 +9,7 @@ LAYOUT_GDS = build/layout/witlev_flash.gds
 RUN_OUT = build/run
 STEPPED_TT = $(RUN_OUT)/spec/stepped/tt_vdd_1.8
 
-.PHONY: all deps layout layout-png flow run test pytest signoff cpu ramp-long mismatch-groups mismatch-conversion model-params calibrated-ramp calibration-drift plots clean
+.PHONY: all deps layout layout-png flow run test pytest signoff cpu ramp-long mismatch-groups mismatch-conversion model-params model-spread calibrated-ramp calibration-drift plots clean
 
 all: build/witlev_mode.vvp build/witlev_logic.vvp
 
@@ -86,6 +86,18 @@ mismatch-conversion: layout
 model-params: layout
 	$(SIGNOFF) sim signoff/witlev.toml model_params --corner tt --out build/model/run
 	cp build/model/run/spec/model_params/tt/model.params build/model/tt.params
+
+build/model/tt.params:
+	$(MAKE) model-params
+
+# threshold 1 over 1000 parts of the model at tt, untrimmed and calibrated,
+# into doc/threshold1_spread.png; the sigmas are the stated ones unless
+# SPREAD_RUN names a sign-off run whose samples give them
+SPREAD_RUN ?=
+model-spread: all build/model/tt.params
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/model_spread.py --params build/model/tt.params --parts 1000 --seed 1 --jobs 2 \
+		$(if $(SPREAD_RUN),--run $(SPREAD_RUN))
 
 # the mismatch sample with the largest untrimmed zero error in a sign-off run
 # ($(RUN)): the ramp without and with the calibration, and the calibrated code

@@ -1,10 +1,10 @@
 Witlev difference amplifier transfer for the model
 * witlev_dda with its bias, loaded by witlev_flash with the clock running, driven
-* through copies of the detector's output network, two clocks a level
+* through copies of the detector's output network, two clocks a level, then
+* the trim DAC at +32 and -32 with the drive back at zero
 
 xbias vdd 0 ib_det ib_dda witlev_bias
 xdda vdd 0 inp inn vrefl out ib_dda trim6 trim5 trim4 trim3 trim2 trim1 trim0 half witlev_dda
-.include benches/trim_zero.inc
 xflash vdd 0 out vrefh vrefl clk t1 t2 t3 t4 t5 t6 t7 t0 witlev_flash
 
 * the detector's gate bias copy loads IB_DET
@@ -38,11 +38,33 @@ vinn inn_s 0 pwl(
 + 311.1n {common - 0.44*drive} 311.3n {common - 0.50*drive}
 + 361.1n {common - 0.50*drive} 361.3n {common - 0.56*drive}
 + 411.1n {common - 0.56*drive} 411.3n {common - drive}
-+ 461n {common - drive})
++ 461.1n {common - drive} 461.3n {common})
 xrln inn_s nn 0 sky130_fd_pr__res_high_po W=6 L=84.4 $ as XRLD
 xcdn nn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ as XCDD
 xrsn nn inn 0 sky130_fd_pr__res_high_po W=1 L=15 $ as XRSD
 xcsn inn 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ as XCSD
+
+* trim DAC: 0 through the drive levels, then +32 from 461.1 ns and -32 from
+* 1061.1 ns to the end. A change of sign takes the reference loop and the
+* DAC's diode up to a microsecond (trim.sp), so -32 is held longest.
+vtrim6 trim6_s 0 pwl(0 0 1061.1n 0 1061.2n {vdd})
+vtrim5 trim5_s 0 pwl(0 0 461.1n 0 461.2n {vdd})
+vtrim4 trim4_s 0 0
+vtrim3 trim3_s 0 0
+vtrim2 trim2_s 0 0
+vtrim1 trim1_s 0 0
+vtrim0 trim0_s 0 0
+vhalf half_s 0 0
+
+* about a small logic cell's drive
+rtrim6 trim6_s trim6 1k
+rtrim5 trim5_s trim5 1k
+rtrim4 trim4_s trim4 1k
+rtrim3 trim3_s trim3 1k
+rtrim2 trim2_s trim2 1k
+rtrim1 trim1_s trim1 1k
+rtrim0 trim0_s trim0 1k
+rhalf half_s half 1k
 
 * wire loads as in the core
 cwinp inp 0 10f
@@ -64,9 +86,9 @@ ct0 t0 0 5f
 .control
 set num_threads=1
 option klu
-save v(clk) v(vdd) v(inp) v(inn) v(out) v(vrefl)
+save v(clk) v(vdd) v(inp) v(inn) v(out) v(vrefl) v(trim6) v(trim5)
 * no carrier here, so the step follows the clock's edges alone
-tran 0.5n 461n
-write model_dda.raw v(clk) v(vdd) v(inp) v(inn) v(out) v(vrefl)
+tran 0.5n 1861.1n
+write model_dda.raw v(clk) v(vdd) v(inp) v(inn) v(out) v(vrefl) v(trim6) v(trim5)
 .endc
 .end

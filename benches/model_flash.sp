@@ -1,5 +1,6 @@
 Witlev flash taps and trip offsets for the model
-* witlev_flash alone, clock running, VIN from a stiff source
+* witlev_flash alone, clock running, VIN from a stiff source; comparator 0 against
+* VREFL and the seven taps
 
 * supply, references and clock as in the core
 vsupply vdd 0 {vdd}
@@ -39,21 +40,23 @@ ct0 t0 0 5f
 set num_threads=1
 option klu
 option reltol=1e-4
-save v(vdd) v(vin) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4) v(xflash.tap5)
-+ v(xflash.tap6) v(xflash.tap7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+save v(vdd) v(vin) v(vrefl) v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4)
++ v(xflash.tap5) v(xflash.tap6) v(xflash.tap7) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 
-* Every round decides once below tap 1, then once near each tap in turn on
-* rising edges 1 to 7 (10.075 ns + 25 ns k), and halves all seven brackets.
-* Four rounds take a 16 mV bracket to 1 mV.
+* Every round decides once below VREFL, then once near VREFL for comparator 0
+* and near each tap in turn on rising edges 1 to 8 (10.075 ns + 25 ns k), and
+* halves all eight brackets. Four rounds take a 16 mV bracket to 1 mV. Slot 0
+* is comparator 0 against VREFL, slots 1 to 7 the taps.
 let window = 8m
 let rounds = 4
 
 * bracket centres from the operating point
 op
 set store = $curplot
-let tap = vector(7)
+let tap = vector(8)
+let tap[0] = v(vrefl)
 foreach k 1 2 3 4 5 6 7
-  let tap[$k - 1] = v(xflash.tap$k)
+  let tap[$k] = v(xflash.tap$k)
 end
 let low = tap * 0 - window
 let high = tap * 0 + window
@@ -69,24 +72,24 @@ while round < rounds
   setplot $store
 
   * VIN steps 3 ns after each edge, to the middle of the next bracket
-  let wave = vector(30) * 0
+  let wave = vector(34) * 0
   let wave[1] = tap[0] - 30m
-  let k = 1
+  let k = 0
   while k <= 7
-    let wave[4 * k - 2] = 25n * k - 11.925n
-    let wave[4 * k - 1] = wave[4 * k - 3]
-    let wave[4 * k] = 25n * k - 11.725n
-    let wave[4 * k + 1] = tap[k - 1] + (low[k - 1] + high[k - 1]) / 2
+    let wave[4 * k + 2] = 25n * k + 13.075n
+    let wave[4 * k + 3] = wave[4 * k + 1]
+    let wave[4 * k + 4] = 25n * k + 13.275n
+    let wave[4 * k + 5] = tap[k] + (low[k] + high[k]) / 2
     let k = k + 1
   end
   alter @vin[pwl] = wave
-  tran 0.2n 197n
+  tran 0.2n 222n
   set run = $curplot
 
-  * VIN against the tap 1 ns before edge k, the decision 10 ns after it
-  foreach k 1 2 3 4 5 6 7
+  * VIN against its reference 1 ns before edge k + 1, the decision 10 ns after it
+  foreach k 0 1 2 3 4 5 6 7
     setplot $run
-    let edge = 10.075n + 25n * $k
+    let edge = 35.075n + 25n * $k
     let before = edge - 1n
     let after = edge + 10n
     * -1 stays where a measure finds nothing
@@ -94,10 +97,14 @@ while round < rounds
     let tap_before = -1
     let decision = -1
     meas tran vin_before find v(vin) at=$&before
-    meas tran tap_before find v(xflash.tap$k) at=$&before
+    if $k = 0
+      meas tran tap_before find v(vrefl) at=$&before
+    else
+      meas tran tap_before find v(xflash.tap$k) at=$&before
+    end
     meas tran decision find v(t$k) at=$&after
     if vin_before < 0 | tap_before < 0
-      echo "Error: VIN or tap $k not read in round $&round"
+      echo "Error: VIN or reference $k not read in round $&round"
       set failed = 1
     end
     let sample = vin_before - tap_before
@@ -107,14 +114,14 @@ while round < rounds
     setplot $store
     let tap_read$k = $tap_read
     if $decision > 1.6 * half
-      let high[$k - 1] = (low[$k - 1] + high[$k - 1]) / 2
-      let above[$k - 1] = $sample
-      let found_above[$k - 1] = 1
+      let high[$k] = (low[$k] + high[$k]) / 2
+      let above[$k] = $sample
+      let found_above[$k] = 1
     else
       if $decision < 0.4 * half & $decision > -0.5
-        let low[$k - 1] = (low[$k - 1] + high[$k - 1]) / 2
-        let below[$k - 1] = $sample
-        let found_below[$k - 1] = 1
+        let low[$k] = (low[$k] + high[$k]) / 2
+        let below[$k] = $sample
+        let found_below[$k] = 1
       else
         echo "Error: comparator $k undecided in round $&round"
         set failed = 1
@@ -127,12 +134,12 @@ end
 
 * A trip outside the window, or a bracket that does not close, voids the run.
 setplot $store
-foreach k 1 2 3 4 5 6 7
-  if found_below[$k - 1] = 0 | found_above[$k - 1] = 0
+foreach k 0 1 2 3 4 5 6 7
+  if found_below[$k] = 0 | found_above[$k] = 0
     echo "Error: comparator $k has no trip inside the window"
     set failed = 1
   else
-    let width = above[$k - 1] - below[$k - 1]
+    let width = above[$k] - below[$k]
     if width <= 0 | width > 1.5m
       echo "Error: comparator $k bracket does not close"
       set failed = 1
@@ -151,14 +158,15 @@ let tap4_v = tap_read4
 let tap5_v = tap_read5
 let tap6_v = tap_read6
 let tap7_v = tap_read7
-let offset1_v = offset[0]
-let offset2_v = offset[1]
-let offset3_v = offset[2]
-let offset4_v = offset[3]
-let offset5_v = offset[4]
-let offset6_v = offset[5]
-let offset7_v = offset[6]
+let offset0_v = offset[0]
+let offset1_v = offset[1]
+let offset2_v = offset[2]
+let offset3_v = offset[3]
+let offset4_v = offset[4]
+let offset5_v = offset[5]
+let offset6_v = offset[6]
+let offset7_v = offset[7]
 print tap1_v tap2_v tap3_v tap4_v tap5_v tap6_v tap7_v
-print offset1_v offset2_v offset3_v offset4_v offset5_v offset6_v offset7_v
+print offset0_v offset1_v offset2_v offset3_v offset4_v offset5_v offset6_v offset7_v
 .endc
 .end

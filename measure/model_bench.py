@@ -12,7 +12,8 @@ from . import MeasureError
 from .function import COMPARATORS, read_clocks
 from .model_fit import (agreement, amplifier_parameters, check_composition, crossings_dbm,
                         detector_parameters, format_parameters, read_amplifier, read_detector,
-                        read_flash, read_model_edges, settling_time, time_constants)
+                        read_flash, read_model_edges, read_trim, settling_time, time_constants,
+                        trim_parameters)
 from .rawfile import read_raw
 
 DETECTOR_DECK = "benches/model_detector.sp"
@@ -161,8 +162,11 @@ def fit_parameters(bench, side_by_side):
             started.append(flash_run)
         detector, drive, detector_misfit = detector_parameters(
             read_detector(run_deck(bench, DETECTOR_DECK, "model_detector.raw")))
-        amplifier, amplifier_notes, amplifier_misfit = amplifier_parameters(
-            read_amplifier(run_deck(bench, AMPLIFIER_DECK, "model_dda.raw", drive)))
+        amplifier_record = run_deck(bench, AMPLIFIER_DECK, "model_dda.raw", drive)
+        amplifier_levels = read_amplifier(amplifier_record)
+        amplifier, amplifier_notes, amplifier_misfit = amplifier_parameters(amplifier_levels)
+        trim_levels = read_trim(amplifier_record)
+        trim = trim_parameters(trim_levels, float(amplifier_levels.out[0]))
         if side_by_side:
             step_run = Simulation(bench, STEP_DECK, "model_step.raw")
             started.append(step_run)
@@ -176,11 +180,13 @@ def fit_parameters(bench, side_by_side):
         for simulation in started:
             simulation.stop_now()
 
-    parameters = {**detector, **amplifier, **flash, "tau1_ns": tau1 * 1e9, "tau2_ns": tau2 * 1e9}
+    parameters = {**detector, **amplifier, **trim, **flash, "tau1_ns": tau1 * 1e9, "tau2_ns": tau2 * 1e9}
     check_composition(parameters, amplifier_notes["dda_top_v"])
     notes = {"detector_fit_db": detector_misfit, "dda_fit_mv": 1e3 * amplifier_misfit,
              "dda_common_v": drive["common"], "dda_drive_mv": 1e3 * drive["drive"],
              "dda_top_v": amplifier_notes["dda_top_v"],
+             "trim_plus32_mv": 1e3 * trim_levels.plus, "trim_minus32_mv": 1e3 * trim_levels.minus,
+             "trim_drift_mv": 1e3 * trim_levels.drift,
              "step_misfit_pct": 100 * misfit, "step_move_mv": 1e3 * move}
     return parameters, notes
 

@@ -12,9 +12,10 @@ from .ramp import crossing
 from .settle import CARRIER_HZ, find_steps
 
 PARAMETERS = (["vrefl", "det_zero_v", "det_slope_v_mw", "det_curve_per_mw",
-               "dda_offset_v", "dda_gain", "dda_curve_per_v", "knee_v", "limit_v", "tau1_ns", "tau2_ns"]
+               "dda_offset_v", "dda_gain", "dda_curve_per_v", "knee_v", "limit_v", "trim_step_v",
+               "tau1_ns", "tau2_ns"]
               + [f"tap{i}_v" for i in range(1, COMPARATORS + 1)]
-              + [f"offset{i}_v" for i in range(1, COMPARATORS + 1)])
+              + [f"offset{i}_v" for i in range(0, COMPARATORS + 1)])
 
 DETECTOR_READ = 8 / CARRIER_HZ  # mean over whole carrier periods
 READ_GAP = 0.1e-9               # reads end this long before a step or a rising edge
@@ -25,6 +26,11 @@ DDA_LEVELS = 9                  # zero, seven up to past tap 7 and the limit dri
 KNEE_STEPS = 400                # knee positions tried between zero and the top level
 DDA_JUMP = 2e-3                 # a change of INP - INN this large starts a new level
 DDA_FIT_V = 2e-3                # worst misfit of the DDA's transfer
+TRIM_CODE = 32                  # the tail holds +32, then -32
+TRIM_FULL = 63                  # largest magnitude
+TRIM_SETTLE_READS = 4           # reads over which a held trim must have settled
+TRIM_DRIFT_V = 0.5e-3           # under 0.2% of the 64 steps between the two codes
+TRIM_DRIVE_V = 1e-3             # INP - INN in the tail, against zero
 STEP_WINDOW = 95e-9             # fitted span after the step
 STEP_GRID = 0.05e-9
 STEP_RESIDUAL = 0.10            # rms misfit, of the step's size
@@ -118,23 +124,46 @@ class AmplifierLevels:
     vrefl: float
 
 
-def read_amplifier(record):
-    """INP - INN and OUT - VREFL before the last rising edge of each held drive."""
+@dataclass
+class EdgeReads:
+    difference: np.ndarray  # INP - INN, V
+    out: np.ndarray         # OUT, V
+    vrefl: np.ndarray       # V
+    trimmed: np.ndarray     # TRIM5 high: the tail
+    lowered: np.ndarray     # TRIM6 high: the trim's sign lowers OUT
+
+
+def read_edges(record):
+    """INP - INN, OUT, VREFL and the trim's sign and bit 5 before every rising edge."""
     time = record.time
     supply = float(np.median(record.vector("v(vdd)")))
     rises, _ = clock_crossings(time, record.vector("v(clk)"), supply)
-    difference = record.vector("v(inp)") - record.vector("v(inn)")
-    out = record.vector("v(out)")
-    vrefl = record.vector("v(vrefl)")
+    columns = [record.vector("v(inp)") - record.vector("v(inn)"), record.vector("v(out)"),
+               record.vector("v(vrefl)"), record.vector("v(trim5)"), record.vector("v(trim6)")]
     reads = []
     for edge in rises:
         inside = (time >= edge - READ_GAP - EDGE_READ) & (time <= edge - READ_GAP)
         if np.sum(inside) < 3:
             raise MeasureError(f"too few points before the edge at {edge * 1e9:.2f} ns")
-        reads.append([float(np.mean(column[inside])) for column in (difference, out, vrefl)])
+        reads.append([float(np.mean(column[inside])) for column in columns])
     if len(reads) < 2:
         raise MeasureError(f"{len(reads)} rising clock edges in the DDA record")
     reads = np.array(reads)
+    return EdgeReads(difference=reads[:, 0], out=reads[:, 1], vrefl=reads[:, 2],
+                     trimmed=reads[:, 3] > supply / 2, lowered=reads[:, 4] > supply / 2)
+
+
+def read_amplifier(record):
+    """INP - INN and OUT - VREFL before the last rising edge of each held drive, at trim 0."""
+    edges = read_edges(record)
+    if np.any(edges.lowered & ~edges.trimmed):
+        raise MeasureError("TRIM6 is high while TRIM5 is low in the DDA record")
+    if edges.trimmed[0] or np.any(edges.trimmed[:-1] & ~edges.trimmed[1:]):
+        raise MeasureError("the trim tail of the DDA record does not follow every drive level")
+    untrimmed = ~edges.trimmed
+    reads = np.column_stack([edges.difference, edges.out, edges.vrefl])[untrimmed]
+    if len(reads) < 2:
+        raise MeasureError(f"{len(reads)} rising clock edges at trim 0 in the DDA record")
 
     # a level is a run of reads at one drive; its last read is the settled one
     last = np.r_[np.abs(np.diff(reads[:, 0])) > DDA_JUMP, True]
@@ -219,13 +248,58 @@ def amplifier_parameters(levels):
     return parameters, notes, worst
 
 
+# trim DAC
+
+@dataclass
+class TrimLevels:
+    plus: float   # OUT - VREFL at +32, V
+    minus: float  # at -32
+    drift: float  # largest move over the last reads of either code, V
+
+
+def read_trim(record):
+    """OUT - VREFL on the last edge of the +32 hold and of the -32 hold, drive at zero."""
+    edges = read_edges(record)
+    out = edges.out - edges.vrefl
+    holds = {}
+    for name, sign in (("plus", False), ("minus", True)):
+        chosen = np.nonzero(edges.trimmed & (edges.lowered == sign))[0]
+        if chosen.size < TRIM_SETTLE_READS + 1:
+            raise MeasureError(f"the {'-' if sign else '+'}{TRIM_CODE} hold has {chosen.size} "
+                               f"rising edges, {TRIM_SETTLE_READS + 1} or more needed")
+        if np.any(np.diff(chosen) != 1):
+            raise MeasureError(f"the {'-' if sign else '+'}{TRIM_CODE} hold is not one stretch")
+        last = chosen[-TRIM_SETTLE_READS - 1:]
+        if np.any(np.abs(edges.difference[last]) > TRIM_DRIVE_V):
+            raise MeasureError(f"INP - INN is not back at zero during the {'-' if sign else '+'}"
+                               f"{TRIM_CODE} hold")
+        holds[name] = (float(out[last[-1]]), float(np.ptp(out[last])), int(chosen[0]))
+    if holds["plus"][2] > holds["minus"][2]:
+        raise MeasureError(f"-{TRIM_CODE} is held before +{TRIM_CODE}")
+    return TrimLevels(plus=holds["plus"][0], minus=holds["minus"][0],
+                      drift=max(holds["plus"][1], holds["minus"][1]))
+
+
+def trim_parameters(levels, zero):
+    """The DAC's step from +32 and -32, with OUT - VREFL at zero drive and trim 0 (zero)."""
+    if levels.drift > TRIM_DRIFT_V:
+        raise MeasureError(f"OUT still moves {levels.drift * 1e3:.2f} mV over the last "
+                           f"{TRIM_SETTLE_READS} clocks of a trim hold")
+    if not levels.plus > zero:
+        raise MeasureError(f"+{TRIM_CODE} does not raise OUT ({(levels.plus - zero) * 1e3:+.2f} mV)")
+    if not levels.minus < zero:
+        raise MeasureError(f"-{TRIM_CODE} does not lower OUT ({(levels.minus - zero) * 1e3:+.2f} mV)")
+    return {"trim_step_v": (levels.plus - levels.minus) / (2 * TRIM_CODE)}
+
+
 # flash
 
-FLASH_LINE = re.compile(r"^\s*((?:tap|offset)[1-7]_v)\s*=\s*(\S+)\s*$")
+FLASH_LINE = re.compile(r"^\s*((?:tap[1-7]|offset[0-7])_v)\s*=\s*(\S+)\s*$")
 
 
 def read_flash(text):
-    """Taps and trip offsets printed by the flash deck, one "name = value" a line."""
+    """Taps and trip offsets printed by the flash deck, one "name = value" a line;
+    offset0_v is comparator 0's against VREFL."""
     values = {}
     for line in text.splitlines():
         match = FLASH_LINE.match(line)
@@ -241,7 +315,8 @@ def read_flash(text):
         if name in values and values[name] != value:
             raise MeasureError(f"flash figure {name} printed twice with different values")
         values[name] = value
-    names = [f"{kind}{i}_v" for kind in ("tap", "offset") for i in range(1, COMPARATORS + 1)]
+    names = ([f"tap{i}_v" for i in range(1, COMPARATORS + 1)]
+             + [f"offset{i}_v" for i in range(0, COMPARATORS + 1)])
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError("flash figures missing: " + " ".join(missing))
@@ -272,7 +347,8 @@ def path_out(parameters, power):
 
 
 def check_composition(parameters, amplifier_top):
-    """The blocks must join: the limit and the DDA's fit reach past tap 7, and OUT rises up to it."""
+    """The blocks must join: the limit and the DDA's fit reach past tap 7, OUT rises up to it,
+    and the trim reaches comparator 0's trip from OUT at zero signal."""
     trip1 = parameters["tap1_v"] + parameters["offset1_v"]
     trip7 = parameters["tap7_v"] + parameters["offset7_v"]
     if parameters["limit_v"] <= trip7:
@@ -285,10 +361,15 @@ def check_composition(parameters, amplifier_top):
     out = path_out(parameters, power)
     if out[0] >= trip1:
         raise MeasureError(f"OUT at zero signal, {out[0]:.4f} V, lies above tap 1's trip")
-    reach = np.nonzero(out > trip7)[0]
-    if reach.size == 0:
+    trip0 = parameters["vrefl"] + parameters["offset0_v"]
+    reach = TRIM_FULL * parameters["trim_step_v"]
+    if abs(out[0] - trip0) > reach:
+        raise MeasureError(f"comparator 0's trip lies {(trip0 - out[0]) * 1e3:+.1f} mV from OUT at zero "
+                           f"signal, beyond the trim's {reach * 1e3:.1f} mV")
+    above = np.nonzero(out > trip7)[0]
+    if above.size == 0:
         raise MeasureError("the composed OUT does not reach tap 7's trip below 2 mW")
-    if np.any(np.diff(out[:reach[0] + 1]) <= 0):
+    if np.any(np.diff(out[:above[0] + 1]) <= 0):
         raise MeasureError("the composed OUT is not monotonic below tap 7's trip")
 
 

@@ -8,7 +8,15 @@
 // rising clock edge against its tap plus its trip offset, comparator 0
 // against VREFL. Every number comes from the parameter file, which the model
 // bench fits from simulations of each block alone at one corner.
-module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
+//
+// The trim acts at once, without a pole. On transistors a change of sign
+// takes up to a microsecond to settle fully (trim.sp), so the model's search
+// reads a settled OUT on every trial.
+module witlev_model #(
+    parameter string PARAMS = "build/model/tt.params",
+    // integration step; a longer one suits slow envelopes
+    parameter real   STEP_NS = 0.05
+) (
     input  real        power_dbm,
     input  logic       clk,
     input  logic [6:0] trim,
@@ -18,9 +26,9 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     output real        out_v
 );
 
-    localparam real STEP_NS = 0.05;
     localparam int  TAPS = 7;
     localparam int  SCALARS = 13;
+    localparam int  BITS = 6;
 
     // detector: REP - DET
     real det_zero_v;
@@ -43,6 +51,10 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     real trim_step_v;
     real offset0_v;
 
+    // Bit weights of the DAC in steps, binary unless the parameter file gives
+    // trim_weight0 to trim_weight5, as the parts of make model-spread do.
+    real trim_weight [BITS];
+
     // flash
     real tap_v [TAPS];
     real offset_v [TAPS];
@@ -58,6 +70,11 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
 
     function automatic void take(input string name, input real value);
         int index = -1;
+        for (int i = 0; i < BITS; i++)
+            if (name == $sformatf("trim_weight%0d", i)) begin
+                trim_weight[i] = value;
+                return;
+            end
         for (int i = 0; i < SCALARS; i++)
             if (name == scalar_names[i]) index = i;
         for (int i = 0; i < TAPS; i++) begin
@@ -106,6 +123,8 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
         string rest;
         real value;
 
+        for (int i = 0; i < BITS; i++)
+            trim_weight[i] = 2.0 ** i;
         path = PARAMS;
         void'($value$plusargs("params=%s", path));
         file = $fopen(path, "r");
@@ -132,6 +151,8 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
             $fatal(1, "witlev_model: %s: time constants must be positive", path);
         if (knee_v > limit_v)
             $fatal(1, "witlev_model: %s: the knee lies above the limit", path);
+        if (STEP_NS <= 0.0)
+            $fatal(1, "witlev_model: STEP_NS must be positive");
         loaded = 1;
     end
 
@@ -158,7 +179,9 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     // trim DAC: sign-magnitude, half a step against the sign
     function automatic real trim_v(input logic [6:0] code, input logic half_on);
         real units;
-        units = real'(code[5:0]) - (half_on ? 0.5 : 0.0);
+        units = half_on ? -0.5 : 0.0;
+        for (int i = 0; i < BITS; i++)
+            if (code[i]) units += trim_weight[i];
         return (code[6] ? -1.0 : 1.0) * units * trim_step_v;
     endfunction
 
@@ -180,6 +203,8 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     real second;
     real decay1;
     real decay2;
+    real trim_offset_v;
+    logic [7:0] trim_applied = 'x;
 
     // The state starts settled at the input of time 0. The wait for the
     // inactive region lets a bench set power_dbm at time 0 first.
@@ -192,7 +217,12 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
         first = target;
         second = target;
         forever begin
-            out_v = amplifier(second, trim_v(trim, half));
+            // trim offset, worked out again only when the code changes
+            if ({half, trim} !== trim_applied) begin
+                trim_applied = {half, trim};
+                trim_offset_v = trim_v(trim, half);
+            end
+            out_v = amplifier(second, trim_offset_v);
             #(STEP_NS);
             target = detector(power_dbm);
             first = target + (first - target) * decay1;

@@ -153,17 +153,22 @@ DDA_FRACTIONS = np.array([0, 0.10, 0.20, 0.30, 0.38, 0.44, 0.50, 0.56, 1.0])
 
 
 def amplifier_columns(offset=1.4e-3, gain=3.7, curve=0.13, knee=None, limit=0.729, drive=0.2408,
-                      common=1.526, vrefl=0.9005, clocks_a_level=2, lag=5e-3, bend=None):
-    """Drive levels of model_dda.sp; OUT lags by lag volts on the first clock of each level."""
+                      common=1.526, vrefl=0.9005, clocks_a_level=2, lag=5e-3, bend=None,
+                      step=4.1e-3, holds=(24, 32), trim_sign=1, drift=0.0, minus_first=False):
+    """Drive levels of model_dda.sp, then the trim tail at zero drive: +32 for holds[0]
+    clocks and -32 for holds[1]. OUT lags by lag volts on the first clock of each level
+    and moves by drift volts a clock through each trim hold."""
     period = 25e-9
-    end = 10e-9 + period * (2 + clocks_a_level * (DDA_FRACTIONS.size - 1))
+    levels = DDA_FRACTIONS.size
+    tail = 61.1e-9 + clocks_a_level * period * (levels - 1)
+    end = tail - 1.1e-9 + period * sum(holds)
     time = np.arange(0, end + 1e-9, 50e-12)
     phase = (time - 10e-9) % period
     clock = np.where(time < 10e-9, 0, np.interp(phase, [0, 0.15e-9, 12.5e-9, 12.65e-9, period],
                                                 [0, 1.8, 1.8, 0, 0]))
-    change = 61.1e-9 + clocks_a_level * period * np.arange(DDA_FRACTIONS.size - 1)
+    change = np.r_[61.1e-9 + clocks_a_level * period * np.arange(levels - 1), tail, tail + period * holds[0]]
     index = np.searchsorted(change, time, side="right")
-    difference = drive * DDA_FRACTIONS[index]
+    difference = drive * np.r_[DDA_FRACTIONS, 0, 0][index]
     out = model_fit.soft_limit(offset + gain * difference * (1 + curve * difference),
                                limit if knee is None else knee, limit)
     if bend is not None:
@@ -171,9 +176,18 @@ def amplifier_columns(offset=1.4e-3, gain=3.7, curve=0.13, knee=None, limit=0.72
         out = np.where(index == level, out + shift, out)
     since = time - np.r_[-1.0, change][index]
     out = out - np.where((index > 0) & (since < period), lag, 0)
+
+    # trim tail
+    first, second = (levels, levels + 1) if not minus_first else (levels + 1, levels)
+    out = out + np.where(index == first, trim_sign * 32 * step, 0)
+    out = out - np.where(index == second, trim_sign * 32 * step, 0)
+    out = out + np.where(index >= levels, drift * np.floor(since / period), 0)
+    trim5 = np.where(index >= levels, 1.8, 0.0)
+    trim6 = np.where(index == second, 1.8, 0.0)
     return {"time": time, "v(clk)": clock, "v(vdd)": np.full(time.size, 1.8),
             "v(inp)": np.full(time.size, common), "v(inn)": common - difference,
-            "v(out)": vrefl + out, "v(vrefl)": np.full(time.size, vrefl)}
+            "v(out)": vrefl + out, "v(vrefl)": np.full(time.size, vrefl),
+            "v(trim6)": trim6, "v(trim5)": trim5}
 
 
 def amplifier_fit(tmp_path, **options):
@@ -245,14 +259,73 @@ def test_amplifier_record_with_a_missing_level_fails(tmp_path):
         model_fit.amplifier_parameters(model_fit.read_amplifier(read_raw(path)))
 
 
+# trim DAC
+
+def trim_fit(tmp_path, **options):
+    path = write_raw(tmp_path / "model_dda.raw", amplifier_columns(**options))
+    record = read_raw(path)
+    zero = model_fit.read_amplifier(record).out[0]
+    return model_fit.trim_parameters(model_fit.read_trim(record), zero)
+
+
+@pytest.mark.parametrize("step", [4.1e-3, 2.05e-3])
+def test_trim_step_from_plus_and_minus_32(tmp_path, step):
+    assert trim_fit(tmp_path, step=step)["trim_step_v"] == pytest.approx(step, rel=1e-6)
+
+
+def test_trim_tail_leaves_the_amplifier_fit_alone(tmp_path):
+    parameters, _, worst = amplifier_fit(tmp_path, step=6e-3)
+    assert parameters["dda_offset_v"] == pytest.approx(1.4e-3, abs=1e-6)
+    assert parameters["dda_gain"] == pytest.approx(3.7, rel=1e-5)
+    assert worst < 1e-6
+
+
+def test_trim_whose_sign_raises_the_wrong_way_fails(tmp_path):
+    with pytest.raises(MeasureError, match=r"\+32 does not raise OUT"):
+        trim_fit(tmp_path, trim_sign=-1)
+
+
+def test_trim_held_minus_first_fails(tmp_path):
+    with pytest.raises(MeasureError, match="held before"):
+        trim_fit(tmp_path, minus_first=True)
+
+
+def test_trim_still_moving_fails(tmp_path):
+    with pytest.raises(MeasureError, match="still moves"):
+        trim_fit(tmp_path, drift=0.2e-3)
+
+
+def test_trim_hold_too_short_fails(tmp_path):
+    with pytest.raises(MeasureError, match="rising edges"):
+        trim_fit(tmp_path, holds=(24, 3))
+
+
+def test_dda_record_without_trim_fails(tmp_path):
+    columns = amplifier_columns()
+    del columns["v(trim5)"]
+    path = write_raw(tmp_path / "model_dda.raw", columns)
+    with pytest.raises(MeasureError, match=r"no vector v\(trim5\)"):
+        model_fit.read_trim(read_raw(path))
+    with pytest.raises(MeasureError, match=r"no vector v\(trim5\)"):
+        model_fit.read_amplifier(read_raw(path))
+
+
+def test_dda_record_without_trim_tail_fails(tmp_path):
+    columns = amplifier_columns()
+    keep = columns["time"] <= 462e-9
+    path = write_raw(tmp_path / "model_dda.raw", {name: values[keep] for name, values in columns.items()})
+    with pytest.raises(MeasureError, match=r"\+32 hold has 0"):
+        model_fit.read_trim(read_raw(path))
+
+
 # flash
 
 def flash_text(taps=None, offsets=None):
     taps = 0.9 + 0.592 * THRESHOLDS_MW if taps is None else taps
-    offsets = [2.5e-3, 1.5e-3, 1.5e-3, -1.5e-3, 1.5e-3, 1.5e-3, 0.5e-3] if offsets is None else offsets
+    offsets = [-2.5e-3, 2.5e-3, 1.5e-3, 1.5e-3, -1.5e-3, 1.5e-3, 1.5e-3, 0.5e-3] if offsets is None else offsets
     lines = ["Circuit: Witlev flash taps", "Doing analysis at TEMP = 27.000000"]
     lines += [f"tap{i + 1}_v = {value:.6e}" for i, value in enumerate(taps)]
-    lines += [f"offset{i + 1}_v = {value:.6e}" for i, value in enumerate(offsets)]
+    lines += [f"offset{i}_v = {value:.6e}" for i, value in enumerate(offsets)]
     return "\n".join(lines) + "\n"
 
 
@@ -260,6 +333,7 @@ def test_flash_figures_are_read():
     values = model_fit.read_flash(flash_text())
     assert values["tap1_v"] == pytest.approx(0.9592, abs=1e-6)
     assert values["tap7_v"] == pytest.approx(0.9 + 0.592 * 0.70795, abs=1e-6)
+    assert values["offset0_v"] == pytest.approx(-2.5e-3)
     assert values["offset1_v"] == pytest.approx(2.5e-3)
     assert values["offset4_v"] == pytest.approx(-1.5e-3)
 
@@ -268,6 +342,8 @@ def test_flash_figures_are_read():
     lambda text: text.replace("offset3_v = ", "offset3_v = x"),
     lambda text: text.replace("tap5_v", "tap5"),
     lambda text: text.replace("offset7_v = 5.000000e-04", "offset7_v = nan"),
+    lambda text: text.replace("offset0_v = ", "offset8_v = "),
+    lambda text: text.replace("offset0_v = -2.500000e-03", "offset0_v = -2.5e-03.1"),
     lambda text: "",
 ])
 def test_garbled_or_missing_flash_figures_fail(garble):
@@ -287,7 +363,7 @@ def test_taps_out_of_order_fail():
 def composed(**changes):
     parameters = {"vrefl": 0.9, "det_zero_v": 0.0, "det_slope_v_mw": 0.16, "det_curve_per_mw": 0.0,
                   "dda_offset_v": 0.0, "dda_gain": 3.7, "dda_curve_per_v": 0.0, "knee_v": 1.63, "limit_v": 1.63,
-                  "tau1_ns": 2.0, "tau2_ns": 0.5}
+                  "tau1_ns": 2.0, "tau2_ns": 0.5, "trim_step_v": 4e-3, "offset0_v": 0.0}
     for i in range(COMPARATORS):
         parameters[f"tap{i + 1}_v"] = 0.9 + 0.592 * THRESHOLDS_MW[i]
         parameters[f"offset{i + 1}_v"] = 0.0
@@ -314,6 +390,8 @@ def test_composed_path_bends_above_its_knee():
     ({"limit_v": 1.30}, "limit"),
     ({"dda_offset_v": 0.07}, "above tap 1"),
     ({"det_curve_per_mw": -0.9}, "not monotonic|does not reach"),
+    ({"offset0_v": 0.26}, "beyond the trim"),
+    ({"dda_offset_v": -0.26}, "beyond the trim"),
 ])
 def test_blocks_that_do_not_join_fail(changes, message):
     with pytest.raises(MeasureError, match=message):
@@ -389,6 +467,16 @@ def test_missing_detector_record_fails(tmp_path):
 def test_parameter_file_needs_every_name():
     with pytest.raises(MeasureError, match="tau2_ns"):
         model_fit.format_parameters({"tau1_ns": 1.0}, ["test"])
+    parameters = composed()
+    del parameters["offset0_v"]
+    with pytest.raises(MeasureError, match="offset0_v"):
+        model_fit.format_parameters(parameters, ["test"])
+
+
+def test_parameter_file_holds_the_trim_and_comparator_0():
+    text = model_fit.format_parameters(composed(trim_step_v=4.114e-3, offset0_v=2.5e-3), ["test"])
+    assert "\ntrim_step_v 0.004114\n" in text
+    assert "\noffset0_v 0.0025\n" in text
 
 
 def test_command_outside_signoff_fails():
@@ -436,7 +524,7 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
     assert "tap4_v" in result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("name", ["det_slope_v_mw", "dda_offset_v", "limit_v"])
+@pytest.mark.parametrize("name", ["det_slope_v_mw", "dda_offset_v", "limit_v", "trim_step_v", "offset0_v"])
 def test_model_stops_on_a_missing_block_parameter(tmp_path, name):
     result = run_model(tmp_path, model_parameters(drop=name))
     assert result.returncode != 0
