@@ -3,20 +3,32 @@
 // Real-number model of the Witlev path from RFIN to the comparator outputs.
 // The detector turns the input power into REP - DET, two real poles smooth
 // it, and the DDA turns it into OUT, which bends from a knee into the limit
-// of its output stage. Each comparator decides on the rising clock edge
-// against its tap plus its trip offset. Every number comes from the
-// parameter file, which the model bench fits from simulations of each block
-// alone at one corner.
-module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
+// of its output stage; the trim DAC adds its code times one step, less half
+// a step against the sign while half is high. Each comparator decides on the
+// rising clock edge against its tap plus its trip offset, comparator 0
+// against VREFL. Every number comes from the parameter file, which the model
+// bench fits from simulations of each block alone at one corner.
+//
+// The trim acts at once, without a pole. On transistors a change of sign
+// takes up to a microsecond to settle fully (trim.sp), so the model's search
+// reads a settled OUT on every trial.
+module witlev_model #(
+    parameter string PARAMS = "build/model/tt.params",
+    // integration step; a longer one suits slow envelopes
+    parameter real   STEP_NS = 0.05
+) (
     input  real        power_dbm,
     input  logic       clk,
+    input  logic [6:0] trim,
+    input  logic       half,
     output logic [6:0] therm,
+    output logic       t0,
     output real        out_v
 );
 
-    localparam real STEP_NS = 0.05;
     localparam int  TAPS = 7;
-    localparam int  SCALARS = 11;
+    localparam int  SCALARS = 13;
+    localparam int  BITS = 6;
 
     // detector: REP - DET
     real det_zero_v;
@@ -35,6 +47,14 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     real knee_v;
     real limit_v;
 
+    // trim DAC and comparator 0
+    real trim_step_v;
+    real offset0_v;
+
+    // Bit weights of the DAC in steps, binary unless the parameter file gives
+    // trim_weight0 to trim_weight5, as the parts of make model-spread do.
+    real trim_weight [BITS];
+
     // flash
     real tap_v [TAPS];
     real offset_v [TAPS];
@@ -45,10 +65,16 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     bit loaded = 0;
     string scalar_names [SCALARS] = '{"det_zero_v", "det_slope_v_mw", "det_curve_per_mw",
                                       "tau1_ns", "tau2_ns", "vrefl", "dda_offset_v",
-                                      "dda_gain", "dda_curve_per_v", "knee_v", "limit_v"};
+                                      "dda_gain", "dda_curve_per_v", "knee_v", "limit_v",
+                                      "trim_step_v", "offset0_v"};
 
     function automatic void take(input string name, input real value);
         int index = -1;
+        for (int i = 0; i < BITS; i++)
+            if (name == $sformatf("trim_weight%0d", i)) begin
+                trim_weight[i] = value;
+                return;
+            end
         for (int i = 0; i < SCALARS; i++)
             if (name == scalar_names[i]) index = i;
         for (int i = 0; i < TAPS; i++) begin
@@ -68,6 +94,8 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
             8: dda_curve_per_v = value;
             9: knee_v = value;
             10: limit_v = value;
+            11: trim_step_v = value;
+            12: offset0_v = value;
             default:
                 if (index < SCALARS + TAPS) tap_v[index - SCALARS] = value;
                 else offset_v[index - SCALARS - TAPS] = value;
@@ -95,6 +123,8 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
         string rest;
         real value;
 
+        for (int i = 0; i < BITS; i++)
+            trim_weight[i] = 2.0 ** i;
         path = PARAMS;
         void'($value$plusargs("params=%s", path));
         file = $fopen(path, "r");
@@ -121,6 +151,8 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
             $fatal(1, "witlev_model: %s: time constants must be positive", path);
         if (knee_v > limit_v)
             $fatal(1, "witlev_model: %s: the knee lies above the limit", path);
+        if (STEP_NS <= 0.0)
+            $fatal(1, "witlev_model: STEP_NS must be positive");
         loaded = 1;
     end
 
@@ -144,11 +176,21 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
         return det_zero_v + det_slope_v_mw * power_mw * (1.0 + det_curve_per_mw * power_mw);
     endfunction
 
+    // trim DAC: sign-magnitude, half a step against the sign
+    function automatic real trim_v(input logic [6:0] code, input logic half_on);
+        real units;
+        units = half_on ? -0.5 : 0.0;
+        for (int i = 0; i < BITS; i++)
+            if (code[i]) units += trim_weight[i];
+        return (code[6] ? -1.0 : 1.0) * units * trim_step_v;
+    endfunction
+
     // DDA, bending from its knee into its limit
-    function automatic real amplifier(input real difference_v);
+    function automatic real amplifier(input real difference_v, input real trim_offset_v);
         real out;
         real width;
-        out = vrefl + dda_offset_v + dda_gain * difference_v * (1.0 + dda_curve_per_v * difference_v);
+        out = vrefl + dda_offset_v + trim_offset_v
+              + dda_gain * difference_v * (1.0 + dda_curve_per_v * difference_v);
         if (out <= knee_v) return out;
         if (knee_v == limit_v) return limit_v;
         width = limit_v - knee_v;
@@ -161,6 +203,8 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     real second;
     real decay1;
     real decay2;
+    real trim_offset_v;
+    logic [7:0] trim_applied = 'x;
 
     // The state starts settled at the input of time 0. The wait for the
     // inactive region lets a bench set power_dbm at time 0 first.
@@ -173,7 +217,12 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
         first = target;
         second = target;
         forever begin
-            out_v = amplifier(second);
+            // trim offset, worked out again only when the code changes
+            if ({half, trim} !== trim_applied) begin
+                trim_applied = {half, trim};
+                trim_offset_v = trim_v(trim, half);
+            end
+            out_v = amplifier(second, trim_offset_v);
             #(STEP_NS);
             target = detector(power_dbm);
             first = target + (first - target) * decay1;
@@ -185,6 +234,7 @@ module witlev_model #(parameter string PARAMS = "build/model/tt.params") (
     always @(posedge clk) begin
         for (int i = 0; i < TAPS; i++)
             therm[i] <= (out_v > tap_v[i] + offset_v[i]);
+        t0 <= (out_v > vrefl + offset0_v);
     end
 
 endmodule
