@@ -40,6 +40,8 @@ set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # cal comes from the transceiver on no clock of ours and enters a
-# two-register synchroniser
+# two-register synchroniser, so like reset it keeps a bound on its delay and
+# no hold check
 set_input_delay {*}$outside 0 [get_ports cal]
-set_false_path -from [get_ports cal]
+set_max_delay 10 -ignore_clock_latency -from [get_ports cal]
+set_false_path -hold -from [get_ports cal]
