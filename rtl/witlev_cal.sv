@@ -21,11 +21,11 @@ module witlev_cal (
 );
 
     // Every register here changes on the falling edge, where the comparators
-    // are read. A trim set there is decided on 12.5 ns and 37.5 ns later, and
-    // the second decision is read two clocks after the change, so each trial
-    // gets 37.5 ns to settle. A rising-edge trim would get 25 ns in the same
-    // two clocks. With a third clock for bit 5 and a last read with the final
-    // trim, a search takes 17 clocks from the edge that starts it.
+    // are read. The comparators decide 12.5 ns and 37.5 ns after a trim is
+    // set there, and the second decision is read two clocks after the change,
+    // so each trial gets 37.5 ns to settle. A rising-edge trim would get 25 ns
+    // in the same two clocks. With a third clock for bit 5 and a last read
+    // with the final trim, a search takes 17 clocks from the edge that starts it.
 
     // reset synchroniser
     logic sync_first;

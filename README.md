@@ -222,7 +222,7 @@ On commit 8751770, with the model fitted at tt on commit 28f74df, `tclsh tests/l
 
 ### Flow
 
-flow/witlev_logic.tcl takes witlev_logic through the stock OpenROAD flow on sky130hd at 40 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session and a 5% derate on cells and nets. CAL is a false path into its synchroniser, and T0 has the comparators' 4 ns budget. In a run on commit 8751770 (`tclsh flow/witlev_logic.tcl build/flow`, 261 s on two cores) the routed block had 3.02 ns of setup slack (slow, therm[1] to code), 0.091 ns of hold slack (fast, on the removal check of witlev_cal's registers against its reset) and no routing, antenna or unrouted-net violation. It has 281 standard cells in a 7,607 um2 core on an 8,460 um2 die. witlev_mode alone, in the .ci/run of 6c8e247, had 3.51 ns and 0.100 ns of slack and 110 cells in a 2,734 um2 core on a 3,274 um2 die. The flow's own `make lvs` fails as installed and was not run.
+flow/witlev_logic.tcl takes witlev_logic through the stock OpenROAD flow on sky130hd at 40 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session and a 5% derate on cells and nets. CAL, like reset, has a 10 ns bound into its synchroniser and no hold check, and T0 has the comparators' 4 ns budget. In a run on commit e5113da (`tclsh flow/witlev_logic.tcl build/flow`, 498 s on two cores of a loaded machine; 261 s on 8751770, where CAL was a false path, with the same figures) the routed block had 3.02 ns of setup slack (slow, therm[1] to code), 0.091 ns of hold slack (fast, on the removal check of witlev_cal's registers against its reset) and no routing, antenna or unrouted-net violation. It has 281 standard cells in a 7,607 um2 core on an 8,460 um2 die. witlev_mode alone, in the .ci/run of 6c8e247, had 3.51 ns and 0.100 ns of slack and 110 cells in a 2,734 um2 core on a 3,274 um2 die. The flow's own `make lvs` fails as installed and was not run.
 
 ## Testbenches
 
