@@ -222,6 +222,7 @@ class Spread:
     mean: float          # over the parts with a crossing on the ramp
     sigma: float
     worst: float         # largest in size, infinite for a part beyond the ramp
+    worst_placed: float  # largest in size on the ramp
     beyond: int          # parts whose crossing lies beyond the ramp
     outside: dict        # band in dB: fraction of all parts outside it
 
@@ -236,8 +237,9 @@ def spread(errors):
     if placed.size < 2:
         raise SpreadError(f"{placed.size} crossings on the ramp, two or more needed")
     worst = float(errors[np.argmax(np.abs(errors))])
+    worst_placed = float(placed[np.argmax(np.abs(placed))])
     return Spread(count=int(errors.size), mean=float(np.mean(placed)), sigma=float(np.std(placed, ddof=1)),
-                  worst=worst, beyond=int(errors.size - placed.size),
+                  worst=worst, worst_placed=worst_placed, beyond=int(errors.size - placed.size),
                   outside={band: float(np.mean(np.abs(errors) > band)) for band in BANDS_DB})
 
 
@@ -248,6 +250,7 @@ def spread_lines(label, result):
              f"{label}_mean_db = {result.mean:+.3f}",
              f"{label}_sigma_db = {result.sigma:.3f}",
              f"{label}_worst = {worst}",
+             f"{label}_worst_on_ramp_db = {result.worst_placed:+.2f}",
              f"{label}_beyond_ramp = {result.beyond}"]
     lines += [f"{label}_outside_{band:.1f}_db = {result.outside[band]:.3f}" for band in BANDS_DB]
     return lines
@@ -263,12 +266,15 @@ def plot(results, path, title):
     for label, errors, colour in (("untrimmed", results["untrimmed"], "tab:red"),
                                   ("calibrated", results["calibrated"], "tab:blue")):
         clipped = np.clip(errors, edges[0] + 0.05, edges[-1] - 0.05)
-        beyond = int(np.sum(np.abs(errors) > edges[-1]))
-        note = f", {beyond} beyond ±6 dB in the end bins" if beyond else ""
-        axes.hist(clipped, bins=edges, color=colour, alpha=0.6, label=f"{label}{note}")
-    for band in BANDS_DB:
+        notes = [f"{count} {side} in the end bin" for count, side in
+                 ((int(np.sum(errors < edges[0])), "below -6 dB"), (int(np.sum(errors > edges[-1])), "above +6 dB"))
+                 if count]
+        axes.hist(clipped, bins=edges, color=colour, alpha=0.6,
+                  label=label + (f" ({', '.join(notes)})" if notes else ""))
+    for band, style in zip(BANDS_DB, ("-", "--")):
         for sign in (-1, 1):
-            axes.axvline(sign * band, color="0.4", linewidth=0.7, linestyle="--" if band < 2 else "-")
+            axes.axvline(sign * band, color="0.4", linewidth=0.7, linestyle=style,
+                         label=f"±{band:.1f} dB" if sign > 0 else None)
     axes.set_xlabel("threshold 1 crossing against -10 dBm (dB)")
     axes.set_ylabel("parts in 0.1 dB")
     axes.set_title(title, fontsize=9)

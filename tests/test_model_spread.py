@@ -31,7 +31,9 @@ def test_spread_with_known_answers():
     ([0.1, 2.0, -3.0], -3.0),
 ])
 def test_worst_keeps_its_sign_in_either_order(errors, worst):
-    assert model_spread.spread(errors).worst == worst
+    result = model_spread.spread(errors)
+    assert result.worst == worst
+    assert result.worst_placed == worst
 
 
 def test_parts_beyond_the_ramp_count_outside_and_stay_out_of_the_mean():
@@ -40,6 +42,7 @@ def test_parts_beyond_the_ramp_count_outside_and_stay_out_of_the_mean():
     assert result.mean == pytest.approx(0.2)
     assert result.sigma == pytest.approx(0.1)
     assert result.worst == -np.inf
+    assert result.worst_placed == pytest.approx(0.3)
     assert result.outside[2.5] == pytest.approx(0.4)
     assert "below the ramp" in "\n".join(model_spread.spread_lines("untrimmed", result))
 
