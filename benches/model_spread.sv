@@ -1,11 +1,6 @@
 `timescale 1ns/1ps
 
-// One part of the threshold 1 spread (scripts/model_spread.py): the zero
-// calibration with no RF, a ramp across threshold 1, then reset and the same
-// ramp at trim 0. Each ramp prints one line:
-//   crossing LABEL found BELOW_DBM ABOVE_DBM   (T1's last low and first high clock)
-//   crossing LABEL below_start START_DBM 0     (T1 set on the ramp's first clock)
-//   crossing LABEL above_stop STOP_DBM 0       (T1 never set)
+// One part of the threshold 1 spread of scripts/model_spread.py
 module witlev_model_spread;
 
     localparam real NO_RF_DBM = -100.0;
@@ -87,6 +82,8 @@ module witlev_model_spread;
         high = therm[0];
     endtask
 
+    // One line a ramp: found with the powers of T1's last low and first high
+    // clock, below_start when T1 is set on the first clock, or above_stop.
     task automatic ramp(input string label);
         real level;
         real coarse;

@@ -146,22 +146,22 @@ The buffer input range held at all four (4.4 mV or more). zero.sp, conversion.sp
 
 ## Real-number model
 
-rtl/witlev_model.sv models the path from RFIN to the comparator outputs for Icarus as a chain of its blocks. The detector turns the input power P in mW into d = REP - DET = det_zero + det_slope P (1 + det_curve P). Two real poles, integrated in steps of 0.05 ns, smooth d. The DDA turns it into OUT = VREFL + dda_offset + dda_gain d (1 + dda_curve d), and above a knee OUT bends into the limit of the output stage as knee + (limit - knee) tanh((OUT - knee) / (limit - knee)). With the knee at the limit this is a plain clip. On each rising clock edge comparator i is set when OUT lies above tap i plus its trip offset. The model reads every number from a parameter file (`+params=FILE`, one `name value` a line) and stops if one is missing or unknown.
+rtl/witlev_model.sv models the path from RFIN to the comparator outputs for Icarus as a chain of its blocks. The detector turns the input power P in mW into d = REP - DET = det_zero + det_slope P (1 + det_curve P). Two real poles, integrated in steps of 0.05 ns (the parameter STEP_NS), smooth d. The DDA turns it into OUT = VREFL + dda_offset + trim + dda_gain d (1 + dda_curve d), and above a knee OUT bends into the limit of the output stage as knee + (limit - knee) tanh((OUT - knee) / (limit - knee)). With the knee at the limit this is a plain clip. The trim DAC gives trim = ±(32 b5 + 16 b4 + ... + b0 - half/2) trim_step, positive with TRIM6 low, so HALF moves OUT half a step against the sign. The trim acts at once, without a pole, where the DDA on transistors takes up to a microsecond to settle fully after a change of sign (trim.sp). On each rising clock edge comparator i is set when OUT lies above tap i plus its trip offset, and comparator 0 when OUT lies above VREFL plus offset0. The model reads every number from a parameter file (`+params=FILE`, one `name value` a line) and stops if one is missing or unknown. The only optional names are trim_weight5 to trim_weight0, the bits' weights in steps (32 to 1 when absent), which only the parts of `make model-spread` give.
 
 The model bench fits that file at each corner from simulations of each block alone, through the corner's models, with the extracted flash. Each block is driven by bench sources through a real source impedance and loaded by its next stage.
 
 | Deck | Block, drive and load | Levels | Parameters |
 |---|---|---|---|
 | benches/model_detector.sp | witlev_det with witlev_bias, 850 MHz from 50 ohm into the 50 ohm termination, DET and REP loaded by a biased witlev_dda | zero, then -16, -12, -8.5, -6, -4.5, -3.4, -2.5, -0.5 and +2 dBm, 50 ns each | det_zero_v, det_slope_v_mw, det_curve_per_mw |
-| benches/model_dda.sp | witlev_dda with witlev_bias, loaded by witlev_flash with the clock running, INP and INN from bench sources through copies of the detector's load, smoothing resistor and capacitors, at the detector's zero-signal REP | zero, then 0.10 to 0.56 of the detector's REP - DET at +2 dBm in seven steps, then all of it, two clocks each | vrefl, dda_offset_v, dda_gain, dda_curve_per_v, knee_v, limit_v |
-| benches/model_flash.sp | witlev_flash with the clock running, VIN from a stiff source through 10 ohm | four rounds of bisection, one clock near each tap a round | tap1_v to tap7_v, offset1_v to offset7_v |
+| benches/model_dda.sp | witlev_dda with witlev_bias, loaded by witlev_flash with the clock running, INP and INN from bench sources through copies of the detector's load, smoothing resistor and capacitors, at the detector's zero-signal REP | zero, then 0.10 to 0.56 of the detector's REP - DET at +2 dBm in seven steps, then all of it, two clocks each; then the drive back at zero with TRIM at +32 for 600 ns and at -32 for 800 ns, from bench sources through 1 kohm with 0.1 ns edges | vrefl, dda_offset_v, dda_gain, dda_curve_per_v, knee_v, limit_v, trim_step_v |
+| benches/model_flash.sp | witlev_flash with the clock running, VIN from a stiff source through 10 ohm | four rounds of bisection, one clock near VREFL for comparator 0 and one near each tap a round | tap1_v to tap7_v, offset0_v to offset7_v |
 | benches/model_step.sp | the core with the clock held low, one step from -10 dBm to -4 dBm | | tau1_ns, tau2_ns |
 
 The detector deck runs first, because the DDA deck takes the detector's zero-signal REP and its REP - DET at +2 dBm from it. The DDA, flash and step decks then run one after another beside the transistor ramp, and with `--fit-only` the flash and the step run beside the detector and the DDA instead.
 
-The detector's REP - DET is read over the last eight carrier periods of each level. Its conversion is fitted to the levels from -16 dBm to -0.5 dBm with d/P taken as a straight line in P, so that the misfit is a relative one, which is what moves a crossing. The +2 dBm level lies beyond the DDA's limit, so it only sets the DDA's largest drive. The DDA's OUT - VREFL and INP - INN are read just before the second rising edge of each level. Its knee is searched over 400 positions below its top fitted level. For each, the levels are carried back through the bend, offset, gain and curvature follow by least squares, and the knee that leaves the least rms misfit is kept, but only where it fits better than a plain clip. The limit is OUT at the largest drive. The flash deck brackets each trip point within 8 mV of its tap down to 1 mV, and the offset is the midpoint of VIN - tap, sampled 1 ns before the edges that decided each way.
+The detector's REP - DET is read over the last eight carrier periods of each level. Its conversion is fitted to the levels from -16 dBm to -0.5 dBm with d/P taken as a straight line in P, so that the misfit is a relative one, which is what moves a crossing. The +2 dBm level lies beyond the DDA's limit, so it only sets the DDA's largest drive. The DDA's OUT - VREFL and INP - INN are read just before the second rising edge of each level. Its knee is searched over 400 positions below its top fitted level. For each, the levels are carried back through the bend, offset, gain and curvature follow by least squares, and the knee that leaves the least rms misfit is kept, but only where it fits better than a plain clip. The limit is OUT at the largest drive. The trim step is OUT - VREFL on the last edge of the +32 hold less that on the last edge of the -32 hold, over 64. The flash deck brackets each trip point within 8 mV of its tap (comparator 0's of VREFL) down to 1 mV, approaching each from below, and the offset is the midpoint of VIN - tap, sampled 1 ns before the edges that decided each way.
 
-The bench then runs the model on the ramp of ramp.sp, runs ramp.sp itself on transistors, reads both sets of crossings as the ramp bench reads them and prints the worst difference. No whole-path simulation but the step goes into the fit. The bench fails when a simulation fails, when a block is not monotonic, when the detector's fit misses one of its powers by more than 0.2 dB or the DDA's fit one of its levels by more than 2 mV, when a trip point lies outside its 8 mV window or its bracket does not close, when the blocks do not join (OUT at zero signal above tap 1, or the limit or the top of the DDA's fit short of tap 7), or when the poles miss the step by more than 10% rms.
+The bench then runs the model on the ramp of ramp.sp, runs ramp.sp itself on transistors, reads both sets of crossings as the ramp bench reads them and prints the worst difference. No whole-path simulation but the step goes into the fit. The bench fails when a simulation fails, when a block is not monotonic, when the detector's fit misses one of its powers by more than 0.2 dB or the DDA's fit one of its levels by more than 2 mV, when a trip point lies outside its 8 mV window or its bracket does not close, when OUT still moves by more than 0.5 mV over the last four clocks of a trim hold or +32 does not raise OUT or -32 lower it, when the blocks do not join (OUT at zero signal above tap 1, comparator 0's trip more than 63 steps from OUT at zero signal, or the limit or the top of the DDA's fit short of tap 7), or when the poles miss the step by more than 10% rms.
 
 At the two slow corners on 1.6 V the DDA's gain falls well before OUT clips, as the output device runs out of headroom. In a scratch run of the DDA deck with 6 mV steps at ss_hot, its incremental gain was 6.2 near 1.19 V, 5.3 near 1.29 V and 4.5 near 1.32 V, just above tap 7, with the clip at 1.43 V. A fit with curvature alone, on seven levels up to 0.52 of the drive, missed them by 6.2 mV at ss_hot and 3.7 mV at ss_cold, so the model has the knee. At tt and at the fast corners no knee is found below the top fitted level, and the limit stays a clip.
 
@@ -193,6 +193,43 @@ The path has more poles than two and a delay, which two real poles can't form, s
 | model settle_ns with the smoothing_cap patch (fault smoothing_cap_model), range over the corners | | | | | 25.2 to 27.0 |
 
 The model's OUT bends into the level that the transistors reach at +2 dBm but does not reproduce their wind-up, so it says nothing about recovery from overrange. In the .ci/run the model bench took 7.6 to 9.7 min of wall time a corner, most of it the transistor ramp, which runs beside the block decks.
+
+The trim and comparator 0 came after that run. They were fitted on commit 1aff886 with `signoff sim`, the model bench at tt and the fit alone (model_params) at ss_hot and ff_cold. ss_cold and ff_hot were not run with these decks.
+
+| Figure (signoff sim on commit 1aff886) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| trim_step_v (mV) | 4.114 | 3.616 | 4.361 |
+| OUT - VREFL at +32 and at -32 (mV) | +131.0, -132.3 | +112.7, -118.8 | +141.5, -137.6 |
+| OUT's move over the last four clocks of a hold (mV) | 0.09 | 0.04 | 0.04 |
+| offset0_v (mV) | 2.5 | 1.5 | 2.5 |
+| agreement_db (worst tap) | 0.00 | not run | not run |
+
+At tt the model bench placed every crossing on the transistors' clock (agreement_db 5e-6), the logic bench, fitted at tt, made 129,449 checks (100,638 of the mode block, 21,456 of the calibration and 7,355 of the reset test) with no failure and no unknown output, and model_step read a settling of 16.9 ns. The offsets are midpoints of 1 mV brackets, so comparator 0's 2.5 mV stands for a trip between 2 and 3 mV. The DDA deck now runs for 1.86 us where it ran for 461 ns, and the fit alone took 6.2 min of wall time on this machine against 4.7 min before. In the model bench the block decks still end before the transistor ramp.
+
+### Threshold 1 over mismatch
+
+`make model-spread` runs scripts/model_spread.py, which draws 1000 parts (seed 1) around the fitted parameter file at tt (build/model/tt.params, written by `make model-params` when it is missing) and runs each one in Icarus through benches/model_spread.sv, with the model at a 0.5 ns step and witlev_logic deciding code and trim. Each part is reset, CAL is raised with no RF 1 us later, and after the search a ramp finds threshold 1, first at 0.5 dB a clock from -30 dBm and then at 0.02 dB a clock from 1 dB below that. The part is then reset again and the same ramp runs at trim 0 with no request. The crossing is the midpoint between the last clock with T1 low and the first with it high, as the ramp bench reads it.
+
+| Mismatch drawn for each part | Sigma | Source |
+|---|---|---|
+| DDA zero offset, OUT - VREFL at trim 0 | 27.0 mV | zero_cal over the 30 samples at tt |
+| trip offset of each of the eight comparators | 3.1 mV | the middle comparator over the 30 samples at ss_cold |
+| conversion, on dda_gain | 0.27 dB | conversion over the 30 samples at ss_hot |
+| each DAC unit | 2.5% | assumed, so that the carry into bit 5 has a sigma of 0.2 step |
+
+The sigmas are those of the last sign-off run, stated in the script. With `SPREAD_RUN=folder` they are read from that sign-off run's samples instead (signed_untrimmed_mv of zero_cal at tt, offset_mid_mv of offset at ss_cold, conversion_db of conversion at ss_hot), and the DAC's stays an assumption. The trim step is the fitted one.
+
+| Threshold 1 against -10 dBm, 1000 parts (commit 76efc20, stated sigmas) | Untrimmed | Calibrated |
+|---|---|---|
+| mean (dB) | -0.28 | -0.10 |
+| sigma (dB) | 2.33 | 0.44 |
+| worst (dB) | below -20 (T1 set at -30 dBm), -12.39 on the ramp | -1.75 |
+| parts outside 2.5 dB | 18.7% | 0.0% |
+| parts outside 1.0 dB | 61.2% | 3.2% |
+
+![Threshold 1 over 1000 model parts, untrimmed and calibrated](doc/threshold1_spread.png)
+
+The mean and sigma are taken over the parts whose crossing lies on the ramp. 13 untrimmed parts already have T1 set at -30 dBm, so their crossing lies below the ramp, and they count as outside both bands. The calibrated codes ran from -25 to +23, and no search raised fault. After the search, comparator 0's offset and up to half a step remain at OUT, and comparator 1's offset and the conversion are not trimmed, so 3.2% of the parts still lie outside 1.0 dB. The comparators' sigma comes from ss_cold and the conversion's from ss_hot, and both are applied around the fit at tt. The run took 1.5 min of wall time (2.5 min of user time) on two cores.
 
 ## Mode logic and its flow
 
