@@ -31,6 +31,36 @@ Beyond the specification, a foreground zero calibration takes out the DDA's mism
 
 The drawn witlev_flash (doc/witlev_flash_layout.png, rendered by layout/witlev_flash_png.py with `make layout-png`): the common-centroid ladder lies under comparator 4, the eight comparators stand in a row with comparator 0 at the left end, with VIN and the clock along it, and the bias and clock buffer sit at the left end. It is 22,835 um2.
 
+## Ports
+
+| Block | Pin | Direction | Function |
+|---|---|---|---|
+| witlev_core | VDD, VSS | supply | 1.6 to 1.98 V |
+| witlev_core | RFIN | input | carrier from a 50 ohm source, terminated on the board |
+| witlev_core | CLK | input | 40 MHz; the comparators decide on the rising edge |
+| witlev_core | VREFH, VREFL | input | ladder ends, 1.38 V and 0.90 V; VREFL is also the DDA's zero and comparator 0's reference |
+| witlev_core | T1 .. T7 | output | comparators on taps 1 to 7, T1 the lowest |
+| witlev_core | T0 | output | comparator 0, OUT against VREFL |
+| witlev_core | TRIM[6:0], HALF | input | the DDA's trim code (TRIM6 the sign, 1 lowers OUT; TRIM5..0 the magnitude) and the half unit against the sign; from witlev_logic |
+| witlev_logic | clk, rst_n | input | the same clock; reset asserted at once and released through two flip-flops; reset sets the trim to 0 |
+| witlev_logic | therm[6:0], t0 | input | T7..T1 and T0 |
+| witlev_logic | cal | input | calibration request, a rising edge; asynchronous, synchronised inside |
+| witlev_logic | bnd_mpm[2:0], bnd_hpm[2:0], hold[3:0] | input | codes from which MPM and HPM are requested, and lower requests tolerated before the mode steps down |
+| witlev_logic | code[2:0], mode[1:0] | output | count of ones of the bubble-corrected thermometer; 0 LPM, 1 MPM, 2 HPM |
+| witlev_logic | trim[6:0], half | output | to the core's TRIM and HALF |
+| witlev_logic | busy, fault | output | high during a search; high after a search that saw RF on T2 (the code held before is restored) or ended at full scale, until the next request |
+
+## Calibrating
+
+The zero calibration is a foreground one, asked for by the transceiver:
+
+1. Keep the PA driver idle, with RF at RFIN below -20 dBm, from the rising edge of CAL until busy falls, and raise CAL at least 1 us after the supply is up and reset is released. A CAL that is already high when reset is released starts nothing until it has been seen low.
+2. busy rises on the second falling clock edge after the first one that sees CAL high and stays high for 17 clocks (425 ns at 40 MHz), so a request takes at most 19 clocks from CAL's edge.
+3. When busy falls, the code is held until the next request or reset, and OUT sits within half a step of comparator 0's trip point. Reset sets the code back to 0.
+4. If fault is high after busy falls, the search saw T2 set at trim 0 or with the final code, which is what RF above about -7 dBm does, and the code held before the request is back; or it ended at full scale (code +-63) with OUT still on its first side, and keeps that code. Ask again with the driver idle.
+
+The guard on T2 sees RF only above tap 2, so RF between -20 dBm and -7 dBm during a request is trimmed out as if it were offset, with no fault, and moves threshold 1. For the same reason a part whose zero-signal level lies above tap 2 (about +119 mV at OUT, three sigma at ss_hot) reads as RF at the first read and is not trimmed, although the DAC's span would reach it. A new rising edge of CAL during a search starts it again.
+
 ## Views
 
 | View | Where | State |
