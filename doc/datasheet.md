@@ -9,10 +9,12 @@ Witlev reports once per clock where the input power of a 760 to 960 MHz PA drive
 | VDD, VSS | supply | 1.6 to 1.98 V |
 | RFIN | input | carrier from a 50 ohm source, terminated in 50 ohm at the pin (the termination is the board's) |
 | CLK | input | 40 MHz; the comparators decide on the rising edge |
-| VREFH, VREFL | input | ladder ends, 1.38 V and 0.90 V from a low-impedance reference; VREFL is also the DDA's zero |
+| VREFH, VREFL | input | ladder ends, 1.38 V and 0.90 V from a low-impedance reference; VREFL is also the DDA's zero and comparator 0's reference |
 | T1 .. T7 | output | comparator outputs, valid at most 1.32 ns after the rising edge with 10 mV of overdrive (ss_cold, the slowest corner; 1.31 ns at ss_hot) until the next rising edge; T1 is the lowest threshold |
+| T0 | output | comparator 0, OUT against VREFL, timed as T1..T7 |
+| TRIM[6:0], HALF | input | trim code of the DDA's DAC (TRIM6 the sign: 0 raises OUT, 1 lowers it; TRIM5..0 the magnitude in steps of about 4 mV) and the half unit, which moves OUT half a step against the sign; driven by witlev_logic, 0 after reset |
 
-The mode block witlev_mode takes T1..T7 as therm[0..6] and adds these pins:
+The logic witlev_logic (witlev_mode and witlev_cal) takes T1..T7 as therm[0..6] and T0, drives TRIM and HALF, and adds these pins:
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -21,6 +23,9 @@ The mode block witlev_mode takes T1..T7 as therm[0..6] and adds these pins:
 | hold[3:0] | input | lower requests tolerated before the mode steps down |
 | code[2:0] | output | count of ones of the bubble-corrected thermometer, captured on the falling edge |
 | mode[1:0] | output | 0 LPM, 1 MPM, 2 HPM, updated on the rising edge |
+| cal | input | calibration request: a rising edge starts a search; asynchronous, synchronised by two falling-edge registers |
+| busy | output | high during a search, 17 clocks |
+| fault | output | high after a search that saw T2 set at trim 0 or with the final code (the code held before the request is restored), or that ended at code +-63 with OUT still on its first side; low again at the next request |
 
 ## Thresholds
 
