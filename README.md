@@ -166,9 +166,31 @@ offset.sp holds witlev_flash alone, with a stiff VIN, and bisects the trip point
 
 Two rows of the specification are stated on the schematic but run here on the extracted array, which is the stricter case. The first cut's sign-off run on commit 2ae11aa, with the schematic flash, read a worst comparator offset of 12.5 mV at ss_cold (sigma 3.5 mV over 210 comparators) and settling of 20.6 ns at ss_cold.
 
-### Zero over mismatch
+### Zero over mismatch and the calibration
 
-The zero-signal error over the 30 samples at tt reads a sigma of 27.0 mV and a worst of 71.5 mV, far from the project's 15 mV. The DDA's mirror loads carry most of it (doc/mismatch.md), and three attempts at larger devices (doc/attempts/zero_mismatch_1.md to _3.md) show the row out of reach in this first stage within the supply and headroom limits.
+Untrimmed, the zero-signal error over the 30 samples at tt reads a sigma of 27.0 mV and a worst of 71.5 mV, far from the project's 15 mV. The DDA's mirror loads carry most of it (doc/mismatch.md), and three attempts at larger devices (doc/attempts/zero_mismatch_1.md to _3.md) show the row out of reach in this first stage within the supply and headroom limits. The row zero_mismatch now takes that figure from zero_cal.sp's reading at trim 0 before the calibration request, so zero.sp runs with nominal devices only.
+
+zero_cal.sp runs the core with witlev_logic in d_cosim, no RF and the clock running, reads OUT - VREFL over four clocks at trim 0, raises CAL once and reads OUT - VREFL again over four clocks after busy falls. In `signoff sim signoff/witlev.toml zero_cal --corner tt` on commit a8dd089 (the circuits of this release; schematic bias, detector and DDA, extracted flash), the 30 samples read:
+
+| 30 samples at tt | Untrimmed (trim 0) | Calibrated |
+|---|---|---|
+| OUT - VREFL, range | -71.5 to +46.1 mV | -6.6 to +10.3 mV |
+| sigma | 27.0 mV | 3.3 mV |
+| worst, limit | 71.5 mV, 15 mV (zero_mismatch, out of reach) | 10.3 mV (sample 21), 12 mV (zero_calibrated, met) |
+| codes found | | -10 to +22, no fault |
+
+With nominal devices, the same bench read a calibrated error of 0.66 mV at tt (code 0), 4.18 mV at ff_hot (code 0, untrimmed 4.19 mV) and 2.35 mV at ss_hot (code +1, untrimmed -1.23 mV), against the 6 mV of zero_calibrated_nominal. The search takes 425 ns from busy's rise to its fall, and busy rises 51 ns after CAL. What remains after the search is comparator 0's own offset (nominally 1.5 to 2.5 mV, and up to about 8 mV over mismatch) and at most half a step: the worst sample, 21, has the largest untrimmed error and lands 10.3 mV from VREFL.
+
+trim.sp steps the DAC through each magnitude bit of both signs, the carries into bits 4 and 5 (codes 15, 16, 31 and 32) and the full codes, on witlev_dda between witlev_det and witlev_bias and loaded by witlev_flash, with the clock held low and each code held 1 us. From the schematic runs on commit f387cde (`signoff sim` with the schematic flash):
+
+| trim.sp | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| span, the smaller way (mV) | 256.1 | 249.2 | 225.3 | 271.5 | 243.8 | at least 150 |
+| unit step, farthest from 4 mV (mV) | 4.16 | 3.90 | 3.55 | 4.43 | 3.84 | 3 to 5 |
+| unit step, least and most (mV) | 4.04, 4.16 | 3.90, 4.09 | 3.55, 3.66 | 4.29, 4.43 | 3.84, 3.96 | |
+| half unit (mV) | 1.97 | 1.88 | 1.68 | 2.14 | 1.91 | |
+
+The DAC adds 13.1 uA at tt: 4.2 uA in its reference branch and about 8.9 uA in the units, which always flow. Over the 30 samples at tt (a scratch run on commit 103515d) the carry into bit 5 had a sigma of 0.82 mV (0.2 step) and the code stayed monotonic in every sample; 12 of the 30 samples had a unit step outside 3 to 5 mV, which the rows, held with nominal devices, do not judge.
 
 ### Crossed corners
 
