@@ -179,7 +179,7 @@ zero_cal.sp runs the core with witlev_logic in d_cosim, no RF and the clock runn
 | worst, limit | 71.5 mV, 15 mV (zero_mismatch, out of reach) | 10.3 mV (sample 21), 12 mV (zero_calibrated, met) |
 | codes found | | -10 to +22, no fault |
 
-With nominal devices, the same bench read a calibrated error of 0.66 mV at tt (code 0), 4.18 mV at ff_hot (code 0, untrimmed 4.19 mV) and 2.35 mV at ss_hot (code +1, untrimmed -1.23 mV), against the 6 mV of zero_calibrated_nominal. The search takes 425 ns from busy's rise to its fall, and busy rises 51 ns after CAL. What remains after the search is comparator 0's own offset (nominally 1.5 to 2.5 mV, and up to about 8 mV over mismatch) and at most half a step: the worst sample, 21, has the largest untrimmed error and lands 10.3 mV from VREFL.
+With nominal devices, the same bench read a calibrated error of 0.66 mV at tt (code 0), 4.18 mV at ff_hot (code 0, untrimmed 4.19 mV) and 2.35 mV at ss_hot (code +1, untrimmed -1.23 mV), against the 6 mV of zero_calibrated_nominal. The search takes 425 ns from busy's rise to its fall, and busy rises 51 ns after CAL. What remains after the search is comparator 0's own offset (1.6 mV at ss_cold and 2.5 mV at ff_cold with nominal devices, offset.sp on commit 1872320) and at most half a step: the worst sample, 21, also has the largest untrimmed error and lands 10.3 mV from VREFL.
 
 trim.sp steps the DAC through each magnitude bit of both signs, the carries into bits 4 and 5 (codes 15, 16, 31 and 32) and the full codes, on witlev_dda between witlev_det and witlev_bias and loaded by witlev_flash, with the clock held low and each code held 1 us. From the schematic runs on commit f387cde (`signoff sim` with the schematic flash):
 
