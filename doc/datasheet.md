@@ -99,6 +99,27 @@ Figure 3. Code and mode on each clock of the stepped run at tt (stepped.sp in th
 
 Figure 4. Input offset of every comparator over the 30 mismatch samples at ss_cold, extracted array with a stiff input (offset.sp in the same run).
 
+## Zero calibration
+
+The zero calibration goes beyond the specification, whose figures above are all taken with CAL low and the trim at 0. It takes out the DDA's mismatch at OUT, which no larger device can (doc/attempts/zero_mismatch_1.md to _3.md).
+
+Conditions on CAL: the PA driver idle, with RF at RFIN below -20 dBm, from CAL's rising edge until busy falls; CAL raised at least 1 us after the supply is up and reset is released. RF above about -7 dBm (tap 2) during a search is caught on T2 and the code held before the request comes back with fault; RF between -20 dBm and -7 dBm is not seen and is trimmed out as if it were offset, which moves threshold 1. A part whose zero-signal level lies above tap 2 (about +119 mV) reads as RF and is not trimmed.
+
+| Parameter | Conditions | Value | Source |
+|---|---|---|---|
+| Calibration time | from CAL's rising edge to busy's fall, 40 MHz | 19 clocks at most (475 ns); busy high for 17 clocks (425 ns) | zero_cal.sp, tt |
+| Trim code | sign and six magnitude bits, half unit during the search | -63 to +63 | |
+| Trim span at OUT, the smaller way | five corners, schematic DDA, clock held low | 225 mV (ss_hot) to 272 mV (ff_cold); 256 mV at tt | trim.sp on f387cde |
+| Trim step at OUT | five corners | 3.55 mV (ss_hot) to 4.43 mV (ff_cold); 4.04 to 4.16 mV at tt | trim.sp on f387cde |
+| Zero-signal error at OUT, untrimmed | 30 mismatch samples, tt | sigma 27.0 mV, worst 71.5 mV | zero_cal.sp on a8dd089 |
+| Zero-signal error at OUT, calibrated | 30 mismatch samples, tt | sigma 3.3 mV, worst 10.3 mV (limit 12 mV) | zero_cal.sp on a8dd089 |
+| Zero-signal error at OUT, calibrated | nominal devices | 0.66 mV (tt), 2.35 mV (ss_hot), 4.18 mV (ff_hot) (limit 6 mV) | zero_cal.sp on a8dd089 |
+| Supply current of the DAC | tt | 13.1 uA, flowing at every code | trim and supply runs on f387cde |
+
+![Threshold 1 over 1000 model parts](threshold1_spread.png)
+
+Figure 6. Threshold 1's crossing against -10 dBm over 1000 parts of the real-number model (`make model-spread`, seed 1, commit 76efc20), untrimmed and calibrated. The parts are drawn around the model fitted at tt with a sigma of 27.0 mV on the zero-signal level, 3.1 mV on each comparator's trip point, 0.27 dB on the conversion and an assumed 2.5% on each DAC unit. Untrimmed, 18.7% of the parts lie outside 2.5 dB and 61.2% outside 1.0 dB (sigma 2.33 dB over the parts whose crossing lies on the ramp); calibrated, none lies outside 2.5 dB and 3.2% outside 1.0 dB (sigma 0.44 dB, worst -1.75 dB). Comparator 1's offset and the conversion are not trimmed, which is what the calibrated spread is made of.
+
 ## Mode block
 
 | Parameter | Conditions | Value |
