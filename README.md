@@ -55,7 +55,7 @@ The drawn witlev_flash (doc/witlev_flash_layout.png, rendered by layout/witlev_f
 The zero calibration is a foreground one, asked for by the transceiver:
 
 1. Keep the PA driver idle, with RF at RFIN below -20 dBm, from the rising edge of CAL until busy falls, and raise CAL at least 1 us after the supply is up and reset is released. A CAL that is already high when reset is released starts nothing until it has been seen low.
-2. busy rises on the second falling clock edge after the first one that sees CAL high and stays high for 17 clocks (425 ns at 40 MHz), so a request takes at most 19 clocks from CAL's edge.
+2. busy rises on the second falling clock edge after the first one that sees CAL high, 50 to 75 ns after CAL's edge, and stays high for 17 clocks (425 ns at 40 MHz), so a request takes at most 20 clocks (500 ns).
 3. When busy falls, the code is held until the next request or reset, and OUT sits within half a step of comparator 0's trip point. Reset sets the code back to 0.
 4. If fault is high after busy falls, the search saw T2 set at trim 0 or with the final code, which is what RF above about -7 dBm does, and the code held before the request is back; or it ended at full scale (code +-63) with OUT still on its first side, and keeps that code. Ask again with the driver idle.
 

@@ -107,7 +107,7 @@ Conditions on CAL: the PA driver idle, with RF at RFIN below -20 dBm, from CAL's
 
 | Parameter | Conditions | Value | Source |
 |---|---|---|---|
-| Calibration time | from CAL's rising edge to busy's fall, 40 MHz | 19 clocks at most (475 ns); busy high for 17 clocks (425 ns) | zero_cal.sp, tt |
+| Calibration time | from CAL's rising edge to busy's fall, 40 MHz | 20 clocks at most (500 ns): busy rises 50 to 75 ns after CAL's edge and stays high for 17 clocks (425 ns) | zero_cal.sp, tt |
 | Trim code | sign and six magnitude bits, half unit during the search | -63 to +63 | |
 | Trim span at OUT, the smaller way | five corners, schematic DDA, clock held low | 225 mV (ss_hot) to 272 mV (ff_cold); 256 mV at tt | trim.sp on f387cde |
 | Trim step at OUT | five corners | 3.55 mV (ss_hot) to 4.43 mV (ff_cold); 4.04 to 4.16 mV at tt | trim.sp on f387cde |
