@@ -4,7 +4,7 @@ Both targets take the mismatch sample with the largest untrimmed zero-signal err
 
 ## Drift of a calibrated code (`make calibration-drift`)
 
-zero_held.sp is zero.sp with the trim pins set from a held code. The code that the calibration found at tt, 27 C is held, and OUT - VREFL is read at tt, 1.8 V, at -20 C, 27 C and 85 C (commit 40df75f, `make calibration-drift RUN=build/scratch/zc30`):
+zero_held.sp is zero.sp with the trim pins set from a held code. The code that the calibration found at tt, 27 C is held, and OUT - VREFL is read at tt, 1.8 V, at -20 C, 27 C and 85 C (the decks and circuits of commit 4f14e39, run with `make calibration-drift RUN=build/scratch/zc30`):
 
 | Devices | Code held | OUT - VREFL at -20 C | at 27 C | at 85 C |
 |---|---|---|---|---|
