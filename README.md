@@ -59,7 +59,7 @@ The zero calibration is a foreground one, asked for by the transceiver:
 3. When busy falls, the code is held until the next request or reset, and OUT sits within half a step of comparator 0's trip point. Reset sets the code back to 0.
 4. If fault is high after busy falls, the search saw T2 set at trim 0 or with the final code, which is what RF above about -7 dBm does, and the code held before the request is back; or it ended at full scale (code +-63) with OUT still on its first side, and keeps that code. Ask again with the driver idle.
 
-The guard on T2 sees RF only above tap 2, so RF between -20 dBm and -7 dBm during a request is trimmed out as if it were offset, with no fault, and moves threshold 1. For the same reason a part whose zero-signal level lies above tap 2 (about +119 mV at OUT, three sigma at ss_hot) reads as RF at the first read and is not trimmed, although the DAC's span would reach it. A new rising edge of CAL during a search starts it again.
+The guard on T2 sees RF only above tap 2, so RF between -20 dBm and -7 dBm during a request is trimmed out as if it were offset, with no fault, and moves threshold 1. For the same reason a part whose zero-signal level lies above tap 2 (about +119 mV at OUT, three sigma at ss_hot) reads as RF at the first read and is not trimmed, although the DAC's span would reach it. A new rising edge of CAL during a search starts it again. A code found at one temperature drifts at another: on the mismatch sample with the largest untrimmed error (code +22), OUT moved from +10.3 mV at 27 C to +22.8 mV at -20 C and -19.1 mV at 85 C (doc/calibration.md), so calibrate again when the temperature has changed.
 
 ## Views
 

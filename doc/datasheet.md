@@ -115,6 +115,7 @@ Conditions on CAL: the PA driver idle, with RF at RFIN below -20 dBm, from CAL's
 | Zero-signal error at OUT, calibrated | 30 mismatch samples, tt | sigma 3.3 mV, worst 10.3 mV (limit 12 mV) | zero_cal.sp on a8dd089 |
 | Zero-signal error at OUT, calibrated | nominal devices | 0.66 mV (tt), 2.35 mV (ss_hot), 4.18 mV (ff_hot) (limit 6 mV) | zero_cal.sp on a8dd089 |
 | Supply current of the DAC | tt | 13.1 uA, flowing at every code | trim and supply runs on f387cde |
+| Drift of a calibrated code | calibrated at tt, 27 C, held at -20 C and 85 C; the sample with the largest untrimmed error (code +22) | OUT - VREFL +10.3 mV at 27 C, +22.8 mV at -20 C, -19.1 mV at 85 C; nominal part (code 0) +0.7, +0.2 and +1.5 mV | `make calibration-drift`, doc/calibration.md |
 
 ![Threshold 1 over 1000 model parts](threshold1_spread.png)
 
