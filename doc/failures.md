@@ -286,3 +286,9 @@ Figures marked DC come from a scratch operating-point deck of the bias, the dete
 - Symptom: with 400 ns holds in trim.sp, OUT was still moving by 0.3 mV at the end of a hold after the sign changed.
 - Cause: a slow tail after a change of sign, when the whole DAC current moves between x and y; which node sets it was not isolated.
 - Fix: each code is held 1 us and read over its last 100 ns; the bench prints hold_drift_mv, the change over that window, 0.015 mV or less at every corner on f387cde.
+
+## The drop from +2 dBm came back late at tt with comparator 0
+
+- Symptom: in the .ci/run of 4f14e39, OUT one clock after the drop from +2 dBm to -16 dBm lay 22.2 mV from its settled level at tt, over the 20 mV of overload_recovery; it read 11.7 mV before the zero calibration was added (.ci/run of 6c8e247), and 1.8 to 6.8 mV at the other corners.
+- Cause: not isolated. With the trim DAC's devices removed from the same deck it read 21.2 mV, so the DAC gives about 1 mV; the rest came with comparator 0, an eighth load on OUT whose trip point at VREFL lies where OUT lands after the drop.
+- Fix: none yet; the row is on signoff/pending.
