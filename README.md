@@ -75,7 +75,7 @@ The guard on T2 sees RF only above tap 2, so RF between -20 dBm and -7 dBm durin
 
 ## Results
 
-The zero calibration, comparator 0 and the logic top came after the run that the table below records (.ci/run of 6c8e247). The .ci/run of 4f14e39, which holds them, ran every row again; its figures that moved are these: the DDA's phase margin with comparator 0 on OUT reads 64.7, 65.2, 68.9, 61.2 and 67.7 deg (tt, ss_cold, ss_hot, ff_cold, ff_hot); OUT one clock after the drop from +2 dBm to -16 dBm reads 22.2 mV at tt, over the 20 mV of overload_recovery (1.8 to 6.8 mV elsewhere; signoff/pending and doc/failures.md); the supply current with witlev_logic as kit cells reads 0.701 mA at tt (0.654 mA for the core with the trim DAC and comparator 0, 46.7 uA for the logic); the worst comparator offset over the 30 samples at ss_cold, now over eight comparators and with the flash alone in the deck, reads 11.3 mV (sigma of the middle comparator 3.22 mV); the array kick reads 0.15 to 0.47 mV; the model agrees with the transistors within 0.16 dB at every corner; the logic bench made its checks with no failure; and the routed witlev_logic has 3.02 ns of setup and 0.091 ns of hold slack. Zero error, threshold error, settling, ripple, misses and start-up moved by less than their last digits' worth against the table (for example 0.70 mV, 0.12 dB and 13.3 ns at tt).
+The zero calibration, comparator 0 and the logic top came after the run that the table below records (.ci/run of 6c8e247). The .ci/run of 4f14e39, which holds them, ran every row again; its figures that moved are these: the DDA's phase margin with comparator 0 on OUT reads 64.7, 65.2, 68.9, 61.2 and 67.7 deg (tt, ss_cold, ss_hot, ff_cold, ff_hot); OUT one clock after the drop from +2 dBm to -16 dBm reads 22.2 mV at tt, over the 20 mV of overload_recovery (1.8 to 6.8 mV elsewhere; signoff/pending and doc/failures.md); the supply current with witlev_logic as kit cells reads 0.701 mA at tt (0.654 mA for the core with the trim DAC and comparator 0, 46.7 uA for the logic); the worst comparator offset over the 30 samples at ss_cold, now over eight comparators and with the flash alone in the deck, reads 11.3 mV (sigma of the middle comparator 3.22 mV); the array kick reads 0.15 to 0.47 mV; the model agrees with the transistors within 0.16 dB at every corner; the logic bench made its checks with no failure; and the routed witlev_logic has 3.02 ns of setup and 0.091 ns of hold slack. Of the other rows: zero error 0.70 mV at tt and 4.20 mV worst (ff_hot), as before; threshold error 0.12 dB at tt and 0.61 dB worst (ss_hot), with ff_cold at 0.36 dB against 0.33 dB; settling 13.3 ns at tt and 17.5 ns worst (ss_hot); ripple 0.44 mV worst (ff_hot); the reference's start-up 819 ns worst (ss_cold, against 806 ns); no miss on the stepped or ramped envelope at any corner.
 
 The figures below come from the .ci/run of commit 6c8e247 on a fresh clone with an empty HOME, on this machine. It ran `make run` and `make test`, whose `signoff run signoff/witlev.toml` ended SIGNOFF OPEN (28 of 30 spec items passed, the two unmet rows on signoff/pending, 4 of 4 faults caught) and `signoff run signoff/witlev_flash.toml` SIGNOFF PASS. In that run the two unmet rows also reported their out_of_reach records as missing files, because the records were then sentences. Commit 4f4794a made each record a file under doc/attempts/, and a scratch configuration holding only those two rows then read both as unmet and recorded as out of reach. The bias, detector and DDA are schematic with estimated wire loads, and witlev_flash is its extracted netlist wherever a bench holds it. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff), with the resistor and capacitor corners of signoff/witlev.limits.toml.
 
