@@ -72,7 +72,7 @@ Figures are from the .ci/run of commit 6c8e247 on a fresh clone (`signoff run si
 | Reference loop phase margin | | 82.8 deg | 70.7 deg (ss_hot) | 60 deg (own row) |
 | Bias start-up | supply ramps of 10 ns to 100 us, VREFL from the start, with the supply or 1 us late | 584 ns | 609 ns (ss_cold) | 1000 ns |
 | Reference start-up | same ramps; from VREFL's arrival when it comes late | 502 ns | 806 ns (ss_cold) | 1000 ns (own row) |
-| Supply current | 1.8 V, 40 MHz, -4 dBm input, ladder excluded, mode block not included | 0.617 mA | | 0.9 mA |
+| Supply current | 1.8 V, 40 MHz, -4 dBm input, ladder excluded, witlev_logic as kit cells included (.ci/run of 4f14e39) | 0.701 mA (core 0.654 mA, logic 46.7 uA) | | 0.9 mA |
 | Wrong codes, stepped envelope | every clock after reset, tt | 0 | | 0 |
 | Misses, stepped and ramped envelopes | 100 clocks each, five corners | 0 | 0 | 0 |
 | OUT one clock after +2 dBm to -16 dBm | | 11.7 mV | 13.5 mV (ff_cold) | 20 mV (own row) |
@@ -113,7 +113,7 @@ Conditions on CAL: the PA driver idle, with RF at RFIN below -20 dBm, from CAL's
 | Trim step at OUT | five corners | 3.55 mV (ss_hot) to 4.43 mV (ff_cold); 4.04 to 4.16 mV at tt | trim.sp on f387cde |
 | Zero-signal error at OUT, untrimmed | 30 mismatch samples, tt | sigma 27.0 mV, worst 71.5 mV | zero_cal.sp on a8dd089 |
 | Zero-signal error at OUT, calibrated | 30 mismatch samples, tt | sigma 3.3 mV, worst 10.3 mV (limit 12 mV) | zero_cal.sp on a8dd089 |
-| Zero-signal error at OUT, calibrated | nominal devices | 0.66 mV (tt), 2.35 mV (ss_hot), 4.18 mV (ff_hot) (limit 6 mV) | zero_cal.sp on a8dd089 |
+| Zero-signal error at OUT, calibrated | nominal devices | 0.66 mV (tt), 2.54 mV (ss_cold), 2.35 mV (ss_hot), 4.18 mV (ff_hot) (limit 6 mV) | zero_cal.sp on a8dd089; tt, ss_cold and ss_hot again in the .ci/run of 4f14e39 |
 | Supply current of the DAC | tt | 13.1 uA, flowing at every code | trim and supply runs on f387cde |
 | Drift of a calibrated code | calibrated at tt, 27 C, held at -20 C and 85 C; the sample with the largest untrimmed error (code +22) | OUT - VREFL +10.3 mV at 27 C, +22.8 mV at -20 C, -19.1 mV at 85 C; nominal part (code 0) +0.7, +0.2 and +1.5 mV | `make calibration-drift`, doc/calibration.md |
 
