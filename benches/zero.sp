@@ -1,9 +1,29 @@
 Witlev zero-signal output error
 * whole core with the clock running and no RF; OUT is read against VREFL at the DDA's pins
+* TRIM from trim_sign (0 raises OUT, 1 lowers it) and trim_magnitude (0 to 63), HALF low;
+* the rows run at trim 0, and make calibration-drift holds a code that a calibration found
+
+.param trim_sign=0 trim_magnitude=0
 
 .include circuits/witlev_core.spice
 .include benches/core_bench.inc
-.include benches/trim_zero.inc
+
+* trim pins from the code, through the logic's output resistance
+vtrim6 trim6_s 0 {vdd*trim_sign}
+vtrim5 trim5_s 0 {vdd*(floor(trim_magnitude/32))}
+vtrim4 trim4_s 0 {vdd*(floor(trim_magnitude/16) - 2*floor(trim_magnitude/32))}
+vtrim3 trim3_s 0 {vdd*(floor(trim_magnitude/8) - 2*floor(trim_magnitude/16))}
+vtrim2 trim2_s 0 {vdd*(floor(trim_magnitude/4) - 2*floor(trim_magnitude/8))}
+vtrim1 trim1_s 0 {vdd*(floor(trim_magnitude/2) - 2*floor(trim_magnitude/4))}
+vtrim0 trim0_s 0 {vdd*(trim_magnitude - 2*floor(trim_magnitude/2))}
+rtrim6 trim6_s trim6 1k
+rtrim5 trim5_s trim5 1k
+rtrim4 trim4_s trim4 1k
+rtrim3 trim3_s trim3 1k
+rtrim2 trim2_s trim2 1k
+rtrim1 trim1_s trim1 1k
+rtrim0 trim0_s trim0 1k
+vhalf half 0 0
 
 * RF port terminated, source idle
 rsource rfin 0 50

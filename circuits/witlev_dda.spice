@@ -59,15 +59,18 @@ XOC pg VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF: crossover 1 to 3 MHz, 
 XMP1 x x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 66 uA; wide enough that x stays above the signal pair at 1.6 V
 XMP2 y x VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
-* output stage, four thirds of a load
+* output stage, three halves of a load
 * Its sinks take the same mix of PTAT/R and reference current as the loads,
-* so y sits at x at every corner.
-XMP3 OUT y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ the loads' density at 88 uA; its gate is most of y's capacitance
-XMT2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=85.3 L=4 nf=10 ad=12.37 as=14.84 pd=88.2 ps=105.84 $ two thirds of the signal pair's tail
-XMT3 OUT g1 VSS VSS sky130_fd_pr__nfet_01v8 W=17.3 L=2 nf=13 ad=2.32 as=3.09 pd=19.45 ps=25.93 $ two thirds of the feedback pair's tail
+* so y sits at x at every corner. At 88 uA the drop from +2 dBm undershot by
+* 25 mV at tt once comparator 0 joined the flash's load on OUT; at 99 uA the
+* drop meets its row at every corner, where a larger nulling resistor or Miller
+* capacitor traded tt against ff_cold or the hot corners.
+XMP3 OUT y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=90 L=1 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ the loads' density at 99 uA; its gate is most of y's capacitance
+XMT2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=4 nf=10 ad=13.92 as=16.7 pd=98.9 ps=118.7 $ three quarters of the signal pair's tail
+XMT3 OUT g1 VSS VSS sky130_fd_pr__nfet_01v8 W=19.5 L=2 nf=13 ad=2.61 as=3.48 pd=21.48 ps=28.64 $ three quarters of the feedback pair's tail
 
 * Miller compensation
-XRZ y z VSS sky130_fd_pr__res_high_po W=1 L=60 $ 20k: zero near 60 MHz; 64 deg at ff_cold and less ringing back from the clip than 13k or 26k
+XRZ y z VSS sky130_fd_pr__res_high_po W=1 L=60 $ 20k: zero near 60 MHz; 61 deg at ff_cold with comparator 0 on OUT, where 23k gave 59.6 deg, and less ringing back from the clip than 13k or 26k
 XCC z OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF: crossover 18 MHz at ss_hot to 36 MHz at ff_cold; 0.15 pF slowed the way back from the clip
 
 * divider, k = 1/8

@@ -149,7 +149,7 @@ def drift(run, out):
     for label, held, draw in cases:
         settings = ["temp=-20,27,85", f"trim_sign={int(held < 0)}", f"trim_magnitude={abs(held)}"]
         folder = out / label.replace(" ", "_")
-        runs = signoff_sim("zero_held", folder, settings)
+        runs = signoff_sim("zero", folder, settings)
         if draw is not None:
             runs = [as_sample(path, draw, folder / "sample" / path.name) for path in runs]
             with ThreadPoolExecutor(2) as pool:

@@ -289,6 +289,9 @@ Figures marked DC come from a scratch operating-point deck of the bias, the dete
 
 ## The drop from +2 dBm came back late at tt with comparator 0
 
-- Symptom: in the .ci/run of 4f14e39, OUT one clock after the drop from +2 dBm to -16 dBm lay 22.2 mV from its settled level at tt, over the 20 mV of overload_recovery; it read 11.7 mV before the zero calibration was added (.ci/run of 6c8e247), and 1.8 to 6.8 mV at the other corners.
-- Cause: not isolated. With the trim DAC's devices removed from the same deck it read 21.2 mV, so the DAC gives about 1 mV; the rest came with comparator 0, an eighth load on OUT whose trip point at VREFL lies where OUT lands after the drop.
-- Fix: none yet; the row is on signoff/pending.
+Figures here are from `signoff sim` runs of overload.sp and loop.sp (schematic bias, detector and DDA with the extracted flash) and from their decks rerun with each variant applied to the DDA's netlist, all at the five corners.
+
+- Symptom: in the .ci/run of 4f14e39, OUT one clock after the drop from +2 dBm to -16 dBm lay 22.2 mV below its settled level at tt, over the 20 mV of overload_recovery; it read 11.7 mV before the zero calibration was added (.ci/run of 6c8e247), and 1.8 to 6.8 mV at the other corners.
+- Cause: comparator 0 is an eighth load on OUT. With the DAC in and comparator 0's input resistor tied to VREFL instead of OUT, the drop read 13.0 mV at tt; with its input network on OUT but its preamplifier's gates moved off it, 20.1 mV. OUT comes down in about 20 ns and undershoots by about 25 mV near 333 ns at tt, and the row reads it 2 ns later; the extra load put the undershoot later and deeper. At ff_cold the undershoot comes at 329 ns and OUT is rising through its level at the reading, so every change that moved tt moved ff_cold the other way.
+- Tried (tt / ss_cold / ss_hot / ff_cold / ff_hot in mV, then the least phase margin): nulling resistor at 23k, 13.8 / 5.4 / 7.9 / 19.5 / 6.2, 59.6 deg at ff_cold; at 26k, 5.7 / 12.2 / 10.1 / 31.8 / 10.4, 56.9 deg. Miller capacitor at 0.14 pF, 10.4 / 4.6 / 17.2 / 13.3 / 20.0 (the hot corners slower); with 23k, 2.0 / 11.8 / 19.4 / 26.1 / 24.3. 0.12 pF with 23k: 25.5 mV at tt, 57.2 deg. The output stage at ten eighths of its size: 12.8 / 5.5 / 9.1 / 17.5 / 6.7, 60.8 deg, with the limiter figure at 19.4 mV at ff_hot; with 21k, 23.5 mV at ff_cold and 59.8 deg; with 0.135 pF, 19.9 mV at ff_cold and a 20.6 mV limiter figure.
+- Fix: the output stage at nine eighths of its size, 99 uA at the loads' density (XMP3 90/1, sinks three quarters of each tail). The drop reads 17.4, 2.2, 7.1, 13.4 and 3.8 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the limiter figure 1.1, 0.3, 0.3, 9.4 and 17.3 mV. The supply rises by about 11 uA.
