@@ -129,7 +129,7 @@ def ramp(run, out):
     samples = [as_sample(path, sample, out / f"sample_{sample}" / path.name) for path in nominal]
     with ThreadPoolExecutor(2) as pool:
         list(pool.map(lambda folder: ngspice(folder, out / "nominal" / "spice"), samples))
-    print("| Devices | CAL | T1 crossing (dBm) | threshold 1 error (dB) | worst threshold error (dB) | misses |")
+    print("| Devices | CAL | T1 crossing (dBm) | threshold 1 error (dB) | largest threshold error, magnitude (dB) | misses |")
     print("|---|---|---|---|---|---|")
     for label, folders in (("nominal", nominal), (f"sample {sample}", samples)):
         for folder in folders:
@@ -137,7 +137,7 @@ def ramp(run, out):
             request = "raised" if folder.name.endswith("_1.0") else "low"
             cross, error, misses = need(values, ["cross1_dbm", "err1_db", "misses"], str(folder))
             worst = values.get("threshold_error_db")
-            worst = f"{worst:+.2f}" if worst is not None else f"not measured ({complaint})"
+            worst = f"{worst:.2f}" if worst is not None else f"not measured ({complaint})"
             print(f"| {label} | {request} | {cross:.2f} | {error:+.2f} | {worst} | {int(misses)} |")
 
 

@@ -1,10 +1,23 @@
 # Zero calibration: records of the make targets
 
-Both targets take the mismatch sample with the largest untrimmed zero-signal error among the 30 samples of zero_cal.sp at tt in a sign-off run folder (`RUN=folder`), and run it with the same draw: signoff draws sample k with MC_MM_SWITCH = 1 and ngspice's seed k, so scripts/calibration_runs.py copies the nominal deck that `signoff sim` writes and sets those two lines. The folder used here is a `signoff sim signoff/witlev.toml zero_cal --corner tt` run on commit a8dd089, whose circuits are those of this release (schematic bias, detector and DDA, extracted flash). Its worst sample is 21: 71.5 mV from VREFL at trim 0, calibrated to code +22 and 10.3 mV.
+Both targets take the mismatch sample with the largest untrimmed zero-signal error among the 30 samples of zero_cal.sp at tt in a sign-off run folder (`RUN=folder`), and run it with the same draw: signoff draws sample k with MC_MM_SWITCH = 1 and ngspice's seed k, so scripts/calibration_runs.py copies the nominal deck that `signoff sim` writes and sets those two lines. The folder used for both records below is a `signoff sim signoff/witlev.toml zero_cal --corner tt` run on commit a8dd089 (schematic bias, detector and DDA, extracted flash), with the DDA's output stage still at 88 uA. Its worst sample is 21: 71.5 mV from VREFL at trim 0, calibrated to code +22 and 10.3 mV. The output stage went to 99 uA in commit 0bfabe4, after these runs chose the sample.
+
+## Threshold 1 before and after the calibration (`make calibrated-ramp`)
+
+ramp_cal.sp is the whole path of ramp.sp (core and witlev_logic in d_cosim) with reset released at 22 ns and CAL raised at 197 ns or held low, and the 100-clock ramp of ramp.sp from 760 ns, after the search has ended. The ramp bench reads it from 759 ns (`measure ramp --from-ns 759`). Run on commit 0bfabe4 with `make calibrated-ramp RUN=build/scratch/zc30`, on sample 21 and with nominal devices (12.5 min of wall time, 24 min of user time, beside a .ci/run):
+
+| Devices | CAL | Threshold 1 crossing | Threshold 1 error | Threshold errors, tap 1 to 7 | Code errors | Misses |
+|---|---|---|---|---|---|---|
+| nominal | low | -9.88 dBm | +0.12 dB | 0.12 dB at most | 0 of 97 | 0 |
+| nominal | raised | -9.88 dBm | +0.12 dB | 0.12 dB at most | 0 of 97 | 0 |
+| sample 21 | low | -6.65 dBm | +3.35 dB | +3.35, +1.77, +1.13, +0.85, +0.68, +0.37, +0.35 dB | 49 of 97 | 0 |
+| sample 21 | raised | -10.53 dBm | -0.53 dB | -0.53, -0.49, -0.65, -0.45, -0.45, -0.60, -0.46 dB | 21 of 97 | 0 |
+
+Untrimmed, sample 21 crosses threshold 1 3.35 dB late, outside the 2.5 dB that the specification's threshold row allows; after the search every tap lies within 0.65 dB, each 0.45 to 0.65 dB early, as a zero left about 10 mV high moves them all the same way. Code errors count the clocks whose code differs from the code of the input power, away from the thresholds. The mean of OUT - VREFL over 660 to 759 ns, with the clock running, reads 12.3 mV on the nominal part with and without the request, -59.2 mV on sample 21 untrimmed and +22.8 mV calibrated: against the nominal part, -71.5 and +10.5 mV, which is what zero_cal.sp read at the decisions for this sample (-71.5 and +10.3 mV on a8dd089). Misses count clocks whose code does not follow the taps as OUT drives them, so a shifted zero does not count as a miss. The deck does not save the trim pins, so the code is not read from this run.
 
 ## Drift of a calibrated code (`make calibration-drift`)
 
-zero_held.sp is zero.sp with the trim pins set from a held code. The code that the calibration found at tt, 27 C is held, and OUT - VREFL is read at tt, 1.8 V, at -20 C, 27 C and 85 C (the decks and circuits of commit 4f14e39, run with `make calibration-drift RUN=build/scratch/zc30`):
+zero.sp sets the trim pins from a held code (trim_sign and trim_magnitude; zero_held.sp did this on 4f14e39). The code that the calibration found at tt, 27 C is held, and OUT - VREFL is read at tt, 1.8 V, at -20 C, 27 C and 85 C (the decks and circuits of commit 4f14e39, run with `make calibration-drift RUN=build/scratch/zc30`):
 
 | Devices | Code held | OUT - VREFL at -20 C | at 27 C | at 85 C |
 |---|---|---|---|---|
