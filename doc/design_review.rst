@@ -124,7 +124,7 @@ After the first whole-path runs the plan was changed in its conversion, overrang
      - serious
      - The drop is judged at every corner, in overload.sp and in stepped.sp. The slowest pole is kept under about 4.4 ns where the DDA allows it.
      - overload.sp (own row overload_recovery, at most 20 mV); stepped.sp at the five corners (function_stepped)
-     - yes; function_stepped and overload_recovery met at every corner (overload_recovery 13.8 mV worst, ff_cold, .ci/run of 5223698), after the smoothing resistors went to 5 kohm and the nulling resistor to 20 kohm
+     - yes; function_stepped and overload_recovery met at every corner (overload_recovery 13.8 mV worst, ff_cold, .ci/run of 5223698), after the smoothing resistors went to 5 kohm and the nulling resistor to 20 kohm; with comparator 0 on OUT it read 22.2 mV at tt (.ci/run of 4f14e39), and with the output stage at 99 uA 17.4 mV worst, tt (.ci/run of 0bfabe4)
    * - 17
      - The DDA's crossover goes as gm_B over the Miller capacitor and so follows beta, faster at ff_cold and slower at ss_hot, which the settling and supply budgets did not take as worst.
      - moderate
@@ -199,8 +199,8 @@ Once every row of the specification was met, the landed netlists and benches wer
      - CI took 80 min of wall time and 507 min of user time on one machine, and each of the 30 offset samples at ss_cold ran the DDA-driven kick pass, though the kick is systematic. A 2-core machine would not finish in 120 min.
      - serious
      - The kick and hysteresis passes run with nominal devices only, zero.sp and conversion.sp read shorter windows, the drop from +2 dBm has its own short bench for the smoothing_cap fault, and the transient benches use KLU. The 21 whole-path transients of the locked rows, about 7 min of one core each here, still set a floor near 150 min (README, "Time of a whole run").
-     - .ci/run of 6c8e247 on a clean clone, timed with /usr/bin/time: 62 min of wall time, 414 min of user time on eight cores
-     - partly; user time is over the 100 min target on this machine
+     - .ci/run of 0bfabe4 on a clean clone, timed with /usr/bin/time: 58.6 min of wall time, 384 min of user time on eight cores (6c8e247: 62 min and 414 min)
+     - partly; user time is over the 100 min target on this machine (signoff/pending, ci:user_time)
    * - 31
      - make run failed on a fresh clone because the run target did not draw the layout, while CI ran only make test.
      - moderate

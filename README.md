@@ -75,128 +75,140 @@ The guard on T2 sees RF only above tap 2, so RF between -20 dBm and -7 dBm durin
 
 ## Results
 
-The zero calibration, comparator 0 and the logic top came after the run that the table below records (.ci/run of 6c8e247). The .ci/run of 4f14e39, which holds them, ran every row again; its figures that moved are these: the DDA's phase margin with comparator 0 on OUT reads 64.7, 65.2, 68.9, 61.2 and 67.7 deg (tt, ss_cold, ss_hot, ff_cold, ff_hot); OUT one clock after the drop from +2 dBm to -16 dBm reads 22.2 mV at tt, over the 20 mV of overload_recovery (1.8 to 6.8 mV elsewhere; signoff/pending and doc/failures.md); the supply current with witlev_logic as kit cells reads 0.701 mA at tt (0.654 mA for the core with the trim DAC and comparator 0, 46.7 uA for the logic); the worst comparator offset over the 30 samples at ss_cold, now over eight comparators and with the flash alone in the deck, reads 11.3 mV (sigma of the middle comparator 3.22 mV); the array kick reads 0.15 to 0.47 mV; the model agrees with the transistors within 0.16 dB at every corner; the logic bench made its checks with no failure; and the routed witlev_logic has 3.02 ns of setup and 0.091 ns of hold slack. Of the other rows: zero error 0.70 mV at tt and 4.20 mV worst (ff_hot), as before; threshold error 0.12 dB at tt and 0.61 dB worst (ss_hot), with ff_cold at 0.36 dB against 0.33 dB; settling 13.3 ns at tt and 17.5 ns worst (ss_hot); ripple 0.44 mV worst (ff_hot); the reference's start-up 819 ns worst (ss_cold, against 806 ns); no miss on the stepped or ramped envelope at any corner.
-
-The figures below come from the .ci/run of commit 6c8e247 on a fresh clone with an empty HOME, on this machine. It ran `make run` and `make test`, whose `signoff run signoff/witlev.toml` ended SIGNOFF OPEN (28 of 30 spec items passed, the two unmet rows on signoff/pending, 4 of 4 faults caught) and `signoff run signoff/witlev_flash.toml` SIGNOFF PASS. In that run the two unmet rows also reported their out_of_reach records as missing files, because the records were then sentences. Commit 4f4794a made each record a file under doc/attempts/, and a scratch configuration holding only those two rows then read both as unmet and recorded as out of reach. The bias, detector and DDA are schematic with estimated wire loads, and witlev_flash is its extracted netlist wherever a bench holds it. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff), with the resistor and capacitor corners of signoff/witlev.limits.toml.
+The figures below come from the .ci/run of commit 0bfabe4 on a fresh clone with an empty HOME, on this machine. It ran `make run` and `make test`, whose `signoff run signoff/witlev.toml` ended SIGNOFF OPEN (34 of 36 spec items passed, the two unmet rows on signoff/pending and recorded as out of reach, 5 of 5 faults caught) and `signoff run signoff/witlev_flash.toml` SIGNOFF PASS. The bias, detector and DDA are schematic with estimated wire loads, and witlev_flash is its extracted netlist wherever a bench holds it. Corners are tt (1.8 V, 27 C), ss and ff at -20 C and 85 C (1.6 V at ss, 1.98 V at ff), with the resistor and capacitor corners of signoff/witlev.limits.toml. Every row of the specification runs with CAL low and the trim at 0; the rows of the zero calibration follow them.
 
 | Row | Limit | Worst | Where | tt | Status |
 |---|---|---|---|---|---|
-| Zero-signal output error, nominal devices | at most 8 mV | 4.20 mV | ff_hot | 0.70 mV | met |
-| Buffer input range (least Vds - Vdsat in the DDA) | at least 0 mV | 19.9 mV | ss_cold | | met (ss_hot 39.2 mV) |
+| Zero-signal output error, nominal devices | at most 8 mV | 4.08 mV | ff_hot | 0.36 mV | met |
+| Buffer input range (least Vds - Vdsat in the DDA) | at least 0 mV | 19.9 mV | ss_cold | | met (ss_hot 39.1 mV) |
 | Threshold-crossing error, ramp, extracted flash | at most 2.5 dB | 0.61 dB | ss_hot | 0.12 dB | met |
-| Comparator offset, worst of 30 mismatch samples, extracted | at most 20 mV | 8.86 mV | ss_cold | 2.30 mV nominal | met |
-| Decision time at 10 mV overdrive, extracted | at most 3 ns | 1.32 ns | ss_cold | | met (ss_hot 1.31 ns) |
-| Settling of a 6 dB step to 90%, extracted flash | at most 25 ns | 17.4 ns | ss_hot | 13.2 ns | met |
-| Supply current, ladder excluded | at most 0.9 mA | 0.617 mA | tt | 0.617 mA | met |
-| Model against transistors on threshold crossings | at most 0.5 dB | 0.16 dB | ss_cold, ff_cold | 0.00 dB | met |
+| Comparator offset, worst of 30 mismatch samples, extracted | at most 20 mV | 11.3 mV | ss_cold | | met |
+| Decision time at 10 mV overdrive, extracted | at most 3 ns | 1.33 ns | ss_cold | | met (ss_hot 1.32 ns) |
+| Settling of a 6 dB step to 90%, extracted flash | at most 25 ns | 17.5 ns | ss_hot | 13.2 ns | met |
+| Supply current, ladder excluded, logic as kit cells | at most 0.9 mA | 0.713 mA | tt | 0.713 mA | met |
+| Model against transistors on threshold crossings | at most 0.5 dB | 0.16 dB | ss_hot, ff_cold | 0.00 dB | met |
 | Stepped envelope, wrong codes | 0 clocks | 0 | tt | 0 | met |
 | Stepped envelope, misses | 0 clocks | 0 | all five | 0 | met |
 | Ramped envelope, misses | 0 clocks | 0 | all five | 0 | met |
-| DDA phase margin with the flash load | at least 60 deg | 63.2 deg | ff_cold | 66.9 deg | met |
-| Bias start-up after the supply ramp | at most 1000 ns | 609 ns | ss_cold | 584 ns | met |
+| DDA phase margin with the flash load | at least 60 deg | 60.9 deg | ff_cold | 64.9 deg | met |
+| Bias start-up after the supply ramp | at most 1000 ns | 603 ns | ss_cold | 584 ns | met |
 | Logic bench around the model, failed checks | 0 | 0 | tt | 0 | met |
 | Reset test, unknown outputs | 0 | 0 | tt | 0 | met |
-| Routed witlev_mode, worst setup slack, slow and fast with 5% derate | at least 0 ns | 3.51 ns | slow | | met |
-| Routed witlev_mode, worst hold slack | at least 0 ns | 0.100 ns | fast | | met |
-| Routed witlev_mode, routing, antenna and unrouted violations | 0 | 0 | | | met |
-| Conversion at the threshold 4 power (own row) | within 1.0 dB | -0.21 dB | ss_hot | +0.06 dB | met |
-| Conversion over 30 mismatch samples (own row) | within 1.0 dB | -0.74 dB | ss_hot | | met, sigma 0.27 dB |
-| Reference loop phase margin (own row) | at least 60 deg | 70.7 deg | ss_hot | 82.8 deg | met |
-| Reference start-up (own row) | at most 1000 ns | 806 ns | ss_cold | 502 ns | met |
-| Ripple at the DDA output, clock held low (own row) | at most 3 mV | 0.45 mV | ff_hot | 0.37 mV | met |
-| Array kick on the trip points (own row) | at most 1.5 mV | 0.42 mV | ff_cold | 0.15 mV | met |
-| Comparator hysteresis, nominal devices (own row) | at most 2 mV | 0.22 mV | ss_hot | | met (ss_cold 0.02 mV) |
-| Step into the clip, overshoot or late settling (own row) | at most 20 mV | 15.9 mV | ff_hot | 0.97 mV | met, no limit built |
-| Model's settling of a 6 dB step (own row) | at most 25 ns | 20.2 ns | ss_hot | 16.6 ns | met |
-| Overload recovery, one clock after +2 dBm to -16 dBm (own row) | at most 20 mV | 13.5 mV | ff_cold | 11.7 mV | met |
-| Headroom with OUT at +2 dBm (own row) | at least 0 mV | -101 mV | ss_hot | | unmet, out of reach (ss_cold -9.3 mV) |
-| Zero-signal error, 30 mismatch samples (own row) | at most 15 mV | 71.5 mV | tt | sigma 27.0 mV | unmet, out of reach |
-| Offset sigma (stretch) | at most 3 mV | 3.10 mV | ss_cold | | missed |
+| Routed witlev_logic, worst setup slack, slow and fast with 5% derate | at least 0 ns | 3.02 ns | slow | | met |
+| Routed witlev_logic, worst hold slack | at least 0 ns | 0.091 ns | fast | | met |
+| Routed witlev_logic, routing, antenna and unrouted violations | 0 | 0 | | | met |
+| Conversion at the threshold 4 power (own row) | within 1.0 dB | -0.19 dB | ss_hot | +0.07 dB | met |
+| Conversion over 30 mismatch samples (own row) | within 1.0 dB | -0.72 dB | ss_hot | | met, sigma 0.27 dB |
+| Reference loop phase margin (own row) | at least 60 deg | 68.8 deg | ss_hot | 82.0 deg | met |
+| Reference start-up (own row) | at most 1000 ns | 813 ns | ss_cold | 510 ns | met |
+| Ripple at the DDA output, clock held low (own row) | at most 3 mV | 0.45 mV | ff_hot | 0.35 mV | met |
+| Array kick on the trip points (own row) | at most 1.5 mV | 0.49 mV | ff_cold | 0.23 mV | met |
+| Comparator hysteresis, nominal devices (own row) | at most 2 mV | 0.21 mV | ss_cold | | met (ss_hot 0.21 mV) |
+| Step into the clip, overshoot or late settling (own row) | at most 20 mV | 17.3 mV | ff_hot | 1.12 mV | met, no limit built |
+| Model's settling of a 6 dB step (own row) | at most 25 ns | 20.3 ns | ss_hot | 16.7 ns | met |
+| Overload recovery, one clock after +2 dBm to -16 dBm (own row) | at most 20 mV | 17.4 mV | tt | 17.4 mV | met |
+| Headroom with OUT at +2 dBm (own row) | at least 0 mV | -102 mV | ss_hot | | unmet, out of reach (ss_cold -9.8 mV) |
+| Zero-signal error, 30 mismatch samples, untrimmed (own row) | at most 15 mV | 72.0 mV | tt | sigma 27.1 mV | unmet, out of reach |
+| Zero-signal error, 30 mismatch samples, calibrated (own row) | at most 12 mV | 9.93 mV | tt | sigma 3.5 mV | met |
+| Zero-signal error, nominal devices, calibrated (own row) | at most 6 mV | 4.05 mV | ff_hot | 0.34 mV | met |
+| Calibrations ending with fault, nominal and 30 samples (own rows) | 0 | 0 | all five, tt samples | 0 | met |
+| Trim span, the smaller way (own row) | at least 150 mV | 226 mV | ss_hot | 257 mV | met |
+| Trim unit step, farthest from 4 mV (own row) | 3 to 5 mV | 3.56 mV | ss_hot | 4.17 mV | met (4.44 mV at ff_cold) |
+| Offset sigma (stretch) | at most 3 mV | 3.22 mV | ss_cold | | missed |
 | Wrong codes at 1.5 V (stretch) | 0 clocks | 1 | tt | | missed |
 | witlev_flash: DRC, LVS, decision time (signoff/witlev_flash.toml) | | SIGNOFF PASS | tt, ss_cold, ss_hot | | met |
 
-By corner (tt, ss_cold, ss_hot, ff_cold, ff_hot), in the same run:
+By corner (tt, ss_cold, ss_hot, ff_cold, ff_hot), in the same run; offset.sp runs with nominal devices at ss_cold and ss_hot only, where its rows are held:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conversion against 592 mV/mW (dB), conversion.sp | +0.06 | +0.16 | -0.21 | +0.16 | -0.05 |
-| threshold error, worst tap (dB), ramp.sp | 0.12 | 0.16 | 0.61 | 0.33 | 0.16 |
-| settling (ns), settle.sp | 13.2 | 12.8 | 17.4 | 11.5 | 16.0 |
-| ripple, clock held low (mV), settle.sp | 0.37 | 0.24 | 0.35 | 0.26 | 0.45 |
-| DDA phase margin (deg), loop.sp | 66.9 | 67.4 | 70.6 | 63.2 | 69.4 |
-| reference loop phase margin (deg), loop.sp | 82.8 | 87.6 | 70.7 | 88.3 | 80.7 |
-| OUT at +2 dBm, the clip (V), overload.sp | 1.630 | 1.412 | 1.427 | 1.752 | 1.792 |
-| step into the clip (mV), overload.sp | 0.97 | 0.32 | 0.30 | 8.59 | 15.9 |
-| one clock after +2 dBm to -16 dBm (mV), overload.sp | 11.7 | 3.8 | 8.0 | 13.5 | 7.0 |
-| comparator offset, nominal, worst (mV), offset.sp | 2.30 | 1.64 | 2.08 | 2.52 | 2.73 |
-| array kick (mV), offset.sp | 0.15 | 0.32 | 0.37 | 0.42 | 0.21 |
-| hysteresis, worst comparator (mV), offset.sp | 0.20 | 0.02 | 0.22 | 0.02 | 0.23 |
-| kick at OUT with the clock running, peak to peak (mV), zero.sp | 56.1 | 38.9 | 44.4 | 64.0 | 76.7 |
-| OUT at the decision against its mean (mV), zero.sp | 1.05 | 1.35 | 0.02 | 2.43 | 0.06 |
+| OUT - VREFL at zero signal, nominal (mV), zero.sp | +0.36 | -1.97 | -1.55 | +1.06 | +4.08 |
+| conversion against 592 mV/mW (dB), conversion.sp | +0.07 | +0.17 | -0.19 | +0.17 | -0.03 |
+| threshold error, worst tap (dB), ramp.sp | 0.12 | 0.16 | 0.61 | 0.36 | 0.16 |
+| settling (ns), settle.sp | 13.2 | 12.7 | 17.5 | 11.5 | 16.0 |
+| ripple, clock held low (mV), settle.sp | 0.35 | 0.23 | 0.33 | 0.24 | 0.45 |
+| DDA phase margin (deg), loop.sp | 64.9 | 65.4 | 69.0 | 60.9 | 67.6 |
+| reference loop phase margin (deg), loop.sp | 82.0 | 87.1 | 68.8 | 87.9 | 79.2 |
+| OUT at +2 dBm, the clip (V), overload.sp | 1.632 | 1.413 | 1.429 | 1.753 | 1.796 |
+| step into the clip (mV), overload.sp | 1.12 | 0.30 | 0.28 | 9.36 | 17.3 |
+| one clock after +2 dBm to -16 dBm (mV), overload.sp | 17.4 | 2.2 | 7.1 | 13.4 | 3.8 |
+| comparator offset, nominal, worst of eight (mV), offset.sp | | 1.64 | 1.86 | | |
+| hysteresis, worst comparator (mV), offset.sp | | 0.21 | 0.21 | | |
+| array kick (mV), kick.sp | 0.23 | 0.23 | 0.33 | 0.49 | 0.18 |
+| kick at OUT with the clock running, peak to peak (mV), zero.sp | 57.2 | 39.1 | 45.2 | 64.4 | 78.1 |
+| OUT at the decision against its mean (mV), zero.sp | 0.95 | 1.39 | 0.11 | 2.63 | 0.16 |
+| zero error after the calibration, nominal (mV), zero_cal.sp | 0.34 | 1.98 | 2.01 | 1.03 | 4.05 |
+| code found, nominal, zero_cal.sp | 0 | +1 | +1 | 0 | 0 |
+| trim span, the smaller way (mV), trim.sp | 256.5 | 249.6 | 226.0 | 271.8 | 244.6 |
+| trim unit step, least and most (mV), trim.sp | 4.05, 4.17 | 3.90, 4.10 | 3.56, 3.67 | 4.29, 4.44 | 3.85, 3.98 |
+| model against transistors (dB), model bench | 0.00 | 0.00 | 0.16 | 0.16 | 0.00 |
+| model's settling (ns), model_step | 16.7 | 16.4 | 20.3 | 15.1 | 19.6 |
 
-The hysteresis row is held at ss_cold and ss_hot; the other corners are printed by the same deck. Both trip points are midpoints of 0.22 mV brackets on one grid, so a hysteresis under that step reads near 0 or near 0.22 mV, and every figure above is within one step of zero.
+The hysteresis row is held at ss_cold and ss_hot. Both trip points are midpoints of 0.22 mV brackets on one grid, so a hysteresis under that step reads near 0 or near 0.22 mV, and both figures above are within one step of zero. The supply current of 0.713 mA is 0.666 mA for the core with the trim DAC and comparator 0 and 46.7 uA for witlev_logic as kit cells (supply.sp).
+
+Against the .ci/run of 6c8e247, before the zero calibration, the DDA's phase margin at ff_cold fell from 63.2 to 60.9 deg with comparator 0 on OUT, and the drop from +2 dBm reads 17.4 mV at tt against 11.7 mV, after the output stage went from 88 to 99 uA (doc/failures.md, "The drop from +2 dBm came back late at tt with comparator 0"); the .ci/run of 4f14e39, with comparator 0 and the 88 uA stage, had read 22.2 mV there.
 
 ### Conversion over mismatch
 
-The DDA's gain follows V0 of its constant-overdrive reference, whose loop amplifier and the bias block's mirror move it under mismatch. The project's row conversion_mismatch therefore runs conversion.sp over the 30 fixed-seed samples at ss_hot, where the conversion is lowest. In the .ci/run of 6c8e247 it reads -0.74 to +0.29 dB (sigma 0.27 dB, mean -0.21 dB). ss_cold, run once with `signoff sim` on commit 223eeb5, reads -0.25 to +0.68 dB (sigma 0.21 dB). Before the loop amplifier's pairs went to 8/2 and its loads to 8/4, the bias block's mirror units to 4/4 and the PTAT share down (commit 223eeb5), the same runs read -1.10 to +0.43 dB (sigma 0.41 dB) at ss_hot and a worst of +0.89 dB (sigma 0.35 dB) at ss_cold, on commit f4b0d7c. `make mismatch-conversion` breaks the ss_hot spread down by group (doc/mismatch.md, commit 316ad3e): the loop amplifier 0.22 dB sigma, the reference pair 0.08 dB, the bias block 0.07 dB, the PTAT share 0.06 dB and every other group 0.03 dB or less. doc/failures.md ("Conversion spread over mismatch at ss_hot") records the three attempts.
+The DDA's gain follows V0 of its constant-overdrive reference, whose loop amplifier and the bias block's mirror move it under mismatch. The project's row conversion_mismatch therefore runs conversion.sp over the 30 fixed-seed samples at ss_hot, where the conversion is lowest. In the .ci/run of 0bfabe4 it reads -0.72 to +0.31 dB (sigma 0.27 dB, mean -0.19 dB); the .ci/run of 6c8e247 read -0.74 to +0.29 dB. ss_cold, run once with `signoff sim` on commit 223eeb5, reads -0.25 to +0.68 dB (sigma 0.21 dB). Before the loop amplifier's pairs went to 8/2 and its loads to 8/4, the bias block's mirror units to 4/4 and the PTAT share down (commit 223eeb5), the same runs read -1.10 to +0.43 dB (sigma 0.41 dB) at ss_hot and a worst of +0.89 dB (sigma 0.35 dB) at ss_cold, on commit f4b0d7c. `make mismatch-conversion` breaks the ss_hot spread down by group (doc/mismatch.md, commit 316ad3e): the loop amplifier 0.22 dB sigma, the reference pair 0.08 dB, the bias block 0.07 dB, the PTAT share 0.06 dB and every other group 0.03 dB or less. doc/failures.md ("Conversion spread over mismatch at ss_hot") records the three attempts.
 
 ### The first clock after a step
 
-The stepped bench judges the code and the mode on every clock, the first after each step included, and only the check that OUT lies within 20 mV of its level leaves that clock out. The first clock after the drop from +2 dBm to -1.82 dBm (clock 34) is the closest case. At tt OUT lies 11 mV above its value on the next clock and reads code 6. At ff_hot, where OUT clips highest (1.79 V), it lies 31 mV above the next clock's value and 14 mV above tap 7, and that clock reads code 7 where the input power gives 6 (`python3 -m measure codes` on the stepped record of the .ci/run of 6c8e247). The code agrees with OUT against the taps, so the clock is no miss, but it counts as a wrong code (code_errors 1 at ff_hot, a figure that the specification holds at tt only). At 1.5 V (the stretch row) the one wrong code is clock 82, after the step from -8.22 dBm to -1.82 dBm, where OUT sits on tap 6 (1.259 V) and reads code 5.
+The stepped bench judges the code and the mode on every clock, the first after each step included, and only the check that OUT lies within 20 mV of its level leaves that clock out. The first clock after the drop from +2 dBm to -1.82 dBm (clock 34) is the closest case. At tt OUT lies 10 mV above its value on the next clock and reads code 6. At ff_hot, where OUT clips highest (1.80 V), it lies 30 mV above the next clock's value and 15 mV above tap 7, and that clock reads code 7 where the input power gives 6 (`python3 -m measure codes` on the stepped record of the .ci/run of 0bfabe4). The code agrees with OUT against the taps, so the clock is no miss, but it counts as a wrong code (code_errors 1 at ff_hot, a figure that the specification holds at tt only). At 1.5 V (the stretch row) the one wrong code is clock 82, after the step from -8.22 dBm to -1.82 dBm, where OUT sits on tap 6 (1.260 V) and reads code 5.
 
 ### Overrange
 
-Above the range the DDA is not limited, and OUT clips where its output device runs out of headroom, at 1.41 to 1.43 V on a 1.6 V supply and 1.63 to 1.79 V otherwise (table above, doc/conversion.png). A small output stage and a short floor diode on the Miller node bring OUT back from the clip within a clock, which meets the stepped rows at every corner. The detector's smoothing resistors at 5 kohm, so that the loop starts sooner, and a 20 kohm nulling resistor, so that it comes in with less overshoot, hold the drop from +2 dBm to -16 dBm to 13.5 mV (doc/failures.md, "The drop from +2 dBm came back late at the hot corners"). The floor diode's leak lowers the -1.82 dBm level by 8 mV at 1.5 V. Four attempts at this overrange are recorded in doc/failures.md, and the headroom row stays out of reach without a limit (doc/attempts/limit_headroom_1.md to _3.md). overload.sp holds the step into the clip and the drop from it in 411 ns, so that the smoothing_cap fault reruns only that deck; with the patch it reads 74 to 104 mV over the five corners.
+Above the range the DDA is not limited, and OUT clips where its output device runs out of headroom, at 1.41 to 1.43 V on a 1.6 V supply and 1.63 to 1.80 V otherwise (table above, doc/conversion.png). A small output stage and a short floor diode on the Miller node bring OUT back from the clip within a clock, which meets the stepped rows at every corner. The detector's smoothing resistors at 5 kohm, so that the loop starts sooner, and a 20 kohm nulling resistor, so that it comes in with less overshoot, held the drop from +2 dBm to -16 dBm to 13.5 mV (doc/failures.md, "The drop from +2 dBm came back late at the hot corners"). Comparator 0 added an eighth load on OUT and took the drop to 22.2 mV at tt; the output stage at 99 uA in place of 88 uA brings it to 17.4 mV there (doc/failures.md, "The drop from +2 dBm came back late at tt with comparator 0"). The floor diode's leak lowers the -1.82 dBm level by 8 mV at 1.5 V. Four attempts at this overrange are recorded in doc/failures.md, and the headroom row stays out of reach without a limit (doc/attempts/limit_headroom_1.md to _3.md). overload.sp holds the step into the clip and the drop from it in 411 ns, so that the smoothing_cap fault reruns only that deck; with the patch it reads 70.7 to 102.8 mV over the five corners (.ci/run of 0bfabe4).
 
 ### Start-up
 
-The start-up bench feeds VREFL through 10 ohm and runs each supply ramp (10 ns, 1 us and 100 us) three ways, with VREFL at 0.9 V from the start, ramped from 0 V together with the supply, and rising 1 us after the supply has arrived. While VREFL is at 0 V the DDA's constant-overdrive reference sees va - vb below zero and carries no current, so in the late case it is timed from VREFL's arrival. VREFL's arrival also kicks IB_DDA, long after the bias has settled, so there the bias is timed from the ramp up to VREFL's rise and, separately, from VREFL's arrival back into its 2% band. Every case holds at every corner (.ci/run of 6c8e247, slowest of the three ramps):
+The start-up bench feeds VREFL through 10 ohm and runs each supply ramp (10 ns, 1 us and 100 us) three ways, with VREFL at 0.9 V from the start, ramped from 0 V together with the supply, and rising 1 us after the supply has arrived. While VREFL is at 0 V the DDA's constant-overdrive reference sees va - vb below zero and carries no current, so in the late case it is timed from VREFL's arrival. VREFL's arrival also kicks IB_DDA, long after the bias has settled, so there the bias is timed from the ramp up to VREFL's rise and, separately, from VREFL's arrival back into its 2% band. Every case holds at every corner (.ci/run of 0bfabe4, slowest of the three ramps):
 
 | Start-up (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| bias, VREFL from the start | 584 | 609 | 577 | 602 | 451 |
-| bias, VREFL with the supply | 583 | 576 | 575 | 602 | 450 |
-| bias, VREFL late, from the ramp | 580 | 591 | 571 | 599 | 450 |
-| bias, VREFL late, back in band from its arrival | 83 | 119 | 71 | 97 | 0 |
-| reference, VREFL from the start | 502 | 789 | 659 | 674 | 446 |
-| reference, VREFL with the supply | 496 | 806 | 655 | 669 | 452 |
-| reference, VREFL late, from its arrival | 468 | 690 | 292 | 668 | 319 |
+| bias, VREFL from the start | 584 | 580 | 579 | 601 | 451 |
+| bias, VREFL with the supply | 584 | 580 | 574 | 602 | 451 |
+| bias, VREFL late, from the ramp | 581 | 603 | 574 | 599 | 451 |
+| bias, VREFL late, back in band from its arrival | 85 | 121 | 73 | 104 | 0 |
+| reference, VREFL from the start | 510 | 802 | 663 | 694 | 436 |
+| reference, VREFL with the supply | 507 | 813 | 655 | 687 | 445 |
+| reference, VREFL late, from its arrival | 471 | 699 | 289 | 679 | 315 |
 
 ### Comparators
 
-offset.sp holds witlev_flash alone, with a stiff VIN, and bisects the trip points of all eight comparators of the extracted array, comparator 0 against VREFL and comparators 1 to 7 against their taps. Every run approaches each trip point from below, and with nominal devices the deck also approaches it from above, which gives the hysteresis. kick.sp holds the flash with witlev_dda and witlev_bias and, with nominal devices only, bisects the eight trip points from below twice, once with the stiff VIN and once with VIN driven by the DDA, and the difference is the kick. The kick and the hysteresis are systematic, so the mismatch run simulates the flash alone. In the .ci/run of 6c8e247, with seven comparators and the DDA and bias still in offset.sp, the worst offset over the 30 samples at ss_cold was 8.86 mV and the middle comparator's sigma 3.10 mV, 0.10 mV over the stretch row. The present deck has fewer devices, so each sample draws a different mismatch, and those figures are not its own.
+offset.sp holds witlev_flash alone, with a stiff VIN, and bisects the trip points of all eight comparators of the extracted array, comparator 0 against VREFL and comparators 1 to 7 against their taps. Every run approaches each trip point from below, and with nominal devices the deck also approaches it from above, which gives the hysteresis. kick.sp holds the flash with witlev_dda and witlev_bias and, with nominal devices only, bisects the eight trip points from below twice, once with the stiff VIN and once with VIN driven by the DDA, and the difference is the kick. The kick and the hysteresis are systematic, so the mismatch run simulates the flash alone. In the .ci/run of 0bfabe4 the worst offset over the 30 samples at ss_cold, over the eight comparators, is 11.3 mV (sample 11), and the middle comparator's sigma 3.22 mV, 0.22 mV over the stretch row. With nominal devices comparator 0 trips 1.64 mV (ss_cold) and 1.86 mV (ss_hot) above VREFL and comparators 1 to 7 0.11 to 1.20 mV above their taps. In the .ci/run of 6c8e247, with seven comparators and the DDA and bias still in offset.sp, the worst was 8.86 mV and the sigma 3.10 mV; that deck had more devices, so each sample drew a different mismatch, and those figures are not comparable sample by sample.
 
 Two rows of the specification are stated on the schematic but run here on the extracted array, which is the stricter case. The first cut's sign-off run on commit 2ae11aa, with the schematic flash, read a worst comparator offset of 12.5 mV at ss_cold (sigma 3.5 mV over 210 comparators) and settling of 20.6 ns at ss_cold.
 
 ### Zero over mismatch and the calibration
 
-Untrimmed, the zero-signal error over the 30 samples at tt reads a sigma of 27.0 mV and a worst of 71.5 mV, far from the project's 15 mV. The DDA's mirror loads carry most of it (doc/mismatch.md), and three attempts at larger devices (doc/attempts/zero_mismatch_1.md to _3.md) show the row out of reach in this first stage within the supply and headroom limits. The row zero_mismatch now takes that figure from zero_cal.sp's reading at trim 0 before the calibration request, so zero.sp runs with nominal devices only.
+Untrimmed, the zero-signal error over the 30 samples at tt reads a sigma of 27.1 mV and a worst of 72.0 mV (.ci/run of 0bfabe4), far from the project's 15 mV. The DDA's mirror loads carry most of it (doc/mismatch.md), and three attempts at larger devices (doc/attempts/zero_mismatch_1.md to _3.md) show the row out of reach in this first stage within the supply and headroom limits. The row zero_mismatch now takes that figure from zero_cal.sp's reading at trim 0 before the calibration request, so zero.sp runs with nominal devices only.
 
-zero_cal.sp runs the core with witlev_logic in d_cosim, no RF and the clock running, reads OUT - VREFL over four clocks at trim 0, raises CAL once and reads OUT - VREFL again over four clocks after busy falls. In `signoff sim signoff/witlev.toml zero_cal --corner tt` on commit a8dd089 (the circuits of this release; schematic bias, detector and DDA, extracted flash), the 30 samples read:
+zero_cal.sp runs the core with witlev_logic in d_cosim, no RF and the clock running, reads OUT - VREFL over four clocks at trim 0, raises CAL once and reads OUT - VREFL again over four clocks after busy falls. In the .ci/run of 0bfabe4 (schematic bias, detector and DDA, extracted flash) the 30 samples read:
 
 | 30 samples at tt | Untrimmed (trim 0) | Calibrated |
 |---|---|---|
-| OUT - VREFL, range | -71.5 to +46.1 mV | -6.6 to +10.3 mV |
-| sigma | 27.0 mV | 3.3 mV |
-| worst, limit | 71.5 mV, 15 mV (zero_mismatch, out of reach) | 10.3 mV (sample 21), 12 mV (zero_calibrated, met) |
+| OUT - VREFL, range | -72.0 to +45.8 mV | -7.0 to +9.9 mV |
+| sigma | 27.1 mV | 3.5 mV |
+| worst, limit | 72.0 mV, 15 mV (zero_mismatch, out of reach) | 9.9 mV (sample 21), 12 mV (zero_calibrated, met) |
 | codes found | | -10 to +22, no fault |
 
-With nominal devices, the same bench read a calibrated error of 0.66 mV at tt (code 0), 4.18 mV at ff_hot (code 0, untrimmed 4.19 mV) and 2.35 mV at ss_hot (code +1, untrimmed -1.23 mV), against the 6 mV of zero_calibrated_nominal. The search takes 425 ns from busy's rise to its fall, and busy rises 51 ns after CAL. What remains after the search is comparator 0's own offset (1.6 mV at ss_cold and 2.5 mV at ff_cold with nominal devices, offset.sp on commit 1872320) and at most half a step: the worst sample, 21, also has the largest untrimmed error and lands 10.3 mV from VREFL.
+With nominal devices the calibrated error reads 0.34 to 4.05 mV over the five corners (table above), against the 6 mV of zero_calibrated_nominal; at ff_hot the search keeps code 0 on an untrimmed 4.07 mV. The search takes 425 ns from busy's rise to its fall, and busy rises 51 ns after CAL. What remains after the search is comparator 0's own offset (1.64 mV at ss_cold and 1.86 mV at ss_hot with nominal devices, offset.sp) and at most half a step: the worst sample, 21, also has the largest untrimmed error and lands 9.9 mV from VREFL. On that sample, threshold 1 crosses 3.35 dB late untrimmed and 0.53 dB early after the calibration on the 100-clock ramp (`make calibrated-ramp`, doc/calibration.md).
 
-trim.sp steps the DAC through each magnitude bit of both signs, the carries into bits 4 and 5 (codes 15, 16, 31 and 32) and the full codes, on witlev_dda between witlev_det and witlev_bias and loaded by witlev_flash, with the clock held low and each code held 1 us. From the schematic runs on commit f387cde (`signoff sim` with the schematic flash):
+trim.sp steps the DAC through each magnitude bit of both signs, the carries into bits 4 and 5 (codes 15, 16, 31 and 32) and the full codes, on witlev_dda between witlev_det and witlev_bias and loaded by witlev_flash (extracted), with the clock held low and each code held 1 us. In the .ci/run of 0bfabe4:
 
 | trim.sp | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| span, the smaller way (mV) | 256.1 | 249.2 | 225.3 | 271.5 | 243.8 | at least 150 |
-| unit step, farthest from 4 mV (mV) | 4.16 | 3.90 | 3.55 | 4.43 | 3.84 | 3 to 5 |
-| unit step, least and most (mV) | 4.04, 4.16 | 3.90, 4.09 | 3.55, 3.66 | 4.29, 4.43 | 3.84, 3.96 | |
-| half unit (mV) | 1.97 | 1.88 | 1.68 | 2.14 | 1.91 | |
+| span, the smaller way (mV) | 256.5 | 249.6 | 226.0 | 271.8 | 244.6 | at least 150 |
+| unit step, farthest from 4 mV (mV) | 4.17 | 4.10 | 3.56 | 4.44 | 3.85 | 3 to 5 |
+| unit step, least and most (mV) | 4.05, 4.17 | 3.90, 4.10 | 3.56, 3.67 | 4.29, 4.44 | 3.85, 3.98 | |
+| half unit (mV) | 1.98 | 1.88 | 1.69 | 2.14 | 1.91 | |
 
 The DAC adds 13.1 uA at tt: 4.2 uA in its reference branch and about 8.9 uA in the units, which always flow. Over the 30 samples at tt (a scratch run on commit 103515d) the carry into bit 5 had a sigma of 0.82 mV (0.2 step) and the code stayed monotonic in every sample; 12 of the 30 samples had a unit step outside 3 to 5 mV, which the rows, held with nominal devices, do not judge.
 
 ### Crossed corners
 
-Outside the locked corners, headroom.sp, loop.sp and overload.sp were run once at four crossed corners in a scratch configuration on commit 316ad3e, whose circuits are those of 6c8e247: ss, 1.6 V, -20 C with low R and C; ff, 1.6 V, 85 C with typical R and C; ss, 1.6 V, 85 C with high R and C; ff, 1.98 V, -20 C with low R and C. Their rows held, with these exceptions, which are listed in signoff/pending:
+Outside the locked corners, headroom.sp, loop.sp and overload.sp were run once at four crossed corners in a scratch configuration on commit 316ad3e, whose circuits are those of 6c8e247, before comparator 0, the trim DAC and the 99 uA output stage; they were not run again on the present circuits: ss, 1.6 V, -20 C with low R and C; ff, 1.6 V, 85 C with typical R and C; ss, 1.6 V, 85 C with high R and C; ff, 1.98 V, -20 C with low R and C. Their rows held, with these exceptions, which are listed in signoff/pending:
 - The drop from +2 dBm read 42.2 mV (ff, 1.6 V, 85 C) and 74.7 mV (ss, 85 C, high R and C). OUT clips at 1.45 to 1.46 V there, and no limit is built.
 - The DDA's phase margin read 58.1 deg at ff, -20 C with low R and C.
 - The headroom at +2 dBm read -172 mV, -116 mV and -13.3 mV at three of the crossings.
@@ -224,36 +236,38 @@ The bench then runs the model on the ramp of ramp.sp, runs ramp.sp itself on tra
 
 At the two slow corners on 1.6 V the DDA's gain falls well before OUT clips, as the output device runs out of headroom. In a scratch run of the DDA deck with 6 mV steps at ss_hot, its incremental gain was 6.2 near 1.19 V, 5.3 near 1.29 V and 4.5 near 1.32 V, just above tap 7, with the clip at 1.43 V. A fit with curvature alone, on seven levels up to 0.52 of the drive, missed them by 6.2 mV at ss_hot and 3.7 mV at ss_cold, so the model has the knee. At tt and at the fast corners no knee is found below the top fitted level, and the limit stays a clip.
 
-| Figure (model bench in the .ci/run of 6c8e247, schematic bias, detector and DDA with the extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (model bench in the .ci/run of 0bfabe4, schematic bias, detector and DDA with the extracted flash) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| agreement_db (worst tap) | 0.00 | 0.16 (2) | 0.00 | 0.16 (1) | 0.00 |
-| det_slope_v_mw (mV/mW) | 160.9 | 242.1 | 88.8 | 262.0 | 98.7 |
-| det_curve_per_mw (1/mW) | -0.005 | -0.062 | +0.055 | -0.093 | +0.043 |
+| agreement_db (worst tap) | 0.00 | 0.00 | 0.16 (7) | 0.16 (2) | 0.00 |
+| det_slope_v_mw (mV/mW) | 160.0 | 241.4 | 87.5 | 261.6 | 98.3 |
+| det_curve_per_mw (1/mW) | +0.006 | -0.057 | +0.081 | -0.091 | +0.050 |
 | det_zero_v (mV) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| detector fit, worst misfit (dB) | 0.051 | 0.045 | 0.079 | 0.040 | 0.082 |
-| dda_gain | 3.698 | 2.581 | 6.205 | 2.417 | 5.740 |
-| dda_offset_v (mV) | +1.38 | -0.41 | -1.65 | +3.79 | +3.87 |
-| dda_curve_per_v (1/V) | +0.117 | +0.027 | +0.146 | +0.032 | +0.375 |
-| knee_v (V) | none | 1.230 | 1.200 | none | none |
-| limit_v (V) | 1.629 | 1.412 | 1.427 | 1.752 | 1.790 |
-| DDA fit, worst misfit (mV) | 0.07 | 0.79 | 1.13 | 0.05 | 0.19 |
-| trip offsets 1 to 7 (mV) | 2.5, 1.5 (2 to 6), 0.5 | 1.5, 0.5 (2 to 7) | 1.5 (1 to 6), 0.5 | 2.5, 1.5 (2 to 6), 0.5 | 2.5, 1.5 (2 to 6), 0.5 |
-| tau1_ns = tau2_ns | 4.28 | 4.18 | 5.18 | 3.86 | 4.99 |
-| composed conversion at the threshold 4 power against 592 mV/mW (dB) | +0.05 | +0.14 | -0.19 | +0.14 | -0.05 |
-| conversion.sp on the whole core, same run (dB) | +0.06 | +0.16 | -0.21 | +0.16 | -0.05 |
+| detector fit, worst misfit (dB) | 0.040 | 0.044 | 0.019 | 0.035 | 0.055 |
+| dda_gain | 3.710 | 2.590 | 6.226 | 2.423 | 5.766 |
+| dda_offset_v (mV) | +0.76 | -1.07 | -2.15 | +3.45 | +3.47 |
+| dda_curve_per_v (1/V) | +0.113 | +0.016 | +0.161 | +0.030 | +0.370 |
+| knee_v (V) | none | 1.230 | 1.199 | none | none |
+| limit_v (V) | 1.632 | 1.413 | 1.429 | 1.753 | 1.794 |
+| DDA fit, worst misfit (mV) | 0.07 | 0.83 | 1.14 | 0.05 | 0.17 |
+| trim_step_v (mV) | 4.12 | 4.03 | 3.63 | 4.37 | 3.93 |
+| offset0_v, comparator 0 (mV) | 2.5 | 1.5 | 1.5 | 2.5 | 2.5 |
+| trip offsets 1 to 7 (mV) | 1.5 (1 to 6), 0.5 | 0.5 (1 to 7) | 1.5 (1 to 6), 0.5 | 1.5 (1 to 6), 0.5 | 1.5 (1 to 6), 0.5 |
+| tau1_ns = tau2_ns | 4.30 | 4.21 | 5.23 | 3.87 | 5.03 |
+| composed conversion at the threshold 4 power (0.404 mW) against 592 mV/mW (dB) | +0.05 | +0.14 | -0.19 | +0.15 | -0.04 |
+| conversion.sp on the whole core, same run (dB) | +0.07 | +0.17 | -0.19 | +0.17 | -0.03 |
 
-A difference of 0.16 dB is one clock of the ramp, so the model places every crossing on the transistors' clock at tt, ss_hot and ff_hot and one clock early on one tap at ss_cold (tap 2) and ff_cold (tap 1). The taps read 0.9596 V (tap 1) to 1.3188 V (tap 7) at every corner, and the offsets are the midpoints of 1 mV brackets (offset.sp, with its finer bracket, reads 2.30 mV for comparator 1 at tt, 1.42 mV for comparators 2 to 5, 1.20 mV for 6 and 0.33 mV for 7). The detector's zero reads 0.000 mV because its nominal replica matches the detector. The knee is set only where a plain clip fits worse: at tt and at the fast corners knee_v equals limit_v.
+A difference of 0.16 dB is one clock of the ramp, so the model places every crossing on the transistors' clock at tt, ss_cold and ff_hot and one clock off on one tap at ss_hot (tap 7) and ff_cold (tap 2). The taps read 0.9596 V (tap 1) to 1.3188 V (tap 7) at every corner, and the offsets are the midpoints of 1 mV brackets (offset.sp, with its finer bracket, reads 0.98 mV for comparators 1 to 6 and 0.11 mV for comparator 7 at ss_cold, 0.98 to 1.20 mV and 0.33 mV at ss_hot, and 1.64 and 1.86 mV for comparator 0). The detector's zero reads 0.000 mV because its nominal replica matches the detector. The knee is set only where a plain clip fits worse: at tt and at the fast corners knee_v equals limit_v.
 
-The path has more poles than two and a delay, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (16.6 ns at tt, against 13.2 ns for the 6 dB steps of settle.sp). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock.
+The path has more poles than two and a delay, which two real poles can't form, so the fitted poles come out nearly equal and settle later than the transistors (16.7 ns at tt, against 13.2 ns for the 6 dB steps of settle.sp). The crossings on the ramp hardly depend on this, because the ramp moves 0.16 dB in a clock.
 
-| Figure (model_step bench in the .ci/run of 6c8e247) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (model_step bench in the .ci/run of 0bfabe4) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| model settle_ns | 16.6 | 16.2 | 20.2 | 15.0 | 19.4 |
-| model settle_ns with the smoothing_cap patch (fault smoothing_cap_model), range over the corners | | | | | 25.2 to 27.0 |
+| model settle_ns | 16.7 | 16.4 | 20.3 | 15.1 | 19.6 |
+| model settle_ns with the smoothing_cap patch (fault smoothing_cap_model), range over the corners | | | | | 25.3 to 27.2 |
 
 The model's OUT bends into the level that the transistors reach at +2 dBm but does not reproduce their wind-up, so it says nothing about recovery from overrange. In the .ci/run the model bench took 7.6 to 9.7 min of wall time a corner, most of it the transistor ramp, which runs beside the block decks.
 
-The trim and comparator 0 came after that run. They were fitted on commit 1aff886 with `signoff sim`, the model bench at tt and the fit alone (model_params) at ss_hot and ff_cold. ss_cold and ff_hot were not run with these decks.
+The trim and comparator 0 are fitted at every corner in that run (trim_step_v and offset0_v above).
 
 | Figure (signoff sim on commit 1aff886) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -360,7 +374,7 @@ Both commands install the two Python packages first, and `make run` draws witlev
 
 ### Time of a whole run
 
-.ci/run installs its apt and Python packages, then runs `make run` and `make test`. On a clean clone of commit 6c8e247 with an empty HOME it took 62 min of wall time and 414 min of user time (2.8 min of system time) on this machine's eight cores, measured with /usr/bin/time. The .ci/run of 5e934fb, which changes only the documents, the out_of_reach records and signoff/pending, took 46 min of wall time and 311 min of user time on the same machine later in the day, with the same 1053 figures printed by the nominal runs of the deck benches. Both are over the 100 min of user time within which a 2-core machine would finish in CI's 120 minutes. This machine is slow for its kind: a stepped run at tt alone takes 417 s of user time here, against 115 s on commit cda9b9e on the machine whose .ci/run of 5223698 took 209 min of user time, and a .ci/run of f4b0d7c on a third machine took 80 min of wall time and 507 min of user time.
+.ci/run installs its apt and Python packages, then runs `make run` and `make test`. On a clean clone of commit 0bfabe4 with an empty HOME it took 58.6 min of wall time and 384 min of user time (2.4 min of system time) on this machine's eight cores, measured with /usr/bin/time: the spec group 45 min, the faults 8 min. By the sum of the runs' wall times there, offset.sp took 79 min (30 mismatch samples and two nominal runs), stepped.sp 37 min, settle.sp 37 min, kick.sp 34 min, ramp.sp 32 min, zero_cal.sp 31 min (30 samples and five nominal runs), conversion.sp 15 min, overload.sp 12 min, supply.sp 10 min with the logic as cells, and every other bench under 6 min, beside the model bench. On a clean clone of commit 6c8e247 it took 62 min of wall time and 414 min of user time (2.8 min of system time) on this machine's eight cores, measured with /usr/bin/time. The .ci/run of 5e934fb, which changes only the documents, the out_of_reach records and signoff/pending, took 46 min of wall time and 311 min of user time on the same machine later in the day, with the same 1053 figures printed by the nominal runs of the deck benches. Both are over the 100 min of user time within which a 2-core machine would finish in CI's 120 minutes. This machine is slow for its kind: a stepped run at tt alone takes 417 s of user time here, against 115 s on commit cda9b9e on the machine whose .ci/run of 5223698 took 209 min of user time, and a .ci/run of f4b0d7c on a third machine took 80 min of wall time and 507 min of user time.
 
 Where the time goes, as the sum of the runs' wall times in the .ci/run of 6c8e247 with eight runs side by side: offset.sp 158 min (30 mismatch samples of 3.6 min, five nominal runs of 10 min), settle.sp 46 min, stepped.sp 45 min (five corners and 1.5 V), the model bench 43 min, ramp.sp 35 min, conversion.sp 16 min, overload.sp 12 min, which the smoothing_cap fault reruns at the five corners, zero.sp 7 min, headroom.sp 6 min and every other bench under 6 min. The 21 whole-path transients that the locked rows ask for at the five corners (ramp, stepped at 1.8 V and at 1.5 V, settle, and the model's transistor ramp) take about 7 min of one core each when run alone, about 150 min together, which is the floor of this sign-off on this machine with the present benches.
 

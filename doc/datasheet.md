@@ -50,42 +50,43 @@ From benches/input_capacitance.sp, an AC run of the core at tt (schematic), on c
 
 ## Performance
 
-Figures are from the .ci/run of commit 6c8e247 on a fresh clone (`signoff run signoff/witlev.toml`, bias, detector and DDA schematic, witlev_flash extracted). Typical is tt, 1.8 V, 27 C; the worst case is taken over tt, ss at 1.6 V and ff at 1.98 V, each at -20 C and 85 C, with the resistor and capacitor corners that the sign-off configuration pairs with them.
+Figures are from the .ci/run of commit 0bfabe4 on a fresh clone (`signoff run signoff/witlev.toml`, bias, detector and DDA schematic, witlev_flash extracted), with CAL low and the trim at 0. Typical is tt, 1.8 V, 27 C; the worst case is taken over tt, ss at 1.6 V and ff at 1.98 V, each at -20 C and 85 C, with the resistor and capacitor corners that the sign-off configuration pairs with them.
 
 | Parameter | Conditions | Typical | Worst | Limit |
 |---|---|---|---|---|
-| Zero-signal error at OUT | nominal devices | 0.70 mV | 4.20 mV (ff_hot) | 8 mV |
-| Zero-signal error at OUT | 30 mismatch samples, tt | sigma 27.0 mV | 71.5 mV | 15 mV (own row, unmet, out of reach) |
-| Conversion, OUT - VREFL | threshold 4 power | +0.06 dB against 592 mV/mW | -0.21 dB (ss_hot) | 1.0 dB either way (own row) |
-| Conversion, OUT - VREFL | threshold 4 power, 30 mismatch samples, ss_hot | sigma 0.27 dB | -0.74 dB | 1.0 dB either way (own row) |
+| Zero-signal error at OUT | nominal devices | 0.36 mV | 4.08 mV (ff_hot) | 8 mV |
+| Zero-signal error at OUT | 30 mismatch samples, tt, untrimmed | sigma 27.1 mV | 72.0 mV | 15 mV (own row, unmet, out of reach) |
+| Conversion, OUT - VREFL | threshold 4 power | +0.07 dB against 592 mV/mW | -0.19 dB (ss_hot) | 1.0 dB either way (own row) |
+| Conversion, OUT - VREFL | threshold 4 power, 30 mismatch samples, ss_hot | sigma 0.27 dB | -0.72 dB | 1.0 dB either way (own row) |
 | Threshold-crossing error | 0.16 dB a clock ramp | 0.12 dB | 0.61 dB (ss_hot) | 2.5 dB |
-| Comparator offset, extracted | nominal devices, five corners | 2.30 mV | 2.73 mV (ff_hot) | |
-| Comparator offset, extracted | 30 mismatch samples, ss_cold | sigma 3.10 mV (middle comparator) | 8.86 mV | 20 mV |
-| Comparator hysteresis, extracted | nominal devices, ss_cold and ss_hot | | 0.22 mV (ss_hot) | 2 mV (own row) |
-| Shift of the trip points with VIN from the DDA | nominal devices, five corners | 0.15 mV | 0.42 mV (ff_cold) | 1.5 mV (own row) |
-| Decision time, extracted | 10 mV overdrive, ss at 1.6 V | | 1.32 ns (ss_cold) | 3 ns |
-| Settling of OUT to 90% | 6 dB steps | 13.2 ns | 17.4 ns (ss_hot) | 25 ns |
-| Ripple at OUT, clock held low | all frequencies, peak | 0.37 mV | 0.45 mV (ff_hot) | 3 mV (own row) |
-| Kick at OUT, clock running | zero signal, peak to peak over a period | 56 mV | 77 mV (ff_hot) | |
-| OUT at the decision against its mean, clock running | zero signal | 1.05 mV | 2.43 mV (ff_cold) | |
-| DDA phase margin | flash load | 66.9 deg | 63.2 deg (ff_cold) | 60 deg |
-| Reference loop phase margin | | 82.8 deg | 70.7 deg (ss_hot) | 60 deg (own row) |
-| Bias start-up | supply ramps of 10 ns to 100 us, VREFL from the start, with the supply or 1 us late | 584 ns | 609 ns (ss_cold) | 1000 ns |
-| Reference start-up | same ramps; from VREFL's arrival when it comes late | 502 ns | 806 ns (ss_cold) | 1000 ns (own row) |
-| Supply current | 1.8 V, 40 MHz, -4 dBm input, ladder excluded, witlev_logic as kit cells included (.ci/run of 4f14e39) | 0.701 mA (core 0.654 mA, logic 46.7 uA) | | 0.9 mA |
+| Comparator offset, extracted | nominal devices, ss_cold and ss_hot, eight comparators | | 1.86 mV (comparator 0, ss_hot) | |
+| Comparator offset, extracted | 30 mismatch samples, ss_cold | sigma 3.22 mV (middle comparator) | 11.3 mV | 20 mV |
+| Comparator hysteresis, extracted | nominal devices, ss_cold and ss_hot | | 0.21 mV (ss_cold) | 2 mV (own row) |
+| Shift of the trip points with VIN from the DDA | nominal devices, five corners | 0.23 mV | 0.49 mV (ff_cold) | 1.5 mV (own row) |
+| Decision time, extracted | 10 mV overdrive, ss at 1.6 V | | 1.33 ns (ss_cold) | 3 ns |
+| Settling of OUT to 90% | 6 dB steps | 13.2 ns | 17.5 ns (ss_hot) | 25 ns |
+| Ripple at OUT, clock held low | all frequencies, peak | 0.35 mV | 0.45 mV (ff_hot) | 3 mV (own row) |
+| Kick at OUT, clock running | zero signal, peak to peak over a period | 57 mV | 78 mV (ff_hot) | |
+| OUT at the decision against its mean, clock running | zero signal | 0.95 mV | 2.63 mV (ff_cold) | |
+| DDA phase margin | flash load, comparator 0 included | 64.9 deg | 60.9 deg (ff_cold) | 60 deg |
+| Reference loop phase margin | | 82.0 deg | 68.8 deg (ss_hot) | 60 deg (own row) |
+| Bias start-up | supply ramps of 10 ns to 100 us, VREFL from the start, with the supply or 1 us late | 584 ns | 603 ns (ss_cold) | 1000 ns |
+| Reference start-up | same ramps; from VREFL's arrival when it comes late | 510 ns | 813 ns (ss_cold) | 1000 ns (own row) |
+| Supply current | 1.8 V, 40 MHz, -4 dBm input, ladder excluded, witlev_logic as kit cells included | 0.713 mA (core 0.666 mA, logic 46.7 uA) | | 0.9 mA |
 | Wrong codes, stepped envelope | every clock after reset, tt | 0 | | 0 |
 | Misses, stepped and ramped envelopes | 100 clocks each, five corners | 0 | 0 | 0 |
-| OUT one clock after +2 dBm to -16 dBm | | 11.7 mV | 13.5 mV (ff_cold) | 20 mV (own row) |
-| Model against transistors, threshold crossings | ramp, five corners, model fitted from block simulations | 0.00 dB | 0.16 dB (ss_cold, ff_cold) | 0.5 dB |
+| OUT one clock after +2 dBm to -16 dBm | | 17.4 mV | 17.4 mV (tt) | 20 mV (own row) |
+| OUT past its clip level after a step from -1.5 dBm to +2 dBm | | 1.12 mV | 17.3 mV (ff_hot) | 20 mV (own row) |
+| Model against transistors, threshold crossings | ramp, five corners, model fitted from block simulations | 0.00 dB | 0.16 dB (ss_hot, ff_cold) | 0.5 dB |
 | Wrong codes at 1.5 V | stepped envelope, tt | 1 | | 0 (stretch, missed) |
 
 The ripple is taken with the clock held low, so that the flash loads OUT as it does between decisions. With the clock running, the comparators' kick moves OUT by tens of millivolts each period, and OUT is back near its mean by the next decision (the two kick rows, zero.sp). The trip points already include the kick as the DDA drives them (the shift row, offset.sp).
 
-Above the range the output is not limited and clips where the output device runs out of headroom, at 1.63 V at tt, 1.75 to 1.79 V at ff and 1.41 to 1.43 V on a 1.6 V supply (Figure 1). One clock after a drop from +2 dBm to -16 dBm it lies within 13.5 mV (ff_cold) of its level. After a drop from +2 dBm to the code-6 level (-1.82 dBm), the first clock reads code 6 at tt and at the slow corners, but at ff_hot, where OUT clips highest, OUT lies 31 mV above its next value and 14 mV above tap 7 on that clock, and the code reads 7; from the next clock on it reads 6. Outside the locked corners, at 1.6 V and 85 C with fast devices or with slow devices and high resistors, the drop to -16 dBm read 42 mV and 75 mV (scratch runs listed in signoff/pending).
+Above the range the output is not limited and clips where the output device runs out of headroom, at 1.63 V at tt, 1.75 to 1.80 V at ff and 1.41 to 1.43 V on a 1.6 V supply (Figure 1). One clock after a drop from +2 dBm to -16 dBm it lies within 17.4 mV (tt) of its level. After a drop from +2 dBm to the code-6 level (-1.82 dBm), the first clock reads code 6 at tt and at the slow corners, but at ff_hot, where OUT clips highest, OUT lies 30 mV above its next value and 15 mV above tap 7 on that clock, and the code reads 7; from the next clock on it reads 6. Outside the locked corners, at 1.6 V and 85 C with fast devices or with slow devices and high resistors, the drop to -16 dBm read 42 mV and 75 mV (scratch runs on the circuits before comparator 0 and the 99 uA output stage, listed in signoff/pending).
 
 ![Conversion](conversion.png)
 
-Figure 1. OUT at each decision against input power on the 100-clock ramp at the five corners, with the taps at tt in grey (ramp.sp in the .ci/run of 6c8e247, extracted flash; drawn by scripts/datasheet_plots.py, `make plots`).
+Figure 1. OUT at each decision against input power on the 100-clock ramp at the five corners, with the taps at tt in grey (ramp.sp in the .ci/run of 0bfabe4, extracted flash; drawn by scripts/datasheet_plots.py, `make plots`).
 
 ![Threshold error](threshold_error.png)
 
@@ -109,13 +110,14 @@ Conditions on CAL: the PA driver idle, with RF at RFIN below -20 dBm, from CAL's
 |---|---|---|---|
 | Calibration time | from CAL's rising edge to busy's fall, 40 MHz | 20 clocks at most (500 ns): busy rises 50 to 75 ns after CAL's edge and stays high for 17 clocks (425 ns) | zero_cal.sp, tt |
 | Trim code | sign and six magnitude bits, half unit during the search | -63 to +63 | |
-| Trim span at OUT, the smaller way | five corners, schematic DDA, clock held low | 225 mV (ss_hot) to 272 mV (ff_cold); 256 mV at tt | trim.sp on f387cde |
-| Trim step at OUT | five corners | 3.55 mV (ss_hot) to 4.43 mV (ff_cold); 4.04 to 4.16 mV at tt | trim.sp on f387cde |
-| Zero-signal error at OUT, untrimmed | 30 mismatch samples, tt | sigma 27.0 mV, worst 71.5 mV | zero_cal.sp on a8dd089 |
-| Zero-signal error at OUT, calibrated | 30 mismatch samples, tt | sigma 3.3 mV, worst 10.3 mV (limit 12 mV) | zero_cal.sp on a8dd089 |
-| Zero-signal error at OUT, calibrated | nominal devices | 0.66 mV (tt), 2.54 mV (ss_cold), 2.35 mV (ss_hot), 4.18 mV (ff_hot) (limit 6 mV) | zero_cal.sp on a8dd089; tt, ss_cold and ss_hot again in the .ci/run of 4f14e39 |
+| Trim span at OUT, the smaller way | five corners, schematic DDA, extracted flash, clock held low | 226 mV (ss_hot) to 272 mV (ff_cold); 257 mV at tt | trim.sp, .ci/run of 0bfabe4 |
+| Trim step at OUT | five corners | 3.56 mV (ss_hot) to 4.44 mV (ff_cold); 4.05 to 4.17 mV at tt | trim.sp, .ci/run of 0bfabe4 |
+| Zero-signal error at OUT, untrimmed | 30 mismatch samples, tt | sigma 27.1 mV, worst 72.0 mV | zero_cal.sp, .ci/run of 0bfabe4 |
+| Zero-signal error at OUT, calibrated | 30 mismatch samples, tt | sigma 3.5 mV, worst 9.9 mV (limit 12 mV) | zero_cal.sp, .ci/run of 0bfabe4 |
+| Zero-signal error at OUT, calibrated | nominal devices | 0.34 mV (tt), 1.98 mV (ss_cold), 2.01 mV (ss_hot), 1.03 mV (ff_cold), 4.05 mV (ff_hot) (limit 6 mV) | zero_cal.sp, .ci/run of 0bfabe4 |
 | Supply current of the DAC | tt | 13.1 uA, flowing at every code | trim and supply runs on f387cde |
-| Drift of a calibrated code | calibrated at tt, 27 C, held at -20 C and 85 C; the sample with the largest untrimmed error (code +22) | OUT - VREFL +10.3 mV at 27 C, +22.8 mV at -20 C, -19.1 mV at 85 C; nominal part (code 0) +0.7, +0.2 and +1.5 mV | `make calibration-drift`, doc/calibration.md |
+| Threshold 1 on the ramp, calibrated | the sample with the largest untrimmed error, tt | -6.65 dBm (+3.35 dB) untrimmed, -10.53 dBm (-0.53 dB) calibrated; every tap within 0.65 dB after the search | `make calibrated-ramp`, doc/calibration.md |
+| Drift of a calibrated code | calibrated at tt, 27 C, held at -20 C and 85 C; the sample with the largest untrimmed error (code +22) | OUT - VREFL +10.0 mV at 27 C, +22.5 mV at -20 C, -19.4 mV at 85 C; nominal part (code 0) +0.4, -0.2 and +1.3 mV | `make calibration-drift` on the circuits of 0bfabe4, doc/calibration.md |
 
 ![Threshold 1 over 1000 model parts](threshold1_spread.png)
 
@@ -131,7 +133,7 @@ Figure 6. Threshold 1's crossing against -10 dBm over 1000 parts of the real-num
 | Standard cells | sky130_fd_sc_hd, fillers and taps excluded | 281 |
 | Supply current of the logic | its routed cells at transistor level beside the core, tt, 1.8 V, 40 MHz, -4 dBm, no request | 46.7 uA |
 
-The flow figures are from `tclsh flow/witlev_logic.tcl build/flow` on commit e5113da. The logic's current comes from supply.sp, which simulates the routed netlist as the kit's cells (circuits/witlev_logic_cells.spice, generated by scripts/cells_to_spice.py) on the same supply as the core, in a run on commit 4f14e39 at tt; a check on the cells alone read 47.1 uA with the clock running and 49.5 uA during a search. The kit's cell netlists give no junction areas, so their drain junctions carry no capacitance in these runs, and the figure is low by that share.
+The flow figures are from `tclsh flow/witlev_logic.tcl build/flow` on commit e5113da. The logic's current comes from supply.sp, which simulates the routed netlist as the kit's cells (circuits/witlev_logic_cells.spice, generated by scripts/cells_to_spice.py) on the same supply as the core, in the .ci/run of 0bfabe4 at tt (46.7 uA, as on 4f14e39); a check on the cells alone read 47.1 uA with the clock running and 49.5 uA during a search. The kit's cell netlists give no junction areas, so their drain junctions carry no capacitance in these runs, and the figure is low by that share.
 
 ## Area
 
