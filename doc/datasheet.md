@@ -110,8 +110,8 @@ Conditions on CAL: the PA driver idle, with RF at RFIN below -20 dBm, from CAL's
 |---|---|---|---|
 | Calibration time | from CAL's rising edge to busy's fall, 40 MHz | 20 clocks at most (500 ns): busy rises 50 to 75 ns after CAL's edge and stays high for 17 clocks (425 ns) | zero_cal.sp, tt |
 | Trim code | sign and six magnitude bits, half unit during the search | -63 to +63 | |
-| Trim span at OUT, the smaller way | five corners, schematic DDA, extracted flash, clock held low | 226 mV (ss_hot) to 272 mV (ff_cold); 257 mV at tt | trim.sp, .ci/run of 0bfabe4 |
-| Trim step at OUT | five corners | 3.56 mV (ss_hot) to 4.44 mV (ff_cold); 4.05 to 4.17 mV at tt | trim.sp, .ci/run of 0bfabe4 |
+| Trim span at OUT, the smaller way | five corners, schematic DDA, extracted flash, clock held low | 256.5 mV (tt), 249.6 mV (ss_cold), 226.0 mV (ss_hot), 271.8 mV (ff_cold), 244.6 mV (ff_hot) | trim.sp, .ci/run of 0bfabe4 |
+| Trim step at OUT, least to most over the bits and carries | five corners | 4.05 to 4.17 mV (tt), 3.90 to 4.10 mV (ss_cold), 3.56 to 3.67 mV (ss_hot), 4.29 to 4.44 mV (ff_cold), 3.85 to 3.98 mV (ff_hot); half unit 1.69 (ss_hot) to 2.14 mV (ff_cold) | trim.sp, .ci/run of 0bfabe4 |
 | Zero-signal error at OUT, untrimmed | 30 mismatch samples, tt | sigma 27.1 mV, worst 72.0 mV | zero_cal.sp, .ci/run of 0bfabe4 |
 | Zero-signal error at OUT, calibrated | 30 mismatch samples, tt | sigma 3.5 mV, worst 9.9 mV (limit 12 mV) | zero_cal.sp, .ci/run of 0bfabe4 |
 | Zero-signal error at OUT, calibrated | nominal devices | 0.34 mV (tt), 1.98 mV (ss_cold), 2.01 mV (ss_hot), 1.03 mV (ff_cold), 4.05 mV (ff_hot) (limit 6 mV) | zero_cal.sp, .ci/run of 0bfabe4 |
